@@ -1,0 +1,128 @@
+"""Drawing helpers shared by the generators: boxes, via arrays, ports and the SG13G2 PCells."""
+
+import math
+import sys
+
+import klayout.db as db
+
+GRID_UM = 0.005
+
+
+class LayoutError(ValueError):
+    pass
+
+
+def new_layout(kit):
+    layout = db.Layout()
+    layout.dbu = 0.001
+    if kit.tag == "sg13g2":
+        layout.technology_name = "sg13g2"
+    return layout
+
+
+def new_cell(kit, name, layout=None):
+    if layout is None:
+        layout = new_layout(kit)
+    cell = layout.create_cell(name)
+    # klayout frees a Layout that nothing in Python holds, so a cell made here keeps its own
+    cell.owner = layout
+    return cell
+
+
+def snap(value_um):
+    return round(round(value_um / GRID_UM) * GRID_UM, 6)
+
+
+def dbu(value_um):
+    return int(round(snap(value_um) * 1000))
+
+
+def rect(x1, y1, x2, y2):
+    return db.Box(dbu(min(x1, x2)), dbu(min(y1, y2)), dbu(max(x1, x2)), dbu(max(y1, y2)))
+
+
+def layer_index(layout, spec):
+    layer, datatype = spec
+    return layout.layer(layer, datatype)
+
+
+def box(cell, kit, name, x1, y1, x2, y2):
+    shape = rect(x1, y1, x2, y2)
+    cell.shapes(layer_index(cell.layout(), kit.layer(name))).insert(shape)
+    return shape
+
+
+# GDS property that holds a label's place in the cell's port list
+PORT_ORDER = 1
+
+
+def port(cell, kit, metal, name, x1, y1, x2, y2):
+    """A pin shape and its label on `metal`, in `cell`, which must be the top cell.
+
+    Ports are numbered in the order they are drawn, so the schematic can be held to the same order.
+    """
+    layout = cell.layout()
+    shape = rect(x1, y1, x2, y2)
+    cell.shapes(layer_index(layout, kit.pins[metal])).insert(shape)
+    centre = shape.center()
+    text = db.Text(name, db.Trans(centre.x, centre.y))
+    order = len(port_names(cell, kit))
+    properties = layout.properties_id([[PORT_ORDER, str(order)]])
+    cell.shapes(layer_index(layout, kit.labels[metal])).insert(text, properties)
+
+
+def port_names(cell, kit):
+    """Port labels of the cell in the order they were drawn."""
+    layout = cell.layout()
+    found = []
+    for spec in set(kit.labels.values()):
+        index = layout.find_layer(*spec)
+        if index is None:
+            continue
+        for shape in cell.shapes(index).each():
+            if shape.is_text() and shape.property(PORT_ORDER) is not None:
+                found.append((int(shape.property(PORT_ORDER)), shape.text.string))
+    return [name for _, name in sorted(found)]
+
+
+def via_array(cell, kit, via, x1, y1, x2, y2, size, space):
+    """Fill the box with as many vias as fit, centred; returns the count."""
+    width = x2 - x1
+    height = y2 - y1
+    columns = max(0, math.floor((width - size) / (size + space) + 1e-9) + 1) if width >= size else 0
+    rows = max(0, math.floor((height - size) / (size + space) + 1e-9) + 1) if height >= size else 0
+    if columns == 0 or rows == 0:
+        raise LayoutError(f"no {via} fits in {width:.3f} x {height:.3f} um")
+    span_x = columns * size + (columns - 1) * space
+    span_y = rows * size + (rows - 1) * space
+    start_x = snap(x1 + (width - span_x) / 2)
+    start_y = snap(y1 + (height - span_y) / 2)
+    for column in range(columns):
+        for row in range(rows):
+            x = start_x + column * (size + space)
+            y = start_y + row * (size + space)
+            box(cell, kit, via, x, y, x + size, y + size)
+    return columns * rows
+
+
+_ihp_loaded = False
+
+
+def ihp_pcell(layout, kit, name, **params):
+    """A variant of one of the kit's SG13_dev PCells, loaded without a KLayout window."""
+    global _ihp_loaded
+    if not _ihp_loaded:
+        tech = kit.root / "libs.tech" / "klayout" / "python"
+        for path in (tech / "pycell4klayout-api" / "source" / "python", tech):
+            if not path.is_dir():
+                raise LayoutError(f"{kit.name} has no KLayout Python folder {path}")
+            if str(path) not in sys.path:
+                sys.path.insert(0, str(path))
+        import sg13g2_pycell_lib  # noqa: F401  registers the SG13_dev library
+
+        _ihp_loaded = True
+    library = kit.devices["pcell_library"]
+    cell = layout.create_cell(name, library, {key: str(value) for key, value in params.items()})
+    if cell is None:
+        raise LayoutError(f"{library} has no PCell {name!r}")
+    return cell

@@ -1,0 +1,60 @@
+# gilcap
+
+gilcap is a Python library of matched layout primitives for analog blocks on the open PDKs sky130A and ihp-sg13g2. We prove it on one design, the reduced-capacitance charge-redistribution DAC of "A low power low area capacitor array based Digital to Analog Converter architecture" (Purushothaman and Parikh, Microelectronics Journal, 2015), built from the same source on both kits so that a SAR front end can move between them without a redesign.
+
+The layouts are drawn with klayout.db, the SPICE views are rendered from Jinja2 templates, and every design is signed off by `signoff`.
+
+## Cells
+
+| Cell | Contents | State |
+|---|---|---|
+| gilcap_mim_unit | one square MIM unit (sky130A cap_mim_m3_1 drawn by us, SG13G2 cap_cmim from the kit's PCell), TOP and BOT on metal | signed off on both kits |
+| gilcap_switch | CMOS transmission gate with its inverter and taps inside the cell | signed off on both kits |
+| gilcap_cap_array, gilcap_guard_ring, gilcap_driver, gilcap_diffpair, gilcap_mirror, gilcap_dac8 | | not built yet, listed in signoff/pending |
+
+The sizes and figures of each cell are in docs/reports/primitives.md.
+
+## Getting started
+
+Two commands do everything on a fresh machine, from the repository's root:
+
+```
+make        # builds and signs off every design that exists, on both kits
+make test   # runs the tests, then signoff on every configuration, and prints signoff/pending
+```
+
+Both create a virtual environment in .venv and install gilcap into it with pip. Add `KIT=sky130A` or `KIT=ihp-sg13g2` to work on one kit. Other targets are `make gds` (GDS into build/<tag>/gds/), `make spice` (netlists into build/<tag>/spice/), `make signoff` and `make crossings` (the switch bench at corners outside the specification's, see docs/reports/crossings.md). The tags are sky130 and sg13g2.
+
+In Python:
+
+```python
+from gilcap.kits import load_kit
+from gilcap.layout import gilcap_mim_unit, gilcap_switch
+
+kit = load_kit("ihp-sg13g2")
+cell = gilcap_switch(kit, wn=4.0, wp=8.0, l=0.13, fingers=4)
+cell.layout().write("switch.gds")
+```
+
+## What the machine needs
+
+- The kits sky130A and ihp-sg13g2 under `$PDK_ROOT`. sky130A is used as installed (libs.tech/combined models, Magic and KLayout rule decks), and ihp-sg13g2 0.3.0 with its KLayout PCell library (libs.tech/klayout/python) and ngspice models.
+- `signoff`, the sign-off command of this workplace, on PATH. It runs KLayout and Magic DRC, Magic and Netgen LVS, Magic extraction and the ngspice benches. The project needs it and never edits it. Only its last line `SIGNOFF PASS` means signed off; `SIGNOFF OPEN` means that every failure is listed in signoff/pending, which is not a sign-off.
+- Python 3.11 or newer with venv, GNU make, ngspice, Magic, Netgen and KLayout. The Python packages (klayout, jinja2, numpy and pytest) come from PyPI.
+
+## Sign-off
+
+Each design has a configuration under signoff/, which includes the specification's locked limits (signoff/*.limits.toml, equal copies of the specification's files). The primitive library is signed off by signoff/primitives_sky130.toml and signoff/primitives_sg13g2.toml, with the benches in benches/. signoff/pending lists every item of the specification that is not built or not met yet, and CI prints it.
+
+## Layout of the repository
+
+| Path | Contents |
+|---|---|
+| src/gilcap/kits/ | the two kits as data: layers, the rules the generators use, device names |
+| src/gilcap/layout/ | the cell generators |
+| src/gilcap/netlist/ | the schematic templates and their renderer |
+| benches/ | ngspice benches that signoff runs |
+| studies/ | runs outside the specification, such as the crossing corners |
+| signoff/ | sign-off configurations, locked limits and the pending list |
+| docs/ | review table and reports |
+| tests/ | pytest |
