@@ -12,7 +12,7 @@ The layouts are drawn with klayout.db, the SPICE views are rendered from Jinja2 
 | gilcap_switch | CMOS transmission gate with its inverter and taps inside the cell | signed off on both kits |
 | gilcap_cap_array, gilcap_guard_ring, gilcap_driver, gilcap_diffpair, gilcap_mirror, gilcap_dac8 | | not built yet, listed in signoff/pending |
 
-The sizes and figures of each cell are in docs/reports/primitives.md.
+The sizes and figures of each cell are in the report "Primitive library figures" under docs/reports/.
 
 ## Getting started
 
@@ -23,7 +23,7 @@ make        # builds and signs off every design that exists, on both kits
 make test   # runs the tests, then signoff on every configuration, and prints signoff/pending
 ```
 
-Both create a virtual environment in .venv and install gilcap into it with pip. Add `KIT=sky130A` or `KIT=ihp-sg13g2` to work on one kit. Other targets are `make gds` (GDS into build/<tag>/gds/), `make spice` (netlists into build/<tag>/spice/), `make signoff` and `make crossings` (the switch bench at corners outside the specification's, see docs/reports/crossings.md). The tags are sky130 and sg13g2.
+Both create a virtual environment in .venv and install gilcap into it with pip. Add `KIT=sky130A` or `KIT=ihp-sg13g2` to work on one kit. Other targets are `make gds` (GDS into build/<tag>/gds/), `make spice` (netlists into build/<tag>/spice/), `make signoff` and `make crossings` (the unit and switch benches at corners that cross the specification's, reported in "Crossing corners of the primitives"). The tags are sky130 and sg13g2.
 
 In Python:
 
@@ -41,6 +41,8 @@ cell.layout().write("switch.gds")
 - The kits sky130A and ihp-sg13g2 under `$PDK_ROOT`. sky130A is used as installed (libs.tech/combined models, Magic and KLayout rule decks), and ihp-sg13g2 0.3.0 with its KLayout PCell library (libs.tech/klayout/python) and ngspice models.
 - `signoff`, the sign-off command of this workplace, on PATH. It runs KLayout and Magic DRC, Magic and Netgen LVS, Magic extraction and the ngspice benches. The project needs it and never edits it. Only its last line `SIGNOFF PASS` means signed off; `SIGNOFF OPEN` means that every failure is listed in signoff/pending, which is not a sign-off.
 - Python 3.11 or newer with venv, GNU make, ngspice, Magic, Netgen and KLayout. The Python packages (klayout, jinja2, numpy and pytest) come from PyPI.
+
+Loading SG13G2's PCell library prints "Python package 'psutil' not found!" once for each cell. The kit's library only uses psutil to look up the names of its parent processes, and gilcap does not install it.
 
 ## Sign-off
 

@@ -1,4 +1,4 @@
-# gilcap_dac8: design notes
+# Design notes of gilcap_dac8
 
 gilcap_dac8 is the 8-bit reduced-capacitance DAC of Purushothaman and Parikh (Section 2): a 7-bit binary array of 64, 32, 16, 8, 4, 2 and 1 units whose top plates form TOP, and three extra units C_T, C_A and C_B with C_C on a second floating node V1, which stand in for the 128-unit MSB capacitor. The bottom plates are driven to VREF or VSS by gilcap_driver, and Sd and Sd1, both closed when D(0) is 1, are gilcap_switch cells. The block is not built yet; these notes hold the rules that its build must follow beyond the plan, and each rule has a row in signoff/pending until its bench passes.
 
@@ -18,4 +18,4 @@ The driver must therefore conduct at the minimum VREF, for example with an NMOS 
 
 ## Switch conduction at mid-supply
 
-V1 lies between VREF/4 and 3 VREF/4 during conversion (from reset, V1 = VREF/4 + V_TOP/2 for the proposed array), so Sd and Sd1 must conduct at mid-supply. The switch row of the primitive library measures the on-resistance there. Its crossing-corner run is in docs/reports/crossings.md.
+V1 lies between VREF/4 and 3 VREF/4 during conversion (from reset, V1 = VREF/4 + V_TOP/2 for the proposed array), so Sd and Sd1 must conduct at mid-supply. The switch row of the primitive library measures the on-resistance there. Its crossing-corner runs are in the report "Crossing corners of the primitives".

@@ -10,8 +10,8 @@ Each finding of the design review of the plan (document "Design review of the gi
 | R2. Eq. 1 holds only from reset | model with charge carried between states, SAR-order error at code 255, reset before every state in the linearity and carries benches | issue 3 (model pytest), the carries bench of gilcap_dac8 | open, issue 3 |
 | R3. Charge injected at reset is not a weight | weight fit with one charge offset for D(0) = 0 and one for D(0) = 1, residual at most 0.02 LSB, gain error from the span | issue 3 (fit pytest), the linearity bench of gilcap_dac8 | open, issue 3 |
 | R4. The sizing ignored the parasitic on V1 | sizing trials with the fixed parasitics of TOP, V1 and C_A's floating plate; extracted p printed with every sign-off of gilcap_dac8 | the Optuna sizing and the DAC's sign-off (pending rows gilcap:sizing:optuna and gilcap:study:v1_parasitic) | open, not filed yet |
-| R5. The unit sigma had no margin | unit sigma at most 0.4 % under the sign-off model; a pytest reads the coefficient from the model file that signoff loads | tests/test_mismatch_coefficient.py reads 0.47 %·um (sky130A, sw_mm_cmim) and 1 %·um (SG13G2, cap_carea_mm) from the model files and holds the kit data to them; the locked unit_mismatch row is met on both kits (docs/reports/primitives.md); the sizing constraint waits for the sizing | partly covered; the sizing part is open |
-| R6. The CI budget was misquoted | .ci/run measured under `taskset -c 0,1` and its time printed | .ci/run prints its wall time last; docs/reports/ci_time.md | covered for the primitives; gilcap:ci:time_2_cores stays open until the DAC is in CI |
+| R5. The unit sigma had no margin | unit sigma at most 0.4 % under the sign-off model; a pytest reads the coefficient from the model file that signoff loads | tests/test_mismatch_coefficient.py reads 0.47 %·um (sky130A, sw_mm_cmim) and 1 %·um (SG13G2, cap_carea_mm) from the model files and holds the kit data to them; the locked unit_mismatch row is met on both kits (report "Primitive library figures", Specification rows); the sizing constraint waits for the sizing | partly covered; the sizing part is open |
+| R6. The CI budget was misquoted | .ci/run measured under `taskset -c 0,1` and its time printed | .ci/run prints its wall time last; report "CI time" | covered for the primitives; gilcap:ci:time_2_cores stays open until the DAC is in CI |
 | R7. A met row could be listed again | the locked list is narrowed as rows are met | `signoff lock`, run at the start of every `signoff run`, holds signoff/pending to the locked list; gilcap:cells:mim_unit and gilcap:cells:switch are dropped from signoff/pending here, and the locked list is narrowed in the specification's lock, outside this repository | process; the narrowing of the locked copy is not in this repository |
 | R8. The study could not evolve | NSGA-II with a population of 12 and 96 trials; the CI run only a 6-trial smoke test | the Optuna sizing (pending row gilcap:sizing:optuna) | open, not filed yet |
 
@@ -19,5 +19,5 @@ Each finding of the design review of the plan (document "Design review of the gi
 
 | Case | What was found | Where the rule now stands | State |
 |---|---|---|---|
-| 1. Nothing makes TOP float before the bottom plates move when RST falls | RST opens the reset switches and frees the bottom-plate drivers at once. A plate that moves by 1 % of VREF before TOP opens costs 1.28 LSB at code 128, differently for each group, so it shows as DNL. A bench that applies its code after release never sees it. | docs/design.md (Reset and release): the reset switches of TOP, V1 and C_A open on RST, the drivers are freed by a delayed RST, and the linearity bench holds each code on D while RST falls | not built yet; listed as rows dac8_sky130:spec:reset_release and dac8_sg13g2:spec:reset_release in signoff/pending |
-| 2. The PMOS-only driver cannot pass a low VREF | With VREF = 0.9 V on a 1.8 V sky130A supply the driver's PMOS has a source-gate voltage near its threshold, so the plates creep towards VREF, and every bench ties VREF to VDD. | docs/design.md (Reference range): VREF gets a minimum in the port table, the driver conducts at that minimum (an NMOS beside the PMOS), and linearity and settling also run at the minimum | not built yet; listed as rows dac8_sky130:spec:vref_min and dac8_sg13g2:spec:vref_min in signoff/pending, and in the reason of gilcap:cells:driver |
+| 1. Nothing makes TOP float before the bottom plates move when RST falls | RST opens the reset switches and frees the bottom-plate drivers at once. A plate that moves by 1 % of VREF before TOP opens costs about 1.25 LSB at code 128, differently for each group, so it shows as DNL. A bench that applies its code after release never sees it. | design notes of gilcap_dac8, section Reset and release: the reset switches of TOP, V1 and C_A open on RST, the drivers are freed by a delayed RST, and the linearity bench holds each code on D while RST falls | not built yet; listed as rows dac8_sky130:spec:reset_release and dac8_sg13g2:spec:reset_release in signoff/pending |
+| 2. The PMOS-only driver cannot pass a low VREF | With VREF = 0.9 V on a 1.8 V sky130A supply the driver's PMOS has a source-gate voltage near its threshold, so the plates creep towards VREF, and every bench ties VREF to VDD. | design notes of gilcap_dac8, section Reference range: VREF gets a minimum in the port table, the driver conducts at that minimum (an NMOS beside the PMOS), and linearity and settling also run at the minimum | not built yet; listed as rows dac8_sky130:spec:vref_min and dac8_sg13g2:spec:vref_min in signoff/pending, and in the reason of gilcap:cells:driver |

@@ -1,0 +1,53 @@
+# Crossing corners of the primitives
+
+The specification's corners pair slow devices with high passives, low supply and heat, and fast devices with low passives, high supply and cold. Before the corners count as closed we run each block's shortest bench once at the corners that cross them: slow and cold, fast and hot at low supply, passives against transistors, and the two mixed processes cold at low supply. The corners are in studies/crossings_<tag>.toml, and `make crossings` (studies/crossings.py) runs the unitcap and switch benches on the extracted cells through `signoff sim` and judges the on-resistance against the switch_ron row of the primitive configuration. These runs are outside CI and outside the sign-off.
+
+## Results
+
+Both tables were printed by `make crossings` in a clean clone at commit 0adf043 on 2026-12-25.
+
+sky130A, gate of nfet_01v8_lvt 4 um and pfet_01v8_lvt 8 um, l = 0.35 um, 4 fingers:
+
+| Corner | Process, supply, temperature, passives | c_ff | ron_ohm | ron against 5000 |
+|---|---|---|---|---|
+| tt | tt, 1.80 V, 27 C | 36.47 | 950 | meets |
+| ss_cold | ss, 1.62 V, -40 C, high | 42.20 | 2774 | meets |
+| ff_hot_low | ff, 1.62 V, 125 C, low | 31.29 | 1050 | meets |
+| ss_hot_passives_low | ss, 1.62 V, 125 C, low | 31.29 | 1654 | meets |
+| ff_cold_passives_high | ff, 1.98 V, -40 C, high | 42.20 | 538 | meets |
+| sf_cold_low | sf, 1.62 V, -40 C, high | 42.20 | 1710 | meets |
+| fs_cold_low | fs, 1.62 V, -40 C, high | 42.20 | 1442 | meets |
+
+ihp-sg13g2, gate of sg13_lv_nmos 4 um and sg13_lv_pmos 8 um, l = 0.13 um, 1 finger:
+
+| Corner | Process, supply, temperature, passives | c_ff | ron_ohm | ron against 5000 |
+|---|---|---|---|---|
+| tt | tt, 1.20 V, 27 C | 39.45 | 1072 | meets |
+| ss_cold | ss, 1.08 V, -40 C, wcs | 43.19 | 17801 | misses |
+| ff_hot_low | ff, 1.08 V, 125 C, bcs | 35.71 | 695 | meets |
+| ss_hot_passives_low | ss, 1.08 V, 125 C, bcs | 35.71 | 2273 | meets |
+| ff_cold_passives_high | ff, 1.32 V, -40 C, wcs | 43.19 | 505 | meets |
+| sf_cold_low | sf, 1.08 V, -40 C, wcs | 43.19 | 3430 | meets |
+| fs_cold_low | fs, 1.08 V, -40 C, wcs | 43.19 | 3456 | meets |
+
+The unit capacitance moves by -14 % and +16 % with the capacitor corners on sky130A and by -9 % and +9 % on SG13G2. The DAC's levels are ratios of units, so this moves only its settling.
+
+## The switch when slow and cold
+
+A transmission gate at mid-supply has both devices at a gate drive of VDD/2 with their sources at VDD/2, so the NMOS also carries body effect. When slow and cold at the low supply that drive is near or under the thresholds.
+
+On sky130A the first size, standard-threshold devices of 2 and 4 um at l = 0.15 um, gave 4.9 kOhm at tt and 7.6 kOhm at ss_hot, and 4 and 8 um gave 3.8 kOhm at ss_hot but 89 kOhm at ss_cold. We therefore moved the gate to the low-threshold nfet_01v8_lvt and pfet_01v8_lvt, which meet the row at every corner above. These two earlier figures come from `signoff sim --schematic` runs with scratch configurations while the size was chosen, which are not kept.
+
+On SG13G2 the kit has no low-threshold core device. At ss_cold the PMOS does not conduct at all at mid-supply, and the NMOS carries the current alone, close to linearly in width: about 70 kOhm·um in 4 um fingers and about 100 kOhm·um in 1 to 2 um fingers. The attempts, each a schematic run at ss_cold while the size was chosen (not kept), were:
+
+| Gate NMOS, PMOS, fingers | ss_cold ron_ohm | ss_hot ron_ohm |
+|---|---|---|
+| 2, 4 um, 2 fingers | 30379 | 5599 |
+| 4, 8 um, 4 fingers | 30384 | 2799 |
+| 8, 16 um, 4 fingers | 12031 | 1272 |
+| 12, 24 um, 6 fingers | 8021 | 848 |
+| 4, 8 um, 1 finger (chosen) | 17801 (extracted) | 2273 (extracted) |
+
+Narrow fingers conduct less here than their width alone suggests, which is why one 4 um finger beats four of 1 um. Reaching 5 kOhm at ss_cold would take an NMOS of about 15 um in wide fingers. By our estimate of about 20 fF of junction and overlap capacitance a switch (not extracted), two such switches on V1 would approach one unit, against the budget of 0.2 units that the design review set for the parasitic on V1. A plain gate therefore cannot meet the row at this crossing within that budget, and a gate with a boosted drive, which is not built, would be needed.
+
+What it means for the DAC: 17.8 kOhm with about four units of 40 fF gives a time constant of 2.8 ns, and 0.5 LSB at 8 bits is reached in 18 ns, still inside the 40 ns settling limit, but without the margin the row asks for. The case is kept open in the pending row gilcap:study:crossings, and the DAC's settling bench must be run at this corner once the DAC exists.
