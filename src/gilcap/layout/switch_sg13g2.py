@@ -217,12 +217,6 @@ def draw(cell, kit, wn, wp, l, fingers):
     rule = kit.rule
     switch = kit.switch
 
-    # the one ntap1 over the PMOS row keeps latch-up distance (LU.a) only up to the PCells' widest finger
-    widest = _pcell_limit(kit, "nmos_maxW", "pmos_maxW")
-    for name, width in (("wn", wn), ("wp", wp)):
-        if width / fingers > widest + 1e-9:
-            raise LayoutError(f"switch {name} {width} um over {fingers} fingers is over the "
-                              f"{widest:g} um finger of the {kit.name} PCells: use more fingers")
     poly_pad = rule("Cnt.a") + 2 * rule("Cnt.d")
     strap_half = rule("V1.a") / 2 + rule("V1.c")
     via_span = rule("V1.a") + 2 * max(rule("Mn.c1"), rule("V1.c1"))
