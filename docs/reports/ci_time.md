@@ -1,10 +1,10 @@
 # CI time
 
-.ci/run was measured on clean clones of commit 0adf043 on 2026-12-25, each with an empty HOME and a fresh .venv (pip downloads included), on this 8-core machine. The first run had every core, the second ran under `taskset -c 0,1`. Both passed.
+.ci/run was measured on clean clones of commit 23f1bb8 on 2026-12-25, each with an empty HOME and a fresh .venv (pip downloads included), on this 8-core machine. The first run had every core, the second ran under `taskset -c 0,1`. Both passed. The clones lay outside the workplace, where the lock check of `signoff run` has no copy of the specification's lock to compare and reports itself not applicable.
 
 | Run | Wall time printed by .ci/run |
 |---|---|
 | all 8 cores | 24 s |
-| `taskset -c 0,1` (two cores) | 43 s |
+| `taskset -c 0,1` (two cores) | 46 s |
 
 This covers pytest and the sign-off of the primitive library on both kits. The requirement of 60 minutes on two cores is for the whole design, so the pending row gilcap:ci:time_2_cores stays open until gilcap_dac8 and its faults are in CI.
