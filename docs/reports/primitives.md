@@ -39,3 +39,13 @@ The switch_ron limit is what the DAC's settling needs. Sd and Sd1 each carry the
 The unit capacitance at tt (unitcap bench, extracted, from the crossing-corner run of the same commit) is 36.47 fF on sky130A and 39.45 fF on SG13G2. By hand, sky130A gives 2.0 fF/um2 x (4 + 0.15 um)^2 = 34.4 fF from the model's area term and its 0.15 um edge growth, and SG13G2 gives 1.5 fF/um2 x 25 um2 + 0.04 fF/um x 20 um = 38.3 fF. The rest of each figure is the extracted wiring from TOP to ground.
 
 The unit sigma by Pelgrom's law is 0.47 %·um / 4.15 um = 0.113 % on sky130A and 1 %·um / 5 um = 0.200 % on SG13G2. The measured sigmas lie 11 % above and 7 % below these, within the standard error of about 11 % of a sigma from 40 samples.
+
+## Known weaknesses
+
+These were found while the cells were drawn and run, and are not fixed yet.
+
+- The gate's PMOS inverter keeps its small size whatever the switch's width, so a wide switch turns its PMOS side on slowly. The DAC's settling bench will show whether this matters.
+- On sky130A the NPC rules npc.4 (NPC to gate) and licon.15 (NPC around a poly contact) are drawn to the kit's published values, but neither Magic's rules nor the KLayout deck that signoff runs checks them.
+- On sky130A A and B leave the cell at opposite edges (A below the NMOS row, B above the PMOS row). On SG13G2 A and B run on Metal2 over the other net's straps, which gave 1.19 fF between A and B at 2 fingers in a layout run while the cell was drawn. That capacitance couples across an open switch.
+- On SG13G2 EN is a Metal1 pad between the rails, reachable on Metal1 from the east or through Via1 from above.
+- The SG13G2 switch misses its on-resistance row when slow and cold (see the report "Crossing corners of the primitives").
