@@ -79,3 +79,15 @@ def test_sg13g2_finger_limits_of_the_pcells():
     check_params(kit, 0.29, 0.29, 0.13, 1)
     with pytest.raises(LayoutError, match="grid"):
         check_params(kit, 0.295, 0.3, 0.13, 1)
+
+
+def test_sg13g2_finger_maximum_is_the_pcells_own():
+    import json
+
+    from gilcap.kits import load_kit
+
+    kit = load_kit("ihp-sg13g2")
+    path = kit.root / "libs.tech/klayout/python/sg13g2_pycell_lib/sg13g2_tech.json"
+    params = json.loads(path.read_text())["techParams"]
+    widest = {float(params[key].removesuffix("u")) for key in ("nmos_maxW", "pmos_maxW")}
+    assert widest == {kit.switch["w_max"]}

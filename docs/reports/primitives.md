@@ -46,6 +46,6 @@ These were found while the cells were drawn and run, and are not fixed yet.
 
 - The gate's PMOS inverter keeps its small size whatever the switch's width, so a wide switch turns its PMOS side on slowly. The DAC's settling bench will show whether this matters.
 - On sky130A the NPC rules npc.4 (NPC to gate) and licon.15 (NPC around a poly contact) are drawn to the kit's published values, but neither Magic's rules nor the KLayout deck that signoff runs checks them.
-- On sky130A A and B leave the cell at opposite edges (A below the NMOS row, B above the PMOS row). On SG13G2 A and B run on Metal2 over the other net's straps, which gave 1.19 fF between A and B at 2 fingers in a layout run while the cell was drawn. That capacitance couples across an open switch.
+- On sky130A A and B leave the cell at opposite edges (A below the NMOS row, B above the PMOS row). On SG13G2 A and B run on Metal2 over the other net's straps. The extracted netlist of `signoff run signoff/primitives_sg13g2.toml` at commit 8108822 holds 1.92 fF of wiring capacitance between the pieces of A and B at the default size, summed from its capacitors between those nets. That capacitance couples across an open switch.
 - On SG13G2 EN is a Metal1 pad between the rails, reachable on Metal1 from the east or through Via1 from above.
 - The SG13G2 switch misses its on-resistance row when slow and cold (see the report "Crossing corners of the primitives").
