@@ -14,9 +14,12 @@ tag = $(if $(filter sky130A,$(1)),sky130,sg13g2)
 
 VENV ?= .venv
 PYTHON := $(VENV)/bin/python
+# Signoff runs the faults in a copy of the project whose .venv still points at the original tree,
+# so the steps that read the package take it from this tree's src/.
+RUN := PYTHONPATH=$(CURDIR)/src $(PYTHON)
 export PYTHONDONTWRITEBYTECODE := 1
 
-.PHONY: all venv gds spice views signoff test pytest crossings study clean
+.PHONY: all venv gds spice views check-rings signoff test pytest crossings study placement clean
 
 all: signoff
 
@@ -30,15 +33,29 @@ $(VENV)/.installed: pyproject.toml
 
 gds: venv
 	@set -e; for kit in $(SELECTED); do \
-	  $(PYTHON) -m gilcap.build gds $$kit build/$$($(PYTHON) -m gilcap.kits tag $$kit)/gds; \
+	  $(RUN) -m gilcap.build gds $$kit build/$$($(RUN) -m gilcap.kits tag $$kit)/gds; \
 	done
 
 spice: venv
 	@set -e; for kit in $(SELECTED); do \
-	  $(PYTHON) -m gilcap.build spice $$kit build/$$($(PYTHON) -m gilcap.kits tag $$kit)/spice; \
+	  $(RUN) -m gilcap.build spice $$kit build/$$($(RUN) -m gilcap.kits tag $$kit)/spice; \
 	done
 
 views: gds spice
+
+# Dummy ring and guard ring of the arrays already in build/. It builds nothing and installs nothing,
+# because the faults build their GDS in a step of their own first.
+check-rings:
+	@failed=""; for kit in $(SELECTED); do \
+	  tag=$$($(RUN) -m gilcap.kits tag $$kit) || exit 2; \
+	  files=$$(ls build/$$tag/gds/gilcap_cap_array*.gds build/$$tag/gds/gilcap_dac8*.gds 2>/dev/null); \
+	  if [ -z "$$files" ]; then \
+	    echo "check-rings: no gilcap_cap_array or gilcap_dac8 GDS in build/$$tag/gds"; \
+	    failed="$$failed $$kit"; continue; \
+	  fi; \
+	  $(RUN) -m gilcap.checks.rings $$kit $$files || failed="$$failed $$kit"; \
+	done; \
+	if [ -n "$$failed" ]; then echo "check-rings failed:$$failed"; exit 1; fi
 
 # Every configuration of the selected kits is run, and the target fails after the last one if any failed.
 signoff: views
@@ -56,6 +73,10 @@ SAMPLES ?= 2000
 
 study: venv
 	$(PYTHON) studies/paper_study.py --samples $(SAMPLES)
+
+# centroid offsets of the array's groups for both placement styles
+placement: venv
+	$(RUN) studies/placement.py --out docs/reports/placement.md
 
 pytest: venv
 	$(PYTHON) -m pytest -q

@@ -14,7 +14,7 @@ from pathlib import Path
 from gilcap.kits import load_kit
 from gilcap.simreport import SimReportError, parse_sim, verdict, worst_over_corners
 
-BENCHES = {"unitcap": "c_ff", "switch": "ron_ohm"}
+BENCHES = {"unitcap": "c_ff", "switch": "ron_ohm", "cap_array": "ratio_err_pct"}
 
 
 def main(argv):
@@ -37,20 +37,27 @@ def main(argv):
         sys.exit(f"{' '.join(command)}: {error}")
 
     print(f"Crossing corners of the primitives on {kit.name}: `{' '.join(command)}`\n")
-    print("| Corner | c_ff | ron_ohm | ron limit | ron |")
-    print("|---|---|---|---|---|")
     limit = limits.get("switch.ron_ohm")
-    if limit is None:
-        sys.exit(f"signoff/primitives_{kit.tag}.toml has no row on switch.ron_ohm")
+    ratio_limit = limits.get("cap_array.ratio_err_pct")
+    if limit is None or ratio_limit is None:
+        sys.exit(f"signoff/primitives_{kit.tag}.toml has no row on switch.ron_ohm or cap_array.ratio_err_pct")
+    print("| Corner | c_ff | ron_ohm | ron | ratio_err_pct | single_err_pct | ratio |")
+    print("|---|---|---|---|---|---|---|")
     misses = 0
     for corner in corners:
         c_ff = figures[("unitcap", corner)]["c_ff"]
         ron = figures[("switch", corner)]["ron_ohm"]
+        array = figures[("cap_array", corner)]
         judged = verdict(ron, limit)
-        misses += judged == "misses"
-        print(f"| {corner} | {c_ff:.2f} | {ron:.0f} | {limit:g} | {judged} |")
+        ratio = verdict(array["ratio_err_pct"], ratio_limit)
+        misses += (judged == "misses") + (ratio == "misses")
+        print(f"| {corner} | {c_ff:.2f} | {ron:.0f} | {judged} | {array['ratio_err_pct']:.3f} | "
+              f"{array['single_err_pct']:.3f} | {ratio} |")
     corner, ron = worst_over_corners(figures, "switch", "ron_ohm", corners)
-    print(f"\nWorst on-resistance {ron:.0f} ohm at {corner}; {misses} of {len(corners)} corners miss the row.")
+    print(f"\nWorst on-resistance {ron:.0f} ohm at {corner} against {limit:g}.")
+    corner, ratio = worst_over_corners(figures, "cap_array", "ratio_err_pct", corners)
+    print(f"Worst ratio error {ratio:.3f} % at {corner} against {ratio_limit:g}.")
+    print(f"{misses} of {2 * len(corners)} judgements miss their rows.")
 
 
 if __name__ == "__main__":

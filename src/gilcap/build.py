@@ -9,9 +9,9 @@ import sys
 from pathlib import Path
 
 from .kits import KitError, load_kit
-from .layout import LayoutError, gilcap_mim_unit, gilcap_switch
-from .layout.common import new_layout
-from .netlist import render_mim_unit, render_switch
+from .layout import LayoutError, gilcap_cap_array, gilcap_guard_ring, gilcap_mim_unit, gilcap_switch
+from .layout.placement import proposed_groups
+from .netlist import render_cap_array, render_guard_ring, render_mim_unit, render_switch
 
 
 def primitives(kit):
@@ -19,9 +19,15 @@ def primitives(kit):
     side = kit.primitives["mim_side_um"]
     switch = kit.primitives["switch"]
     args = (switch["wn"], switch["wp"], switch["l"], switch["fingers"])
+    ring = (kit.primitives["guard_ring"]["width"], kit.primitives["guard_ring"]["height"])
+    groups = proposed_groups(kit.primitives["cap_array"]["bits"])
     return [
         ("gilcap_mim_unit", lambda: gilcap_mim_unit(kit, side), lambda: render_mim_unit(kit, side)),
         ("gilcap_switch", lambda: gilcap_switch(kit, *args), lambda: render_switch(kit, *args)),
+        ("gilcap_guard_ring", lambda: gilcap_guard_ring(kit, *ring, "p"), lambda: render_guard_ring(kit, "p")),
+        ("gilcap_guard_ring_n", lambda: gilcap_guard_ring(kit, *ring, "n"), lambda: render_guard_ring(kit, "n")),
+        ("gilcap_cap_array", lambda: gilcap_cap_array(kit, groups, unit=side),
+         lambda: render_cap_array(kit, groups, "common_centroid", side)),
     ]
 
 

@@ -1,5 +1,7 @@
+from .cap_array import gilcap_cap_array
 from .common import LayoutError
+from .guard_ring import gilcap_guard_ring
 from .mim import gilcap_mim_unit
 from .switch import gilcap_switch
 
-__all__ = ["LayoutError", "gilcap_mim_unit", "gilcap_switch"]
+__all__ = ["LayoutError", "gilcap_cap_array", "gilcap_guard_ring", "gilcap_mim_unit", "gilcap_switch"]

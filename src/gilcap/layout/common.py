@@ -2,6 +2,7 @@
 
 import math
 import sys
+import tempfile
 
 import klayout.db as db
 
@@ -118,7 +119,15 @@ def ihp_pcell(layout, kit, name, **params):
                 raise LayoutError(f"{kit.name} has no KLayout Python folder {path}")
             if str(path) not in sys.path:
                 sys.path.insert(0, str(path))
-        import sg13g2_pycell_lib  # noqa: F401  registers the SG13_dev library
+        # The library writes each PCell module to a fixed name in the temporary folder and deletes
+        # it, so two processes loading it at once trip over each other. Each gets its own folder.
+        saved = tempfile.tempdir
+        with tempfile.TemporaryDirectory() as private:
+            tempfile.tempdir = private
+            try:
+                import sg13g2_pycell_lib  # noqa: F401  registers the SG13_dev library
+            finally:
+                tempfile.tempdir = saved
 
         _ihp_loaded = True
     library = kit.devices["pcell_library"]
@@ -126,3 +135,30 @@ def ihp_pcell(layout, kit, name, **params):
     if cell is None:
         raise LayoutError(f"{library} has no PCell {name!r}")
     return cell
+
+
+def via(cell, kit, name, x, y):
+    """One via centred on (x, y) with square pads on both of its metals; returns the pads."""
+    spec = kit.raw["vias"][name]
+    half = spec["size"] / 2
+    box(cell, kit, name, x - half, y - half, x + half, y + half)
+    pads = {}
+    for metal in (spec["lower"], spec["upper"]):
+        pad = via_pad(kit, name, metal)
+        pads[metal] = box(cell, kit, metal, x - pad, y - pad, x + pad, y + pad)
+    return pads
+
+
+def via_pad(kit, name, metal):
+    """Half the side of the pad that via() draws on one of the via's metals: the via's enclosure,
+    or the metal's least width or area where either asks for more."""
+    spec = kit.raw["vias"][name]
+    index = (spec["lower"], spec["upper"]).index(metal)
+    rules = kit.raw["metals"][metal]
+    return max(snap_up(spec["size"] / 2 + spec["enclosure"][index]), snap_up(rules["width"] / 2),
+               snap_up(math.sqrt(rules["area"]) / 2))
+
+
+def snap_up(value_um):
+    """Round up to the grid, so that a derived size never shrinks."""
+    return round(math.ceil(round(value_um / GRID_UM, 6)) * GRID_UM, 6)

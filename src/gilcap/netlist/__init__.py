@@ -4,6 +4,9 @@ from pathlib import Path
 
 import jinja2
 
+from ..layout.guard_ring import CELLS, PORTS, check_kind
+
+
 def templates(folder):
     """The Jinja2 environment of the SPICE templates in one folder."""
     return jinja2.Environment(
@@ -40,3 +43,18 @@ def render_switch(kit, wn, wp, l, fingers):
                   finger_wn=wn / fingers, finger_wp=wp / fingers, gate_nmos=switch["nmos"],
                   gate_pmos=switch["pmos"], inverter_wn=switch["inverter_wn"],
                   inverter_wp=switch["inverter_wp"], inverter_l=switch["inverter_l"])
+
+
+def render_guard_ring(kit, kind="p", name=None):
+    check_kind(kind)
+    return render("gilcap_guard_ring", kit, name=name or CELLS[kind], port=PORTS[kind])
+
+
+def render_cap_array(kit, groups, style, side, name="gilcap_cap_array"):
+    """The array's schematic, one gilcap_mim_unit a unit with dummies included, and the unit's own."""
+    from ..layout.cap_array import array_ports, array_units
+
+    units, dummies = array_units(groups, style)
+    array = render("gilcap_cap_array", kit, name=name, style=style, side=side, units=units, dummies=dummies,
+                   ports=array_ports(groups))
+    return array + "\n" + render_mim_unit(kit, side)

@@ -1,0 +1,1 @@
+"""Checks that judge the views the project writes."""

@@ -10,9 +10,19 @@ The layouts are drawn with klayout.db, the SPICE views are rendered from Jinja2 
 |---|---|---|
 | gilcap_mim_unit | one square MIM unit (sky130A cap_mim_m3_1 drawn by us, SG13G2 cap_cmim from the kit's PCell), TOP and BOT on metal | signed off on both kits |
 | gilcap_switch | CMOS transmission gate with its inverter and taps inside the cell | signed off on both kits |
-| gilcap_cap_array, gilcap_guard_ring, gilcap_driver, gilcap_diffpair, gilcap_mirror, gilcap_dac8 | | not built yet, listed in signoff/pending |
+| gilcap_cap_array | unit groups placed by style (common_centroid or row), a full ring of dummy units with both plates on VSS, a p-tap guard ring; the 4-bit proposed array is the signed-off instance | signed off on both kits |
+| gilcap_guard_ring | closed p-tap ring (VSS), or n-tap ring over an n-well (VDD), of any size | drawn on both kits and clean in drc and pex; signoff's lvs takes no cell without devices, so it is signed off only inside gilcap_cap_array (see signoff/pending) |
+| gilcap_driver, gilcap_diffpair, gilcap_mirror, gilcap_dac8 | | not built yet, listed in signoff/pending |
 
-The sizes and figures of each cell are in the report "Primitive library figures" under docs/reports/.
+The sizes and figures of each cell are in the report "Primitive library figures" under docs/reports/, and the centroid figures of both placement styles in "Placement of the capacitor array".
+
+### The capacitor array
+
+gilcap_cap_array takes the groups as (name, units) pairs or `Group` objects. A group's top plates join TOP unless it names another top net, and each group's bottom plates get a port of their own, BOT_<name>. `proposed_groups(N)` gives the groups of the N-bit DAC: C(N-1) down to C(1), C_T and C_A on TOP and C_B and C_C on V1.
+
+The units sit on a grid inside a ring of dummy units. Each row of units has a channel below it, where a tab from each unit's bottom plate meets its group's track, and the tracks run west to one bus a group. The buses leave the array northwards. Top plates are strapped along each row on the upper metal (met5, TopMetal2) to a spine east of the array, which also leaves northwards, so top-plate wiring never crosses a channel or a bus. Groups on another top net, and groups marked `edge`, sit at the west end of a top row of their own, where their top net leaves northwards and where the DAC's Sd and Sd1 will sit. A spare dummy separates two top nets in that row. In common_centroid style the other groups take point-symmetric pairs of sites from the centre outwards, so every group of two or more units has its centroid on the centre of its core. Spare sites hold dummies.
+
+`make check-rings KIT=...` runs src/gilcap/checks/rings.py over every array and DAC in build/<tag>/gds/. It reads the GDS, extracts the nets of the kit's layer stack with klayout.db, and fails with "dummy ring" when an outer site holds no unit or a unit whose plates are not on VSS, and with "guard ring" when no closed p-tap ring encloses every unit.
 
 ## Getting started
 
@@ -23,17 +33,20 @@ make        # builds and signs off every design that exists, on both kits
 make test   # runs the tests, then signoff on every configuration, and prints signoff/pending
 ```
 
-Both create a virtual environment in .venv and install gilcap into it with pip. Add `KIT=sky130A` or `KIT=ihp-sg13g2` to work on one kit. Other targets are `make gds` (GDS into build/<tag>/gds/), `make spice` (netlists into build/<tag>/spice/), `make signoff` and `make crossings` (the unit and switch benches at corners that cross the specification's, reported in "Crossing corners of the primitives"). The tags are sky130 and sg13g2.
+Both create a virtual environment in .venv and install gilcap into it with pip. Add `KIT=sky130A` or `KIT=ihp-sg13g2` to work on one kit. Other targets are `make gds` (GDS into build/<tag>/gds/), `make spice` (netlists into build/<tag>/spice/), `make signoff`, `make check-rings` (the ring check of the arrays), `make crossings` (the unit, switch and array benches at corners that cross the specification's, reported in "Crossing corners of the primitives") and `make placement` (the centroid offsets of both placement styles). The tags are sky130 and sg13g2.
 
 In Python:
 
 ```python
 from gilcap.kits import load_kit
-from gilcap.layout import gilcap_mim_unit, gilcap_switch
+from gilcap.layout import gilcap_cap_array, gilcap_switch
+from gilcap.layout.placement import proposed_groups
 
 kit = load_kit("ihp-sg13g2")
 cell = gilcap_switch(kit, wn=4.0, wp=8.0, l=0.13, fingers=4)
 cell.layout().write("switch.gds")
+array = gilcap_cap_array(kit, proposed_groups(6), style="common_centroid", unit=5.0)
+array.layout().write("array.gds")
 ```
 
 ## The DAC model and the paper's study
@@ -76,6 +89,7 @@ Each design has a configuration under signoff/, which includes the specification
 | src/gilcap/kits/ | the two kits as data: layers, the rules the generators use, device names |
 | src/gilcap/layout/ | the cell generators |
 | src/gilcap/netlist/ | the schematic templates and their renderer |
+| src/gilcap/checks/ | the project's own checks of drawn layouts (the ring check) |
 | src/gilcap/dac/ | the behavioural model of the DAC, its linearity, closed-form sigma and weight fit, and the ideal-capacitor ngspice check |
 | benches/ | ngspice benches that signoff runs |
 | studies/ | runs outside the specification, such as the crossing corners and the paper's study |
