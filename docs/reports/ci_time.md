@@ -9,4 +9,6 @@
 
 After the behavioural model of the DAC and its ideal-capacitor ngspice check were added, .ci/run was measured again on a clean clone of commit d0096dd beside the workplace (so the lock check ran and passed), with an empty HOME and a fresh .venv, under `taskset -c 0,1`. It passed in 62 s, with 181 tests.
 
+With the capacitor array, the guard ring, the ring check and the array's three faults, .ci/run passed on a clean clone of commit 8abd0c7 beside the workplace, with an empty HOME and a fresh .venv, under `taskset -c 0,1`, in 95 s with 398 tests. Both primitive configurations ended in SIGNOFF PASS and the lock check passed.
+
 This covers pytest and the sign-off of the primitive library on both kits. The requirement of 60 minutes on two cores is for the whole design, so the pending row gilcap:ci:time_2_cores stays open until gilcap_dac8 and its faults are in CI.

@@ -1,36 +1,36 @@
 # Crossing corners of the primitives
 
-The specification's corners pair slow devices with high passives, low supply and heat, and fast devices with low passives, high supply and cold. Before the corners count as closed we run each block's shortest bench once at the corners that cross them: slow and cold, fast and hot at low supply, passives against transistors, and the two mixed processes cold at low supply. The corners are in studies/crossings_<tag>.toml, and `make crossings` (studies/crossings.py) runs the unitcap and switch benches on the extracted cells through `signoff sim` and judges the on-resistance against the switch_ron row of the primitive configuration. These runs are outside CI and outside the sign-off.
+The specification's corners pair slow devices with high passives, low supply and heat, and fast devices with low passives, high supply and cold. Before the corners count as closed we run each block's shortest bench once at the corners that cross them: slow and cold, fast and hot at low supply, passives against transistors, and the two mixed processes cold at low supply. The corners are in studies/crossings_<tag>.toml, and `make crossings` (studies/crossings.py) runs the unitcap, switch and cap_array benches on the extracted cells through `signoff sim` and judges the on-resistance and the array's ratio error against the switch_ron and array_ratio rows of the primitive configuration. These runs are outside CI and outside the sign-off.
 
 ## Results
 
-Both tables were printed by `make crossings` in a clean clone at commit 0adf043 on 2026-12-25.
+Both tables were printed by `make crossings` at commit 8abd0c7 on 2026-12-25, in the working tree with no uncommitted source. The switch columns are unchanged from the first run at commit 0adf043. The array columns judge ratio_err_pct, the worst ratio error of the 4-bit array's groups of several units, against the array_ratio row (at most 0.1 %); single_err_pct, the single units' worst, is printed without a row.
 
-sky130A, gate of nfet_01v8_lvt 4 um and pfet_01v8_lvt 8 um, l = 0.35 um, 4 fingers:
+sky130A, gate of nfet_01v8_lvt 4 um and pfet_01v8_lvt 8 um, l = 0.35 um, 4 fingers, and the 4-bit array of 4 x 4 um units:
 
-| Corner | Process, supply, temperature, passives | c_ff | ron_ohm | ron against 5000 |
-|---|---|---|---|---|
-| tt | tt, 1.80 V, 27 C | 36.47 | 950 | meets |
-| ss_cold | ss, 1.62 V, -40 C, high | 42.20 | 2774 | meets |
-| ff_hot_low | ff, 1.62 V, 125 C, low | 31.29 | 1050 | meets |
-| ss_hot_passives_low | ss, 1.62 V, 125 C, low | 31.29 | 1654 | meets |
-| ff_cold_passives_high | ff, 1.98 V, -40 C, high | 42.20 | 538 | meets |
-| sf_cold_low | sf, 1.62 V, -40 C, high | 42.20 | 1710 | meets |
-| fs_cold_low | fs, 1.62 V, -40 C, high | 42.20 | 1442 | meets |
+| Corner | Process, supply, temperature, passives | c_ff | ron_ohm | ron against 5000 | ratio_err_pct | single_err_pct | ratio against 0.1 |
+|---|---|---|---|---|---|---|---|
+| tt | tt, 1.80 V, 27 C | 36.47 | 950 | meets | 0.046 | 0.184 | meets |
+| ss_cold | ss, 1.62 V, -40 C, high | 42.20 | 2774 | meets | 0.040 | 0.159 | meets |
+| ff_hot_low | ff, 1.62 V, 125 C, low | 31.29 | 1050 | meets | 0.054 | 0.215 | meets |
+| ss_hot_passives_low | ss, 1.62 V, 125 C, low | 31.29 | 1654 | meets | 0.054 | 0.215 | meets |
+| ff_cold_passives_high | ff, 1.98 V, -40 C, high | 42.20 | 538 | meets | 0.040 | 0.159 | meets |
+| sf_cold_low | sf, 1.62 V, -40 C, high | 42.20 | 1710 | meets | 0.040 | 0.159 | meets |
+| fs_cold_low | fs, 1.62 V, -40 C, high | 42.20 | 1442 | meets | 0.040 | 0.159 | meets |
 
-ihp-sg13g2, gate of sg13_lv_nmos 4 um and sg13_lv_pmos 8 um, l = 0.13 um, 1 finger:
+ihp-sg13g2, gate of sg13_lv_nmos 4 um and sg13_lv_pmos 8 um, l = 0.13 um, 1 finger, and the 4-bit array of 5 x 5 um units:
 
-| Corner | Process, supply, temperature, passives | c_ff | ron_ohm | ron against 5000 |
-|---|---|---|---|---|
-| tt | tt, 1.20 V, 27 C | 39.45 | 1072 | meets |
-| ss_cold | ss, 1.08 V, -40 C, wcs | 43.19 | 17801 | misses |
-| ff_hot_low | ff, 1.08 V, 125 C, bcs | 35.71 | 695 | meets |
-| ss_hot_passives_low | ss, 1.08 V, 125 C, bcs | 35.71 | 2273 | meets |
-| ff_cold_passives_high | ff, 1.32 V, -40 C, wcs | 43.19 | 505 | meets |
-| sf_cold_low | sf, 1.08 V, -40 C, wcs | 43.19 | 3430 | meets |
-| fs_cold_low | fs, 1.08 V, -40 C, wcs | 43.19 | 3456 | meets |
+| Corner | Process, supply, temperature, passives | c_ff | ron_ohm | ron against 5000 | ratio_err_pct | single_err_pct | ratio against 0.1 |
+|---|---|---|---|---|---|---|---|
+| tt | tt, 1.20 V, 27 C | 39.45 | 1072 | meets | 0.070 | 0.134 | meets |
+| ss_cold | ss, 1.08 V, -40 C, wcs | 43.19 | 17801 | misses | 0.064 | 0.122 | meets |
+| ff_hot_low | ff, 1.08 V, 125 C, bcs | 35.71 | 695 | meets | 0.077 | 0.148 | meets |
+| ss_hot_passives_low | ss, 1.08 V, 125 C, bcs | 35.71 | 2273 | meets | 0.077 | 0.148 | meets |
+| ff_cold_passives_high | ff, 1.32 V, -40 C, wcs | 43.19 | 505 | meets | 0.064 | 0.122 | meets |
+| sf_cold_low | sf, 1.08 V, -40 C, wcs | 43.19 | 3430 | meets | 0.064 | 0.122 | meets |
+| fs_cold_low | fs, 1.08 V, -40 C, wcs | 43.19 | 3456 | meets | 0.064 | 0.122 | meets |
 
-The unit capacitance moves by -14 % and +16 % with the capacitor corners on sky130A and by -9 % and +9 % on SG13G2. The DAC's levels are ratios of units, so this moves only its settling.
+The unit capacitance moves by -14 % and +16 % with the capacitor corners on sky130A and by -9 % and +9 % on SG13G2. The DAC's levels are ratios of units, so this moves only its settling. The array's ratio error depends only on the capacitor corner, because the capacitor model and the extraction scale every unit alike; the array meets its row at every crossing corner, with 0.054 % at worst on sky130A and 0.077 % on SG13G2.
 
 ## The switch when slow and cold
 

@@ -40,9 +40,52 @@ The unit capacitance at tt (unitcap bench, extracted, from the crossing-corner r
 
 The unit sigma by Pelgrom's law is 0.47 %·um / 4.15 um = 0.113 % on sky130A and 1 %·um / 5 um = 0.200 % on SG13G2. The measured sigmas lie 11 % above and 7 % below these, within the standard error of about 11 % of a sigma from 40 samples.
 
+## The capacitor array and the guard ring
+
+Each primitive configuration holds one gilcap_cap_array, the 4-bit proposed array: C(3), C(2) and C(1) of 4, 2 and 1 units, C_T and C_A on TOP, and C_B and C_C on V1, each group with its own bottom-plate port. Its figures below come from `signoff run signoff/primitives_sky130.toml` and `signoff run signoff/primitives_sg13g2.toml` on the working tree at commit 8abd0c7, before the clean-clone CI run of the same commit. Both runs ended in SIGNOFF PASS, with drc, lvs, pex, spec and the three faults of the array.
+
+| Figure | sky130A | ihp-sg13g2 |
+|---|---|---|
+| unit | 4 x 4 um | 5 x 5 um |
+| unit pitch, x and y | 5.48 and 6.465 um | 6.68 and 8.29 um |
+| sites, dummy ring included | 5 rows of 7 | 5 rows of 7 |
+| gilcap_cap_array.area_um2 | 1510.8 | 2461.2 |
+| gilcap_cap_array.wiring_fF | 96.4 | 133.2 |
+
+The x pitch is set by capm.11 on sky130A (capm to unrelated met3, 1.34 um, plus the 0.14 um of met3 round capm) and by TM1.b on SG13G2 (1.64 um between the top plates, which the PCell draws 0.02 um past MIM). The y pitch leaves room for five tracks under the row on sky130A, and on SG13G2 for the TopMetal1 pad of the TopVia1 that ties a dummy's top plate to its bottom plate.
+
+The cap_array bench drives TOP, then V1, with the bottom ports on AC ground and prints each group's capacitance to its top net. At tt, after extraction (the run.log of each signoff run):
+
+| Group | Units | sky130A, fF | ihp-sg13g2, fF |
+|---|---|---|---|
+| C3 | 4 | 144.40 | 155.55 |
+| C2 | 2 | 72.18 | 77.70 |
+| C1 | 1 | 36.13 | 38.93 |
+| CT | 1 | 36.12 | 38.90 |
+| CA | 1 | 36.17 | 38.91 |
+| CB (to V1) | 1 | 36.07 | 38.83 |
+| CC (to V1) | 1 | 36.10 | 38.85 |
+| ratio_err_pct, groups of several units | | 0.046 % | 0.070 % |
+| single_err_pct, single units | | 0.184 % | 0.134 % |
+
+The array_ratio row judges ratio_err_pct at tt against 0.1 %. The 64-unit group of gilcap_dac8 weighs 128 LSB, so 0.1 % there moves the midcode step by 0.13 LSB, a quarter of the DNL limit. A single unit weighs at most 2 LSB, so its 0.2 % is worth 0.004 LSB, and it is printed without a row. The crossing corners give at most 0.054 % on sky130A and 0.077 % on SG13G2 (report "Crossing corners of the primitives").
+
+As a second simulation, `signoff sim signoff/primitives_<tag>.toml cap_array --corner tt --schematic` at commit 8abd0c7 prints 34.445 fF for every single unit and 137.78 fF for C3 on sky130A, and 38.30 fF and 153.20 fF on SG13G2. By hand the schematic unit is 2.0 fF/um2 x (4 + 0.15 um)^2 = 34.4 fF on sky130A and 1.5 fF/um2 x 25 um2 + 0.04 fF/um x 20 um = 38.3 fF on SG13G2. Extraction adds 1.66 fF a unit on sky130A and 0.58 fF on SG13G2.
+
+The placement figures are in the report "Placement of the capacitor array". In common_centroid style every group of two or more units lies 0.5 pitch from the centre of the active sites for N = 4, 8 and 10, all in y, because the edge row of C_T, C_A, C_B and C_C sits above a core that is centred on itself. In row style the worst such group is 1.1 to 6.4 pitches off.
+
+The array's three faults are caught in both configurations: the dummy ring left out (`make check-rings` says "dummy ring"), the guard ring left out ("guard ring"), and the units 0.2 um closer than the rule (drc).
+
+gilcap_guard_ring is a p-tap ring (port VSS) or an n-tap ring over an n-well that fills it (port VDD). sky130A draws tap, licon, li, mcon and met1 with the implant, and SG13G2 places four ptap1 or ntap1 bars with Metal1 patches at the corners, where the PCells stop their Metal1 short. The least sides are 1.21 um on sky130A, 2.34 um for the p ring on SG13G2 and 2.525 um for the n ring, whose n-well must be wide enough for the nBuLay that the deck generates under it to close the hole inside the bars' own. Both rings passed drc and pex at 12 x 8 um in a run of both primitive configurations with them listed. signoff's lvs refused them there with "the schematic holds no device", which it says of any analog cell without devices, so the rings are not listed in the configurations and stay on a 'tool:' row of signoff/pending. The p ring is signed off inside gilcap_cap_array.
+
 ## Known weaknesses
 
 These were found while the cells were drawn and run, and are not fixed yet.
+
+- In the extracted 4-bit array, TOP and V1 are coupled by 0.53 fF on sky130A and 0.65 fF on SG13G2 (the netlists of the runs above). About 0.29 fF of it on sky130A comes from C_C lying right above a C(2) unit: with spare sites there in a trial placement it fell to 0.24 fF (scratch extractions while the array was drawn, not kept). In the DAC this capacitor is in parallel with C_T and C_A whenever D(0) is 1, 1.5 % of a unit.
+- A unit's extracted capacitance depends on its neighbours, by up to 0.1 fF on sky130A (single_err_pct above). Dummies round the array keep the etch surroundings alike, but a unit next to a dummy sees a VSS top plate where an inner unit sees TOP.
+- The ring check (src/gilcap/checks/rings.py) judges only the outer ring of sites, so a whole missing row of dummies is caught only because the next row's plates are not on VSS. It does not compare a dummy's size with the units, takes every VSS-labelled net as VSS, probes a bottom plate at the unit's centre only, and judges the guard ring by its shape and net, not by its width or contacts.
+- The edge row of the 8-bit array holds 5 of its 12 sites, so 7 dummies sit there as spares.
 
 - The gate's PMOS inverter keeps its small size whatever the switch's width, so a wide switch turns its PMOS side on slowly. The DAC's settling bench will show whether this matters.
 - On sky130A the NPC rules npc.4 (NPC to gate) and licon.15 (NPC around a poly contact) are drawn to the kit's published values, but neither Magic's rules nor the KLayout deck that signoff runs checks them.
