@@ -137,6 +137,12 @@ def ihp_pcell(layout, kit, name, **params):
     return cell
 
 
+def cuts(cell, kit, via, x1, y1, x2, y2, size, space):
+    """via_array with a margin, which keeps a box of exactly one cut from rounding to none."""
+    margin = GRID_UM / 10
+    return via_array(cell, kit, via, x1 - margin, y1 - margin, x2 + margin, y2 + margin, size, space)
+
+
 def via(cell, kit, name, x, y):
     """One via centred on (x, y) with square pads on both of its metals; returns the pads."""
     spec = kit.raw["vias"][name]
@@ -162,3 +168,68 @@ def via_pad(kit, name, metal):
 def snap_up(value_um):
     """Round up to the grid, so that a derived size never shrinks."""
     return round(math.ceil(round(value_um / GRID_UM, 6)) * GRID_UM, 6)
+
+
+class PCellDevice:
+    """One PCell variant and its shapes, in the top cell's um once placed."""
+
+    def __init__(self, top, kit, name, **params):
+        self.top = top
+        self.kit = kit
+        self.name = name
+        self.pcell = ihp_pcell(top.layout(), kit, name, **params)
+        self.dx = 0.0
+        self.dy = 0.0
+        activ = self.bbox("Activ")
+        if activ is None:
+            raise LayoutError(f"the {name} PCell drew no Activ")
+        self.origin = activ
+
+    def _region(self, layer):
+        layout = self.top.layout()
+        index = layout.find_layer(*self.kit.layer(layer))
+        if index is None:
+            return db.Region()
+        return db.Region(self.pcell.begin_shapes_rec(index)).merged()
+
+    def boxes(self, layer):
+        scale = self.top.layout().dbu
+        found = []
+        for polygon in self._region(layer).each():
+            shape = polygon.bbox()
+            found.append((snap(shape.left * scale + self.dx), snap(shape.bottom * scale + self.dy),
+                          snap(shape.right * scale + self.dx), snap(shape.top * scale + self.dy)))
+        return sorted(found)
+
+    def bbox(self, layer):
+        shapes = self.boxes(layer)
+        if not shapes:
+            return None
+        return (min(s[0] for s in shapes), min(s[1] for s in shapes),
+                max(s[2] for s in shapes), max(s[3] for s in shapes))
+
+    def place(self, left, bottom):
+        """Insert the PCell with its Activ's lower left corner at (left, bottom)."""
+        self.dx = snap(left - self.origin[0])
+        self.dy = snap(bottom - self.origin[1])
+        layout = self.top.layout()
+        shift = db.Trans(int(round(self.dx / layout.dbu)), int(round(self.dy / layout.dbu)))
+        self.top.insert(db.CellInstArray(self.pcell.cell_index(), shift))
+
+    @property
+    def height(self):
+        return self.origin[3] - self.origin[1]
+
+    def strips(self):
+        """Source and drain Metal1, left to right, each checked to hold contacts."""
+        contacts = self.boxes("Cont")
+        strips = self.boxes("Metal1")
+        for strip in strips:
+            if not any(strip[0] <= c[0] and c[2] <= strip[2] and strip[1] <= c[1] and c[3] <= strip[3]
+                       for c in contacts):
+                raise LayoutError(f"the {self.name} PCell drew a source or drain without contacts; "
+                                  "a finger under 0.3 um must be a multiple of 10 nm")
+        return strips
+
+    def gates(self):
+        return self.boxes("GatPoly")

@@ -4,8 +4,7 @@ import math
 
 import klayout.db as db
 
-from .common import GRID_UM, LayoutError, box, dbu, new_cell, new_layout, port, rect, snap, via_array
-from .switch_sg13g2 import _Device
+from .common import GRID_UM, LayoutError, PCellDevice, box, cuts, dbu, new_cell, new_layout, port, rect, snap
 
 KINDS = ("p", "n")
 CELLS = {"p": "gilcap_guard_ring", "n": "gilcap_guard_ring_n"}
@@ -109,21 +108,15 @@ def _frame(cell, kit, layer, x1, y1, x2, y2, band):
 
 # sky130A: our own tap, licon, li, mcon and met1
 
-def _cuts(cell, kit, via, x1, y1, x2, y2, size, space):
-    # via_array counts on floats; the margin keeps a box of exactly one cut from rounding to none
-    margin = GRID_UM / 10
-    return via_array(cell, kit, via, x1 - margin, y1 - margin, x2 + margin, y2 + margin, size, space)
-
-
-def _sky130_cuts(cell, kit, via, width, height, band, size, space, end):
+def _sky130cuts(cell, kit, via, width, height, band, size, space, end):
     """One row of cuts down the middle of each side. The bottom and top rows keep `end` from the
     outer corners, and the side columns keep `space` from those rows."""
     inset = snap((band - size) / 2)
     for y in (inset, height - inset - size):
-        _cuts(cell, kit, via, end, y, width - end, y + size, size, space)
+        cuts(cell, kit, via, end, y, width - end, y + size, size, space)
     reach = inset + size + space
     for x in (inset, width - inset - size):
-        _cuts(cell, kit, via, x, reach, x + size, height - reach, size, space)
+        cuts(cell, kit, via, x, reach, x + size, height - reach, size, space)
 
 
 def _sky130_bars(cell, kit, width, height, band):
@@ -133,14 +126,14 @@ def _sky130_bars(cell, kit, width, height, band):
 def _sky130_contacts(cell, kit, width, height, band):
     # licon.7 wants 0.12 um of tap on two opposite sides of a contact, so the end rows keep that from the corners
     rule = kit.rule
-    _sky130_cuts(cell, kit, "licon", width, height, band, rule("licon.1"), rule("licon.2"), rule("licon.7"))
+    _sky130cuts(cell, kit, "licon", width, height, band, rule("licon.1"), rule("licon.2"), rule("licon.7"))
 
 
 def _sky130_straps(cell, kit, width, height, band):
     rule = kit.rule
     metal = _data(kit)["metal"]
     _frame(cell, kit, "li", 0, 0, width, height, band)
-    _sky130_cuts(cell, kit, "mcon", width, height, band, rule("ct.1"), rule("ct.2"), rule("m1.5"))
+    _sky130cuts(cell, kit, "mcon", width, height, band, rule("ct.1"), rule("ct.2"), rule("m1.5"))
     _frame(cell, kit, metal, 0, 0, width, height, band)
 
 
@@ -175,8 +168,8 @@ def _um(value):
 def _bar(cell, kit, kind, length, band, vertical):
     name = _data(kit)["pcell"][kind]
     if vertical:
-        return _Device(cell, kit, name, w=_um(band), l=_um(length))
-    return _Device(cell, kit, name, w=_um(length), l=_um(band))
+        return PCellDevice(cell, kit, name, w=_um(band), l=_um(length))
+    return PCellDevice(cell, kit, name, w=_um(length), l=_um(band))
 
 
 def _sg13g2_metal_inset(kit, kind):

@@ -1,11 +1,8 @@
 """gilcap_switch on ihp-sg13g2, placed from the kit's SG13_dev PCells."""
 
 import json
-import math
 
-import klayout.db as db
-
-from .common import GRID_UM, LayoutError, box, ihp_pcell, port, snap
+from .common import LayoutError, PCellDevice, box, port, snap, snap_up
 
 
 # SG13_dev PCell of each device model the generator can place
@@ -24,13 +21,8 @@ def _um(value):
     return f"{value:g}u"
 
 
-def _up(value):
-    """Round up to the grid, so that a derived spacing never shrinks."""
-    return round(math.ceil(round(value / GRID_UM, 6)) * GRID_UM, 6)
-
-
 def _down(value):
-    return -_up(-value)
+    return -snap_up(-value)
 
 
 def _pcell_limit(kit, *keys):
@@ -51,71 +43,6 @@ def _via_column(cell, kit, x, y1, y2):
     for index in range(count):
         y = start + index * pitch
         box(cell, kit, "Via1", x - size / 2, y, x + size / 2, y + size)
-
-
-class _Device:
-    """One PCell variant and its shapes, in the top cell's um once placed."""
-
-    def __init__(self, top, kit, name, **params):
-        self.top = top
-        self.kit = kit
-        self.name = name
-        self.pcell = ihp_pcell(top.layout(), kit, name, **params)
-        self.dx = 0.0
-        self.dy = 0.0
-        activ = self.bbox("Activ")
-        if activ is None:
-            raise LayoutError(f"the {name} PCell drew no Activ")
-        self.origin = activ
-
-    def _region(self, layer):
-        layout = self.top.layout()
-        index = layout.find_layer(*self.kit.layer(layer))
-        if index is None:
-            return db.Region()
-        return db.Region(self.pcell.begin_shapes_rec(index)).merged()
-
-    def boxes(self, layer):
-        scale = self.top.layout().dbu
-        found = []
-        for polygon in self._region(layer).each():
-            shape = polygon.bbox()
-            found.append((snap(shape.left * scale + self.dx), snap(shape.bottom * scale + self.dy),
-                          snap(shape.right * scale + self.dx), snap(shape.top * scale + self.dy)))
-        return sorted(found)
-
-    def bbox(self, layer):
-        shapes = self.boxes(layer)
-        if not shapes:
-            return None
-        return (min(s[0] for s in shapes), min(s[1] for s in shapes),
-                max(s[2] for s in shapes), max(s[3] for s in shapes))
-
-    def place(self, left, bottom):
-        """Insert the PCell with its Activ's lower left corner at (left, bottom)."""
-        self.dx = snap(left - self.origin[0])
-        self.dy = snap(bottom - self.origin[1])
-        layout = self.top.layout()
-        shift = db.Trans(int(round(self.dx / layout.dbu)), int(round(self.dy / layout.dbu)))
-        self.top.insert(db.CellInstArray(self.pcell.cell_index(), shift))
-
-    @property
-    def height(self):
-        return self.origin[3] - self.origin[1]
-
-    def strips(self):
-        """Source and drain Metal1, left to right, each checked to hold contacts."""
-        contacts = self.boxes("Cont")
-        strips = self.boxes("Metal1")
-        for strip in strips:
-            if not any(strip[0] <= c[0] and c[2] <= strip[2] and strip[1] <= c[1] and c[3] <= strip[3]
-                       for c in contacts):
-                raise LayoutError(f"the {self.name} PCell drew a source or drain without contacts; "
-                                  "a finger under 0.3 um must be a multiple of 10 nm")
-        return strips
-
-    def gates(self):
-        return self.boxes("GatPoly")
 
 
 def _centre(shape):
@@ -181,14 +108,14 @@ def _split(cell, kit, n_columns, p_columns, n_span, p_span):
     a_track = (middle + gap / 2, middle + gap / 2 + track)
 
     # straps that stay in their row reach away from the channel for area (M1.d)
-    length = max(n_span[1] - n_span[0], _up(rule("M1.d") / (2 * strap_half)))
+    length = max(n_span[1] - n_span[0], snap_up(rule("M1.d") / (2 * strap_half)))
     for x in n_columns[0::2]:
         box(cell, kit, "Metal1", x - strap_half, n_span[1] - length, x + strap_half, n_span[1])
         _via_column(cell, kit, x, n_span[0] + inset, n_span[1] - inset)
     for x in n_columns[1::2]:
         box(cell, kit, "Metal1", x - strap_half, n_span[0], x + strap_half, b_track[1] + rule("V1.c1"))
         _via_column(cell, kit, x, b_track[0] + rule("Mn.c"), b_track[1] - rule("Mn.c"))
-    length = max(p_span[1] - p_span[0], _up(rule("M1.d") / (2 * strap_half)))
+    length = max(p_span[1] - p_span[0], snap_up(rule("M1.d") / (2 * strap_half)))
     for x in p_columns[1::2]:
         box(cell, kit, "Metal1", x - strap_half, p_span[0], x + strap_half, p_span[0] + length)
         _via_column(cell, kit, x, p_span[0] + inset, p_span[1] - inset)
@@ -221,12 +148,12 @@ def draw(cell, kit, wn, wp, l, fingers):
     strap_half = rule("V1.a") / 2 + rule("V1.c")
     via_span = rule("V1.a") + 2 * max(rule("Mn.c1"), rule("V1.c1"))
 
-    nmos = _Device(cell, kit, _pcell_name(switch["nmos"]), w=_um(wn), l=_um(l), ng=fingers)
-    pmos = _Device(cell, kit, _pcell_name(switch["pmos"]), w=_um(wp), l=_um(l), ng=fingers)
-    inverter_n = _Device(cell, kit, _pcell_name(kit.devices["nmos"]), w=_um(switch["inverter_wn"]),
-                         l=_um(switch["inverter_l"]), ng=1)
-    inverter_p = _Device(cell, kit, _pcell_name(kit.devices["pmos"]), w=_um(switch["inverter_wp"]),
-                         l=_um(switch["inverter_l"]), ng=1)
+    nmos = PCellDevice(cell, kit, _pcell_name(switch["nmos"]), w=_um(wn), l=_um(l), ng=fingers)
+    pmos = PCellDevice(cell, kit, _pcell_name(switch["pmos"]), w=_um(wp), l=_um(l), ng=fingers)
+    inverter_n = PCellDevice(cell, kit, _pcell_name(kit.devices["nmos"]), w=_um(switch["inverter_wn"]),
+                             l=_um(switch["inverter_l"]), ng=1)
+    inverter_p = PCellDevice(cell, kit, _pcell_name(kit.devices["pmos"]), w=_um(switch["inverter_wp"]),
+                             l=_um(switch["inverter_l"]), ng=1)
 
     # gate poly beyond Activ, as the PCells draw it
     def reach_up(device):
@@ -247,7 +174,7 @@ def draw(cell, kit, wn, wp, l, fingers):
         n_reach = _span(nmos.strips(), via_span, upward=True)[1] - nmos.origin[3]
         p_reach = pmos.origin[1] - _span(pmos.strips(), via_span, upward=False)[0]
         p_row = max(p_row, n_reach + _tracks(kit)[2] + p_reach)
-    p_row = _up(p_row)
+    p_row = snap_up(p_row)
     en_b_bar = p_row - below_pmos - poly_pad
     if min(en_bar, p_row - en_b_bar - poly_pad) + rule("Cnt.d") < rule("Cnt.e"):
         raise LayoutError("the gate contacts are too close to Activ")
@@ -261,11 +188,11 @@ def draw(cell, kit, wn, wp, l, fingers):
 
     # EN_B poly contact just clear of the last strap, then the inverter
     last_strap = max(n_columns[-1], p_columns[-1]) + strap_half
-    en_b_contact = _up(last_strap + rule("M1.b") + rule("M1.c1"))
+    en_b_contact = snap_up(last_strap + rule("M1.b") + rule("M1.c1"))
     en_b_pad_right = en_b_contact + rule("Cnt.a") + rule("Cnt.d")
     gate_offset = inverter_n.gates()[0][0] - inverter_n.origin[0]
     tg_right = max(nmos.bbox("Activ")[2], pmos.bbox("Activ")[2])
-    x_inverter = _up(max(tg_right + rule("Act.b"), en_b_pad_right + rule("Gat.b") - gate_offset))
+    x_inverter = snap_up(max(tg_right + rule("Act.b"), en_b_pad_right + rule("Gat.b") - gate_offset))
     inverter_n.place(x_inverter, -inverter_n.height)
     inverter_p.place(x_inverter, p_row)
     inverter_gate = inverter_n.gates()[0]
@@ -283,7 +210,7 @@ def draw(cell, kit, wn, wp, l, fingers):
         a_bus, b_bus = _split(cell, kit, n_columns, p_columns, n_span, p_span)
 
     # EN poly: TG NMOS gates, the inverter's gate column and a contact east of it
-    en_contact = _up(max(inverter_gate[2], drain_n[2] + rule("M1.b") + rule("M1.c1")))
+    en_contact = snap_up(max(inverter_gate[2], drain_n[2] + rule("M1.b") + rule("M1.c1")))
     for gate in nmos.gates():
         if gate[3] < en_bar:
             box(cell, kit, "GatPoly", gate[0], gate[3], gate[2], en_bar)
@@ -293,7 +220,7 @@ def draw(cell, kit, wn, wp, l, fingers):
     en_y = en_bar + rule("Cnt.d")
     box(cell, kit, "Cont", en_contact, en_y, en_contact + rule("Cnt.a"), en_y + rule("Cnt.a"))
     pad_height = rule("Cnt.a") + 2 * rule("M1.c1")
-    pad_length = _up(max(pad_height, rule("M1.d") / pad_height))
+    pad_length = snap_up(max(pad_height, rule("M1.d") / pad_height))
     en_pad = (en_contact - rule("M1.c1"), en_y - rule("M1.c1"),
               en_contact - rule("M1.c1") + pad_length, en_y - rule("M1.c1") + pad_height)
     if en_pad[1] - max(s[3] for s in n_strips + [source_n]) < rule("M1.b"):
@@ -317,11 +244,11 @@ def draw(cell, kit, wn, wp, l, fingers):
 
     # taps across the cell, ptap1 under the NMOS row and ntap1 over the PMOS row
     left = 0
-    right = _up(max(en_pad[2], inverter_n.bbox("Activ")[2], inverter_p.bbox("Activ")[2]))
-    tap_height = _up(max(_pcell_limit(kit, "ptap1_minLW", "ntap1_minLW"), rule("NBL.a") - 2 * rule("NW.e")))
+    right = snap_up(max(en_pad[2], inverter_n.bbox("Activ")[2], inverter_p.bbox("Activ")[2]))
+    tap_height = snap_up(max(_pcell_limit(kit, "ptap1_minLW", "ntap1_minLW"), rule("NBL.a") - 2 * rule("NW.e")))
     n_bottom = min(nmos.bbox("Activ")[1], inverter_n.bbox("Activ")[1])
     n_gate_bottom = min(g[1] for g in nmos.gates() + inverter_n.gates())
-    ptap = _Device(cell, kit, "ptap1", w=_um(right - left), l=_um(tap_height))
+    ptap = PCellDevice(cell, kit, "ptap1", w=_um(right - left), l=_um(tap_height))
     ptap_select = ptap.origin[1] - ptap.bbox("pSD")[1]
     metal = cell.dbbox(cell.layout().find_layer(*kit.layer("Metal1")))
     ptap_metal = ptap.origin[3] - ptap.bbox("Metal1")[3]
@@ -332,9 +259,9 @@ def draw(cell, kit, wn, wp, l, fingers):
     p_top = max(pmos.bbox("Activ")[3], inverter_p.bbox("Activ")[3])
     p_gate_top = max(g[3] for g in pmos.gates() + inverter_p.gates())
     select_top = max(s[3] for s in select)
-    ntap = _Device(cell, kit, "ntap1", w=_um(right - left), l=_um(tap_height))
+    ntap = PCellDevice(cell, kit, "ntap1", w=_um(right - left), l=_um(tap_height))
     ntap_metal = ntap.bbox("Metal1")[1] - ntap.origin[1]
-    ntap_bottom = _up(max(select_top + rule("pSD.d1"), p_gate_top + rule("Gat.d"), p_top + rule("Act.b"),
+    ntap_bottom = snap_up(max(select_top + rule("pSD.d1"), p_gate_top + rule("Gat.d"), p_top + rule("Act.b"),
                           metal.top + rule("M1.b") - ntap_metal))
     ntap.place(left, ntap_bottom)
     box(cell, kit, "NWell", left - rule("NW.c"), p_row - rule("NW.c"),

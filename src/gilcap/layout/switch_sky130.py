@@ -4,13 +4,7 @@ import math
 
 import klayout.db as db
 
-from .common import GRID_UM, LayoutError, box, port, snap, via_array
-
-
-def _cuts(cell, kit, via, x1, y1, x2, y2, size, space):
-    # via_array counts on floats; the margin keeps a box of exactly one cut from rounding to none
-    margin = GRID_UM / 10
-    return via_array(cell, kit, via, x1 - margin, y1 - margin, x2 + margin, y2 + margin, size, space)
+from .common import GRID_UM, LayoutError, box, cuts, port, snap
 
 
 def _length_for_area(area, width):
@@ -147,8 +141,8 @@ def draw(cell, kit, wn, wp, l, fingers):
 
     # source and drain columns of the transmission gate, A and B alternating
     def contacts(x, y1, y2):
-        _cuts(cell, kit, "licon", x, y1 + diff_enclosure, x + contact, y2 - diff_enclosure, contact, contact_space)
-        _cuts(cell, kit, "mcon", x, y1 + diff_enclosure, x + mcon, y2 - diff_enclosure, mcon, mcon_space)
+        cuts(cell, kit, "licon", x, y1 + diff_enclosure, x + contact, y2 - diff_enclosure, contact, contact_space)
+        cuts(cell, kit, "mcon", x, y1 + diff_enclosure, x + mcon, y2 - diff_enclosure, mcon, mcon_space)
 
     p_finger_top = snap(p_bottom + finger_wp)
     for index, x in enumerate(columns):
@@ -195,11 +189,11 @@ def draw(cell, kit, wn, wp, l, fingers):
             (ptap_bottom, ptap_top, vss_contact, vss_bottom, vss_top),
             (ntap_bottom, ntap_top, vdd_contact, vdd_bottom, vdd_top)):
         box(cell, kit, "tap", left, tap_bottom, right, tap_top)
-        _cuts(cell, kit, "licon", left + tap_end, contact_y, right - tap_end, contact_y + contact,
+        cuts(cell, kit, "licon", left + tap_end, contact_y, right - tap_end, contact_y + contact,
               contact, contact_space)
         box(cell, kit, "li", left + tap_end - li_enclosure, contact_y, right - tap_end + li_enclosure,
             contact_y + contact)
-        _cuts(cell, kit, "mcon", left + m1_end, contact_y, right - m1_end, contact_y + mcon, mcon, mcon_space)
+        cuts(cell, kit, "mcon", left + m1_end, contact_y, right - m1_end, contact_y + mcon, mcon, mcon_space)
         box(cell, kit, "met1", left, rail_bottom, right, rail_top)
 
     # threshold marker over the transmission gate, clear of the inverter
