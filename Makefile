@@ -19,7 +19,7 @@ PYTHON := $(VENV)/bin/python
 RUN := PYTHONPATH=$(CURDIR)/src $(PYTHON)
 export PYTHONDONTWRITEBYTECODE := 1
 
-.PHONY: all venv gds spice views check-rings signoff test pytest crossings study placement clean
+.PHONY: all venv gds spice views check-rings lvs-klayout signoff test pytest crossings study placement clean
 
 all: signoff
 
@@ -57,6 +57,14 @@ check-rings:
 	done; \
 	if [ -n "$$failed" ]; then echo "check-rings failed:$$failed"; exit 1; fi
 
+# The kit's KLayout LVS deck on every SG13G2 primitive in build/sg13g2/, one run folder a cell under
+# build/lvs_klayout/. Like check-rings it builds nothing, so run `make views` first. We run this deck
+# on ihp-sg13g2 only: KIT=sky130A fails with a message instead of passing, and an unset KIT means SG13G2.
+lvs-klayout:
+	@kit=$(if $(KIT),$(KIT),ihp-sg13g2); \
+	tag=$$($(RUN) -m gilcap.kits tag $$kit) || exit 2; \
+	$(RUN) -m gilcap.checks.klayout_lvs $$kit build/$$tag build/lvs_klayout
+
 # Every configuration of the selected kits is run, and the target fails after the last one if any failed.
 signoff: views
 	@failed=""; for kit in $(SELECTED); do \
@@ -81,8 +89,10 @@ placement: venv
 pytest: venv
 	$(PYTHON) -m pytest -q
 
+# signoff, then the checks that SG13G2 needs besides it, on the views that signoff has just built
 test: pytest
 	@status=0; $(MAKE) --no-print-directory signoff KIT= || status=$$?; \
+	echo "== make lvs-klayout KIT=ihp-sg13g2"; $(MAKE) --no-print-directory lvs-klayout KIT=ihp-sg13g2 || status=$$?; \
 	echo "== signoff/pending"; cat signoff/pending; \
 	exit $$status
 
