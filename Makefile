@@ -19,7 +19,7 @@ PYTHON := $(VENV)/bin/python
 RUN := PYTHONPATH=$(CURDIR)/src $(PYTHON)
 export PYTHONDONTWRITEBYTECODE := 1
 
-.PHONY: all venv gds spice views check-rings lvs-klayout signoff test pytest crossings study placement clean
+.PHONY: all venv gds spice views check-rings lvs-klayout ihp-rules signoff test pytest crossings study placement clean
 
 all: signoff
 
@@ -65,6 +65,14 @@ lvs-klayout:
 	tag=$$($(RUN) -m gilcap.kits tag $$kit) || exit 2; \
 	$(RUN) -m gilcap.checks.klayout_lvs $$kit build/$$tag build/lvs_klayout
 
+# LU.b and the space beside wide metal lines on every SG13G2 GDS already in build/. Like check-rings
+# it builds nothing and installs nothing.
+ihp-rules:
+	@tag=$$($(RUN) -m gilcap.kits tag ihp-sg13g2) || exit 2; \
+	files=$$(ls build/$$tag/gds/*.gds 2>/dev/null); \
+	if [ -z "$$files" ]; then echo "ihp-rules: no GDS in build/$$tag/gds"; exit 1; fi; \
+	$(RUN) -m gilcap.checks.ihp_rules $$files
+
 # Every configuration of the selected kits is run, and the target fails after the last one if any failed.
 signoff: views
 	@failed=""; for kit in $(SELECTED); do \
@@ -93,6 +101,7 @@ pytest: venv
 test: pytest
 	@status=0; $(MAKE) --no-print-directory signoff KIT= || status=$$?; \
 	echo "== make lvs-klayout KIT=ihp-sg13g2"; $(MAKE) --no-print-directory lvs-klayout KIT=ihp-sg13g2 || status=$$?; \
+	echo "== make ihp-rules"; $(MAKE) --no-print-directory ihp-rules || status=$$?; \
 	echo "== signoff/pending"; cat signoff/pending; \
 	exit $$status
 
