@@ -9,9 +9,11 @@ import sys
 from pathlib import Path
 
 from .kits import KitError, load_kit
-from .layout import LayoutError, gilcap_cap_array, gilcap_guard_ring, gilcap_mim_unit, gilcap_switch
+from .layout import (LayoutError, gilcap_cap_array, gilcap_diffpair, gilcap_guard_ring, gilcap_mim_unit,
+                     gilcap_mirror, gilcap_switch)
 from .layout.placement import proposed_groups
-from .netlist import render_cap_array, render_guard_ring, render_mim_unit, render_switch
+from .netlist import (render_cap_array, render_diffpair, render_guard_ring, render_mim_unit, render_mirror,
+                      render_switch)
 
 
 def primitives(kit):
@@ -21,6 +23,10 @@ def primitives(kit):
     args = (switch["wn"], switch["wp"], switch["l"], switch["fingers"])
     ring = (kit.primitives["guard_ring"]["width"], kit.primitives["guard_ring"]["height"])
     groups = proposed_groups(kit.primitives["cap_array"]["bits"])
+    pair = kit.primitives["diffpair"]
+    pair = (pair["w"], pair["l"], pair["fingers"])
+    mirror = kit.primitives["mirror"]
+    mirror = (mirror["w"], mirror["l"], mirror["ratio"], mirror["fingers"])
     return [
         ("gilcap_mim_unit", lambda: gilcap_mim_unit(kit, side), lambda: render_mim_unit(kit, side)),
         ("gilcap_switch", lambda: gilcap_switch(kit, *args), lambda: render_switch(kit, *args)),
@@ -28,6 +34,8 @@ def primitives(kit):
         ("gilcap_guard_ring_n", lambda: gilcap_guard_ring(kit, *ring, "n"), lambda: render_guard_ring(kit, "n")),
         ("gilcap_cap_array", lambda: gilcap_cap_array(kit, groups, unit=side),
          lambda: render_cap_array(kit, groups, "common_centroid", side)),
+        ("gilcap_diffpair", lambda: gilcap_diffpair(kit, *pair), lambda: render_diffpair(kit, *pair)),
+        ("gilcap_mirror", lambda: gilcap_mirror(kit, *mirror), lambda: render_mirror(kit, *mirror)),
     ]
 
 

@@ -4,6 +4,7 @@ from pathlib import Path
 
 import jinja2
 
+from ..layout.common import snap
 from ..layout.guard_ring import CELLS, PORTS, check_kind
 
 
@@ -43,6 +44,20 @@ def render_switch(kit, wn, wp, l, fingers):
                   finger_wn=wn / fingers, finger_wp=wp / fingers, gate_nmos=switch["nmos"],
                   gate_pmos=switch["pmos"], inverter_wn=switch["inverter_wn"],
                   inverter_wp=switch["inverter_wp"], inverter_l=switch["inverter_l"])
+
+
+def render_diffpair(kit, w, l, fingers):
+    from ..layout.diffpair import check_params
+
+    check_params(kit, w, l, fingers)
+    return render("gilcap_diffpair", kit, l=l, fingers=fingers, finger_w=snap(w / fingers))
+
+
+def render_mirror(kit, w, l, ratio, fingers):
+    from ..layout.mirror import check_params
+
+    check_params(kit, w, l, ratio, fingers)
+    return render("gilcap_mirror", kit, l=l, ratio=ratio, fingers=fingers, finger_w=snap(w / fingers))
 
 
 def render_guard_ring(kit, kind="p", name=None):

@@ -1,0 +1,135 @@
+"""One row of the kit's core nmos in 2-finger units, a dummy gate at each end, as the pair and the mirror draw it."""
+
+import math
+from dataclasses import dataclass
+
+import klayout.db as db
+
+from .common import LayoutError, dbu, snap, snap_up
+from .guard_ring import gilcap_guard_ring, ring_band_um, ring_clearance_um
+
+DUMMY = "D"
+
+
+@dataclass(frozen=True)
+class Row:
+    """Nets of a row, west to east. Each unit is source, gate, drain, gate, source, and neighbours
+    share their source column. The lower gate net leaves west on a bus under the row, the upper one
+    east on a bus over it. Columns of `down` join a first-metal bus under the row, and each net of
+    `up` has a second-metal bus over the row, nearest first."""
+
+    units: tuple
+    gates: tuple
+    devices: tuple
+    columns: tuple
+    lower: str
+    upper: str | None
+    down: str
+    up: tuple
+    body: str
+
+
+def build_row(units, gate, drain, source, body, upper=None):
+    """The row of `units` (device names), with `gate` and `drain` nets by device, one source net,
+    and dummies on the body net with both their diffusions on the source net."""
+    gates = [body]
+    devices = [DUMMY]
+    columns = [source, source]
+    for unit in units:
+        gates += [gate[unit]] * 2
+        devices += [unit] * 2
+        columns += [drain[unit], source]
+    gates.append(body)
+    devices.append(DUMMY)
+    columns.append(source)
+    lower = next(net for net in gates[1:-1] if net != upper)
+    # a drain that is also the lower gate (a diode) takes the nearest bus, which its riser reaches
+    up = tuple(sorted(dict.fromkeys(drain[unit] for unit in units), key=lambda net: net != lower))
+    return Row(tuple(units), tuple(gates), tuple(devices), tuple(columns), lower, upper, source, up, body)
+
+
+def limits(kit):
+    try:
+        return kit.raw["nmos"]
+    except KeyError:
+        raise LayoutError(f"{kit.name} has no [nmos] table") from None
+
+
+def check_length(cell, name, value):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise LayoutError(f"{cell} {name} must be a finite number of um, got {value!r}")
+    if value <= 0:
+        raise LayoutError(f"{cell} {name} must be positive, got {value} um")
+
+
+def check_count(cell, name, value, least):
+    if isinstance(value, bool) or not isinstance(value, int) or value < least:
+        raise LayoutError(f"{cell} {name} must be a whole number of at least {least}, got {value!r}")
+
+
+def check_sizes(kit, cell, w, l, fingers):
+    """Length and finger width (w over fingers) against the kit's core nmos and the grid."""
+    nmos = limits(kit)
+    if l < nmos["l_min"]:
+        raise LayoutError(f"{cell} l {l} um is under the {kit.name} minimum of {nmos['l_min']} um")
+    if l > nmos["l_max"]:
+        raise LayoutError(f"{cell} l {l} um is over the {kit.name} maximum of {nmos['l_max']} um")
+    if abs(snap(l) - l) > 1e-9:
+        raise LayoutError(f"{cell} l {l} um is off the 0.005 um grid")
+
+    finger = w / fingers
+    if finger < nmos["w_min"]:
+        raise LayoutError(f"{cell} w {w} um over {fingers} fingers gives {finger:g} um a finger, "
+                          f"under the {kit.name} minimum of {nmos['w_min']} um")
+    if finger > nmos["w_max"]:
+        raise LayoutError(f"{cell} w {w} um over {fingers} fingers gives {finger:g} um a finger, "
+                          f"over the {kit.name} maximum of {nmos['w_max']} um")
+    if abs(snap(finger) - finger) > 1e-9:
+        raise LayoutError(f"{cell} w {w} um over {fingers} fingers is off the 0.005 um grid")
+    narrow_grid = nmos.get("w_narrow_grid")
+    if narrow_grid and finger < nmos["w_narrow"]:
+        steps = finger / narrow_grid
+        if abs(steps - round(steps)) > 1e-6:
+            raise LayoutError(f"{cell} finger of {finger:g} um is under {nmos['w_narrow']} um "
+                              f"and off the {narrow_grid} um grid of {kit.name}")
+
+
+def draw_row(cell, kit, row, finger, l):
+    """Draw the row, its routing and its guard ring, with the ring's lower-left corner on the origin.
+    Returns {net: (metal, box)} for the ports."""
+    if kit.tag == "sky130":
+        from .mos_row_sky130 import draw
+    else:
+        from .mos_row_sg13g2 import draw
+    terminals, tie = draw(cell, kit, row, snap(finger), snap(l))
+    ring = place_ring(cell, kit)
+    tie(ring)
+    terminals[row.body] = (kit.raw["guard_ring"]["metal"], ring["south"])
+
+    x1, y1, _, _ = ring["outer"]
+    cell.transform(db.Trans(-dbu(x1), -dbu(y1)))
+    return {net: (metal, (snap(a - x1), snap(b - y1), snap(c - x1), snap(d - y1)))
+            for net, (metal, (a, b, c, d)) in terminals.items()}
+
+
+def place_ring(cell, kit):
+    """A p-tap guard ring round everything drawn so far, at the ring's clearance. Returns its outer
+    box, band width and the straight of its first metal along the south side."""
+    band = ring_band_um(kit, "p")
+    clearance = ring_clearance_um(kit, "p")
+    extent = cell.dbbox()
+    x1 = -snap_up(-(extent.left - clearance - band))
+    y1 = -snap_up(-(extent.bottom - clearance - band))
+    x2 = snap_up(extent.right + clearance + band)
+    y2 = snap_up(extent.top + clearance + band)
+    ring = gilcap_guard_ring(kit, snap(x2 - x1), snap(y2 - y1), "p", layout=cell.layout(),
+                             name=f"ring_of_{cell.name}")
+    cell.insert(db.CellInstArray(ring.cell_index(), db.Trans(dbu(x1), dbu(y1))))
+
+    layout = cell.layout()
+    metal = db.Region(ring.begin_shapes_rec(layout.layer(*kit.layer(kit.raw["guard_ring"]["metal"]))))
+    metal.move(dbu(x1), dbu(y1))
+    south = (metal & db.Region(db.Box(dbu(x1 + band), dbu(y1), dbu(x2 - band), dbu(y1 + band)))).bbox()
+    scale = layout.dbu
+    south = (south.left * scale, south.bottom * scale, south.right * scale, south.top * scale)
+    return {"outer": (x1, y1, x2, y2), "band": band, "south": tuple(snap(value) for value in south)}
