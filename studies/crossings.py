@@ -14,7 +14,8 @@ from pathlib import Path
 from gilcap.kits import load_kit
 from gilcap.simreport import SimReportError, parse_sim, verdict, worst_over_corners
 
-BENCHES = {"unitcap": "c_ff", "switch": "ron_ohm", "cap_array": "ratio_err_pct"}
+BENCHES = {"unitcap": "c_ff", "switch": "ron_ohm", "cap_array": "ratio_err_pct", "diffpair": "vos_mv",
+           "mirror": "ratio_err_pct"}
 
 
 def main(argv):
@@ -57,7 +58,25 @@ def main(argv):
     print(f"\nWorst on-resistance {ron:.0f} ohm at {corner} against {limit:g}.")
     corner, ratio = worst_over_corners(figures, "cap_array", "ratio_err_pct", corners)
     print(f"Worst ratio error {ratio:.3f} % at {corner} against {ratio_limit:g}.")
-    print(f"{misses} of {2 * len(corners)} judgements miss their rows.")
+
+    # with no mismatch the pair's offset is its systematic part, and the mirror's error too
+    low, high = limits_of(rows, "mirror.ratio_err_pct")
+    print("\n| Corner | pair vos_mv | pair gm_us | mirror ratio_err_pct | mirror |")
+    print("|---|---|---|---|---|")
+    for corner in corners:
+        pair = figures[("diffpair", corner)]
+        error = figures[("mirror", corner)]["ratio_err_pct"]
+        judged = "meets" if low <= error <= high else "misses"
+        misses += judged == "misses"
+        print(f"| {corner} | {pair['vos_mv']:+.3f} | {pair['gm_us']:.1f} | {error:+.2f} | {judged} |")
+    print(f"\n{misses} of {3 * len(corners)} judgements miss their rows.")
+
+
+def limits_of(rows, figure):
+    for row in rows:
+        if row["figure"] == figure:
+            return row["min"], row["max"]
+    sys.exit(f"no row on {figure}")
 
 
 if __name__ == "__main__":
