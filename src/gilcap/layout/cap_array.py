@@ -11,7 +11,7 @@ from dataclasses import dataclass
 import klayout.db as db
 
 from .common import box, dbu, ihp_pcell, new_cell, port, snap, snap_up, via, via_array, via_pad
-from .guard_ring import gilcap_guard_ring, ring_band_um, ring_clearance_um
+from .guard_ring import gilcap_guard_ring, ring_band_um, ring_clearance_um, south_straight
 from .mim import check_side
 from .placement import TOP, check_groups, check_style, place
 
@@ -349,15 +349,7 @@ def _guard_ring(cell, kit, frame, buses, exits):
     ring = gilcap_guard_ring(kit, snap(x2 - x1), snap(y2 - y1), "p", layout=cell.layout(),
                              name=f"ring_of_{cell.name}")
     cell.insert(db.CellInstArray(ring.cell_index(), db.Trans(dbu(x1), dbu(y1))))
-
-    # the ring's first metal along the straight of its south side, for the VSS port
-    layout = cell.layout()
-    metal = db.Region(ring.begin_shapes_rec(layout.layer(*kit.layer(kit.raw["guard_ring"]["metal"]))))
-    metal.move(dbu(x1), dbu(y1))
-    south = (metal & db.Region(db.Box(dbu(x1 + band), dbu(y1), dbu(x2 - band), dbu(y1 + band)))).bbox()
-    scale = layout.dbu
-    south = (south.left * scale, south.bottom * scale, south.right * scale, south.top * scale)
-    return {"outer": (x1, y1, x2, y2), "band": band, "south": south}
+    return {"outer": (x1, y1, x2, y2), "band": band, "south": south_straight(kit, ring, x1, y1, x2, y2)}
 
 
 def _stack(cell, kit, vias, x, y):

@@ -74,6 +74,19 @@ def ring_minimum_um(kit, kind):
     return snap(least)
 
 
+def south_straight(kit, ring, x1, y1, x2, y2):
+    """The box of the ring's first metal along the straight of its south side, with the ring's outer
+    box placed at (x1, y1, x2, y2) in um, where a port can sit on it."""
+    layout = ring.layout()
+    band = ring_band_um(kit, "p")
+    metal = db.Region(ring.begin_shapes_rec(layout.layer(*kit.layer(_data(kit)["metal"]))))
+    metal.move(dbu(x1), dbu(y1))
+    south = (metal & db.Region(db.Box(dbu(x1 + band), dbu(y1), dbu(x2 - band), dbu(y1 + band)))).bbox()
+    if south.empty():
+        raise LayoutError(f"{ring.name} has no first metal along its south side")
+    return tuple(snap(value * layout.dbu) for value in (south.left, south.bottom, south.right, south.top))
+
+
 def check_size(kit, kind, width_um, height_um):
     least = ring_minimum_um(kit, kind)
     for label, value in (("width", width_um), ("height", height_um)):
