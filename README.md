@@ -12,7 +12,9 @@ The layouts are drawn with klayout.db, the SPICE views are rendered from Jinja2 
 | gilcap_switch | CMOS transmission gate with its inverter and taps inside the cell | signed off on both kits |
 | gilcap_cap_array | unit groups placed by style (common_centroid or row), a full ring of dummy units with both plates on VSS, a p-tap guard ring; the 4-bit proposed array is the signed-off instance | signed off on both kits |
 | gilcap_guard_ring | closed p-tap ring (VSS), or n-tap ring over an n-well (VDD), of any size | drawn on both kits and clean in drc and pex; signoff's lvs takes no cell without devices, so it is signed off only inside gilcap_cap_array (see signoff/pending) |
-| gilcap_driver, gilcap_diffpair, gilcap_mirror, gilcap_dac8 | | not built yet, listed in signoff/pending |
+| gilcap_diffpair | NMOS differential pair, 2-finger units in A B B A order with end dummies, in a p-tap guard ring | signed off on both kits |
+| gilcap_mirror | NMOS current mirror of a whole ratio, input units spread among the output units, end dummies, p-tap guard ring | signed off on both kits |
+| gilcap_driver, gilcap_dac8 | | not built yet, listed in signoff/pending |
 
 The sizes and figures of each cell are in the report "Primitive library figures" under docs/reports/, and the centroid figures of both placement styles in "Placement of the capacitor array".
 

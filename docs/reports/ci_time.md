@@ -11,4 +11,6 @@ After the behavioural model of the DAC and its ideal-capacitor ngspice check wer
 
 With the capacitor array, the guard ring, the ring check and the array's three faults, .ci/run passed on a clean clone of commit 8abd0c7 beside the workplace, with an empty HOME and a fresh .venv, under `taskset -c 0,1`, in 95 s with 398 tests. Both primitive configurations ended in SIGNOFF PASS and the lock check passed.
 
+With gilcap_diffpair and gilcap_mirror, their Monte Carlo rows (40 samples at three corners on both kits), the KLayout LVS deck and the rule script of SG13G2, .ci/run passed on a clean clone of commit 698683a beside the workplace, with an empty HOME and a fresh .venv, under `taskset -c 0,1`, in 221 s with 728 tests.
+
 This covers pytest and the sign-off of the primitive library on both kits. The requirement of 60 minutes on two cores is for the whole design, so the pending row gilcap:ci:time_2_cores stays open until gilcap_dac8 and its faults are in CI.

@@ -1,6 +1,6 @@
 # Crossing corners of the primitives
 
-The specification's corners pair slow devices with high passives, low supply and heat, and fast devices with low passives, high supply and cold. Before the corners count as closed we run each block's shortest bench once at the corners that cross them: slow and cold, fast and hot at low supply, passives against transistors, and the two mixed processes cold at low supply. The corners are in studies/crossings_<tag>.toml, and `make crossings` (studies/crossings.py) runs the unitcap, switch and cap_array benches on the extracted cells through `signoff sim` and judges the on-resistance and the array's ratio error against the switch_ron and array_ratio rows of the primitive configuration. These runs are outside CI and outside the sign-off.
+The specification's corners pair slow devices with high passives, low supply and heat, and fast devices with low passives, high supply and cold. Before the corners count as closed we run each block's shortest bench once at the corners that cross them: slow and cold, fast and hot at low supply, passives against transistors, and the two mixed processes cold at low supply. The corners are in studies/crossings_<tag>.toml, and `make crossings` (studies/crossings.py) runs the unitcap, switch, cap_array, diffpair and mirror benches on the extracted cells through `signoff sim` and judges the on-resistance and the array's ratio error against the switch_ron and array_ratio rows of the primitive configuration. These runs are outside CI and outside the sign-off.
 
 ## Results
 
@@ -29,6 +29,20 @@ ihp-sg13g2, gate of sg13_lv_nmos 4 um and sg13_lv_pmos 8 um, l = 0.13 um, 1 fing
 | ff_cold_passives_high | ff, 1.32 V, -40 C, wcs | 43.19 | 505 | meets | 0.064 | 0.122 | meets |
 | sf_cold_low | sf, 1.08 V, -40 C, wcs | 43.19 | 3430 | meets | 0.064 | 0.122 | meets |
 | fs_cold_low | fs, 1.08 V, -40 C, wcs | 43.19 | 3456 | meets | 0.064 | 0.122 | meets |
+
+The pair and the mirror were added to the same runs on the working tree that became commit 698683a, again without mismatch, so the pair's offset is its systematic part only. The mirror is judged against its mirror_ratio row (-10 to 10 %).
+
+| Corner | sky130A pair vos_mv | sky130A pair gm_us | sky130A mirror ratio_err_pct | ihp-sg13g2 pair vos_mv | ihp-sg13g2 pair gm_us | ihp-sg13g2 mirror ratio_err_pct |
+|---|---|---|---|---|---|---|
+| tt | 0.000 | 112.0 | +0.09 | 0.000 | 136.1 | +0.13 |
+| ss_cold | 0.000 | 128.4 | -0.17 | 0.000 | 171.3 | -0.67 |
+| ff_hot_low | 0.000 | 90.3 | -0.01 | 0.000 | 103.5 | -0.40 |
+| ss_hot_passives_low | 0.000 | 89.9 | -0.11 | 0.000 | 103.1 | -1.12 |
+| ff_cold_passives_high | 0.000 | 129.4 | +0.36 | 0.000 | 171.7 | +1.44 |
+| sf_cold_low | 0.000 | 128.8 | -0.03 | 0.000 | 170.9 | -0.44 |
+| fs_cold_low | 0.000 | 128.5 | -0.18 | 0.000 | 170.8 | +0.03 |
+
+Every mirror figure meets its row. The pair's gm follows temperature, highest when cold, because at 5 uA a side its devices run near weak inversion.
 
 The unit capacitance moves by -14 % and +16 % with the capacitor corners on sky130A and by -9 % and +9 % on SG13G2. The DAC's levels are ratios of units, so this moves only its settling. The array's ratio error depends only on the capacitor corner, because the capacitor model and the extraction scale every unit alike; the array meets its row at every crossing corner, with 0.054 % at worst on sky130A and 0.077 % on SG13G2.
 

@@ -23,6 +23,8 @@ The deck therefore runs with its strict port check, its default simplification a
 
 ## Results
 
+The first five rows come from the run above. The rows of gilcap_diffpair and gilcap_mirror come from `make lvs-klayout KIT=ihp-sg13g2` on the working tree that became commit 698683a, after the cells landed at their default sizes.
+
 | Cell | Verdict | Layout devices | Schematic devices | Time (s) |
 |---|---|---|---|---|
 | gilcap_mim_unit | match | 1 cap_cmim | 1 cap_cmim | 3.1 |
@@ -30,6 +32,8 @@ The deck therefore runs with its strict port check, its default simplification a
 | gilcap_guard_ring | match | 1 ptap1 | 1 ptap1 | 3.5 |
 | gilcap_guard_ring_n | match | 1 ntap1 | 1 ntap1 | 3.3 |
 | gilcap_cap_array | match | 35 cap_cmim, 1 ptap1 | 35 cap_cmim, 1 ptap1 | 3.7 |
+| gilcap_diffpair | match | 18 sg13_lv_nmos in 3 after combining (each side and the dummies), 1 ptap1 | the same | 3.6 |
+| gilcap_mirror | match | 14 sg13_lv_nmos in 3 after combining, 1 ptap1 | the same | 3.8 |
 
 The whole target took 17.8 s of wall time and 15.7 s of user CPU. The deck reported no warnings and no errors on any cell.
 

@@ -78,9 +78,44 @@ The array's three faults are caught in both configurations: the dummy ring left 
 
 gilcap_guard_ring is a p-tap ring (port VSS) or an n-tap ring over an n-well that fills it (port VDD). sky130A draws tap, licon, li, mcon and met1 with the implant, and SG13G2 places four ptap1 or ntap1 bars with Metal1 patches at the corners, where the PCells stop their Metal1 short. The least sides are 1.21 um on sky130A, 2.34 um for the p ring on SG13G2 and 2.525 um for the n ring, whose n-well must be wide enough for the nBuLay that the deck generates under it to close the hole inside the bars' own. Both rings passed drc and pex at 12 x 8 um in a run of both primitive configurations with them listed. signoff's lvs refused them there with "the schematic holds no device", which it says of any analog cell without devices, so the rings are not listed in the configurations and stay on a 'tool:' row of signoff/pending. The p ring is signed off inside gilcap_cap_array.
 
+## The differential pair and the mirror
+
+gilcap_diffpair and gilcap_mirror are NMOS cells of the kit's core device (nfet_01v8, sg13_lv_nmos), each one row of 2-finger units that share their drain, with a dummy gate at each end and a p-tap gilcap_guard_ring round the row as the body tie. The pair's units go A B B A, so each side's centroid is the row's centre, and the mirror spreads its input units evenly among the output units. sky130A draws our own geometry, and SG13G2 places one nmos PCell for the row and routes its fingers. The figures come from `signoff run signoff/primitives_sky130.toml` and `signoff run signoff/primitives_sg13g2.toml` on the working tree that became commit 698683a, both ending in SIGNOFF PASS, and from `make lvs-klayout KIT=ihp-sg13g2` and `make ihp-rules` on the same tree, which passed both cells.
+
+| Figure | sky130A | ihp-sg13g2 |
+|---|---|---|
+| gilcap_diffpair size, each side | 32 um in 8 fingers of 4 um, l = 1 um | the same |
+| gilcap_diffpair.area_um2 | 223.4 | 273.5 |
+| gilcap_diffpair.wiring_fF | 30.2 | 28.6 |
+| gilcap_mirror size | input 4 fingers of 1 um, output 8, l = 8 um | input 4 fingers of 0.5 um, output 8, l = 10 um |
+| gilcap_mirror.area_um2 | 613.8 | 851.9 |
+| gilcap_mirror.wiring_fF | 51.5 | 63.7 |
+
+The diffpair bench holds both drains at VDD/2 with the gates at a common mode of VDD/2 and a 10 uA tail, sweeps the differential input and prints vos_mv where the drain currents cross. The mirror bench feeds 5 uA into IN with OUT at VDD/2 and prints ratio_err_pct. Both rows take 40 Monte Carlo samples at every corner on the extracted cells:
+
+| Row | Limit | Corner | sky130A | ihp-sg13g2 |
+|---|---|---|---|---|
+| pair_offset, sigma of vos_mv | at most 2 mV | tt | 0.892 mV | 0.682 mV |
+| | | ss_hot | 0.899 mV | 0.678 mV |
+| | | ff_cold | 0.889 mV | 0.684 mV |
+| mirror_ratio, mean minus and plus 3 sigma | -10 to 10 % | tt | -1.50 to 1.62 % | -2.07 to 1.78 % |
+| | | ss_hot | -1.41 to 1.13 % | -3.04 to 0.39 % |
+| | | ff_cold | -1.57 to 2.22 % | -1.06 to 3.28 % |
+
+The pair_offset limit is the 2 mV offset sigma of the next release's buffer, whose input stage the pair is. The pair is sized to about 1 mV to leave room for the buffer's load. The mirror_ratio limit rests on our own plan of a 40 uA buffer, 10 uA under its 50 uA quiescent row, where a ratio error of 10 % uses 4 uA.
+
+The Pelgrom estimate sqrt(2) A_VT / sqrt(W L) (src/gilcap/pelgrom.py) reads A_VT from the model files that signoff loads. sky130A gives 3.356 mV·um in models_global.spice, scaled by the delvto formula of the nfet_01v8 model to 3.684 mV·um for a 4 x 1 um finger, so 0.921 mV for the pair. SG13G2 gives 3.9 mV·um in sg13g2_moslv_mismatch.lib, so 0.975 mV. The extracted sky130A sigma lies 3 % under the estimate. The extracted SG13G2 sigma lies 30 % under it. With the same seeds `signoff sim signoff/primitives_sg13g2.toml diffpair --corner tt --schematic --samples 40` gives 0.854 mV, because the extracted netlist lists the fingers in another order and each seed then draws for other devices. A sigma from 40 samples has a standard error of about 11 %, so the three figures are draws of one sigma near the estimate. tests/test_pelgrom.py holds a 60-pair ngspice Monte Carlo to between 0.7 and 1.4 of the estimate on each kit. For the mirror the same law gives a sigma of 0.55 % on sky130A and 0.75 % on SG13G2 (threshold, width and current-factor terms), or 1.65 % and 2.25 % at 3 sigma, against the measured spreads above.
+
+At the crossing corners without mismatch the pair's offset is 0.000 mV and the mirror's error lies within -1.12 and +1.44 % (report "Crossing corners of the primitives").
+
 ## Known weaknesses
 
 These were found while the cells were drawn and run, and are not fixed yet.
+
+- The pair's wiring is not symmetric between its sides. Summed from the capacitors of the extracted netlists of the runs above, INN to OUTP has 0.51 fF against 0.08 fF from INP to OUTN on sky130A (0.38 and 0.02 fF on SG13G2), and INP to TAIL has 3.06 fF against 2.14 fF from INN to TAIL (1.95 and 1.17 fF), because the drain columns cross the upper INN strip and side A sits at the row's ends. This leaves DC matching alone and shows only at the femtofarad level.
+- The SG13G2 row is one nmos PCell whose total width and finger count pass the PCell's own maxW and maxNG. It draws correctly and passes both LVS decks and DRC.
+- The SG13G2 mirror still moves by several per cent with its drain voltage at l = 10 um, the PCell's longest. A buffer that runs a mirror output far from V(IN) needs a cascode.
+- The pair and the mirror are NMOS only. The buffer will need PMOS versions of both.
 
 - In the extracted 4-bit array, TOP and V1 are coupled by 0.53 fF on sky130A and 0.65 fF on SG13G2 (the netlists of the runs above). About 0.29 fF of it on sky130A comes from C_C lying right above a C(2) unit: with spare sites there in a trial placement it fell to 0.24 fF (scratch extractions while the array was drawn, not kept). In the DAC this capacitor is in parallel with C_T and C_A whenever D(0) is 1, 1.5 % of a unit.
 - A unit's extracted capacitance depends on its neighbours, by up to 0.1 fF on sky130A (single_err_pct above). Dummies round the array keep the etch surroundings alike, but a unit next to a dummy sees a VSS top plate where an inner unit sees TOP.
