@@ -5,7 +5,7 @@ from dataclasses import dataclass
 
 import klayout.db as db
 
-from .common import LayoutError, dbu, snap, snap_up
+from .common import LayoutError, box, dbu, snap, snap_up
 from .guard_ring import gilcap_guard_ring, ring_band_um, ring_clearance_um, south_straight
 
 DUMMY = "D"
@@ -46,6 +46,19 @@ def build_row(units, gate, drain, source, body, upper=None):
     # a drain that is also the lower gate (a diode) takes the nearest bus, which its riser reaches
     up = tuple(sorted(dict.fromkeys(drain[unit] for unit in units), key=lambda net: net != lower))
     return Row(tuple(units), tuple(gates), tuple(devices), tuple(columns), lower, upper, source, up, body)
+
+
+def exit_pads(cell, kit, frame, row, metal):
+    """Pads on `metal` where the lower and upper gate nets leave the row. Returns {net: box}."""
+    pads = {}
+    for name, net in (("lower", row.lower), ("upper", row.upper)):
+        if net is None:
+            continue
+        x = frame.exits[name]
+        y = frame.levels[name]["centre"]
+        pads[net] = (snap(x - frame.pad), snap(y - frame.pad), snap(x + frame.pad), snap(y + frame.pad))
+        box(cell, kit, metal, *pads[net])
+    return pads
 
 
 def limits(kit):

@@ -4,6 +4,7 @@ import math
 from dataclasses import dataclass
 
 from .common import LayoutError, PCellDevice, box, snap, snap_up
+from .mos_row import exit_pads
 from .switch_sg13g2 import PCELLS
 
 
@@ -162,15 +163,8 @@ def _straps(cell, kit, frame, row):
     terminals = {}
 
     # gate exit pads
-    pads = {}
-    for name, net in (("lower", row.lower), ("upper", row.upper)):
-        if net is None:
-            continue
-        x = frame.exits[name]
-        y = levels[name]["centre"]
-        pads[net] = (snap(x - frame.pad), snap(y - frame.pad), snap(x + frame.pad), snap(y + frame.pad))
-        box(cell, kit, "Metal1", *pads[net])
-        terminals[net] = ("Metal1", pads[net])
+    pads = exit_pads(cell, kit, frame, row, "Metal1")
+    terminals.update({net: ("Metal1", pad) for net, pad in pads.items()})
 
     # down straps and their bus
     down = [index for index, net in enumerate(row.columns) if net == row.down]

@@ -4,6 +4,7 @@ import math
 from dataclasses import dataclass
 
 from .common import LayoutError, box, cuts, snap, snap_up
+from .mos_row import exit_pads
 
 
 @dataclass(frozen=True)
@@ -213,15 +214,8 @@ def _straps(cell, kit, frame, row):
     terminals = {}
 
     # gate exit pads
-    pads = {}
-    for name, net in (("lower", row.lower), ("upper", row.upper)):
-        if net is None:
-            continue
-        x = frame.exits[name]
-        y = levels[name]["centre"]
-        pads[net] = (snap(x - frame.pad), snap(y - frame.pad), snap(x + frame.pad), snap(y + frame.pad))
-        box(cell, kit, "met1", *pads[net])
-        terminals[net] = ("met1", pads[net])
+    pads = exit_pads(cell, kit, frame, row, "met1")
+    terminals.update({net: ("met1", pad) for net, pad in pads.items()})
 
     # down columns and their bus
     down = [frame.centre(index) for index, net in enumerate(row.columns) if net == row.down]
