@@ -92,7 +92,7 @@ study: venv
 
 # centroid offsets of the array's groups for both placement styles
 placement: venv
-	$(RUN) studies/placement.py --out docs/reports/placement.md
+	$(RUN) studies/placement.py --out doc/reports/placement.md
 
 pytest: venv
 	$(PYTHON) -m pytest -q

@@ -1,6 +1,6 @@
 """The paper's own study of the proposed array, written as a Markdown report.
 
-    python studies/paper_study.py [--samples 2000] [--out docs/reports/study.md]
+    python studies/paper_study.py [--samples 2000] [--out doc/reports/study.md]
 """
 
 import argparse
@@ -131,7 +131,7 @@ def spice_rows():
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python studies/paper_study.py")
     parser.add_argument("--samples", type=int, default=2000)
-    parser.add_argument("--out", type=Path, default=Path("docs/reports/study.md"))
+    parser.add_argument("--out", type=Path, default=Path("doc/reports/study.md"))
     args = parser.parse_args(argv)
     if args.samples < 2:
         sys.exit("--samples must be at least 2")

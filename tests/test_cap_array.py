@@ -7,7 +7,8 @@ import pytest
 
 from gilcap.checks.rings import FlatArray, check_gds
 from gilcap.layout import LayoutError, gilcap_cap_array
-from gilcap.layout.cap_array import VSS, array_ports, array_units, bottom_port
+from gilcap.layout.cap_array import VSS, _top_cuts, array_minimum_side, array_ports, array_units, bottom_port
+from gilcap.layout.mim import minimum_side
 from gilcap.layout.placement import STYLES, Group, place, proposed_groups
 from gilcap.netlist import render_cap_array
 
@@ -45,7 +46,7 @@ def test_unknown_style_fails(kit):
 
 def test_unit_under_the_kit_minimum_fails(kit):
     with pytest.raises(LayoutError, match="under the"):
-        gilcap_cap_array(kit, proposed_groups(4), unit=kit.mim["side_min_um"] - 0.005)
+        gilcap_cap_array(kit, proposed_groups(4), unit=minimum_side(kit) - 0.005)
 
 
 @pytest.mark.parametrize("style", STYLES)
@@ -139,3 +140,30 @@ def test_fault_patches_apply_and_say_they_are_deliberate(fault, tmp_path):
     result = subprocess.run(["patch", "-p1", "--dry-run", "-d", str(tmp_path), "-i", str(patch)],
                             capture_output=True, text=True)
     assert result.returncode == 0, result.stdout + result.stderr
+
+
+def test_least_unit_of_the_array(kit):
+    # On sky130A Magic reads the via3 cuts inside capm as one MIM contact, which must stay clear of the
+    # strap's via4 contact; at a 2.0 um unit no cut is left, so the array's least unit is larger.
+    least = array_minimum_side(kit)
+    assert least >= minimum_side(kit)
+    gilcap_cap_array(kit, proposed_groups(4), unit=least)
+    if least > minimum_side(kit):
+        with pytest.raises(LayoutError, match="under the least"):
+            gilcap_cap_array(kit, proposed_groups(4), unit=round(least - 0.005, 3))
+
+
+def test_sky130_top_cuts_clear_of_the_strap_via():
+    from gilcap.kits import load_kit
+
+    kit = load_kit("sky130A")
+    assert array_minimum_side(kit) == 2.2
+    keep = 0.4 + kit.raw["cap_array"]["top_contact_keepout"]
+    for side in (2.2, 4.0, 7.5):
+        cuts = _top_cuts(kit, side)
+        assert cuts
+        centre = side / 2
+        for x, y in cuts:
+            clear = x >= centre + keep or x + 0.2 <= centre - keep or y >= centre + keep or y + 0.2 <= centre - keep
+            assert clear, (side, x, y)
+    assert not _top_cuts(kit, 2.195)

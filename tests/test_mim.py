@@ -1,7 +1,9 @@
 import klayout.db as db
 import pytest
 
+from gilcap.kits import load_kit
 from gilcap.layout import LayoutError, gilcap_mim_unit
+from gilcap.layout.mim import minimum_side
 from gilcap.netlist import render_mim_unit
 
 from conftest import metal_region, parse_subckt, top_labels, written
@@ -11,19 +13,35 @@ DIELECTRIC = {"sky130": "capm", "sg13g2": "MIM"}
 
 
 def test_side_under_minimum_fails(kit):
-    side = kit.mim["side_min_um"] - 0.01
+    side = minimum_side(kit) - 0.005
     with pytest.raises(LayoutError, match="under the .* minimum"):
         gilcap_mim_unit(kit, side)
 
 
-@pytest.mark.parametrize("side", ["4", float("nan"), None])
+@pytest.mark.parametrize("side", ["4", float("nan"), float("inf"), None, True])
 def test_garbled_side_fails(kit, side):
     with pytest.raises(LayoutError):
         gilcap_mim_unit(kit, side)
 
 
 def test_minimum_side_is_drawn(kit):
-    gilcap_mim_unit(kit, kit.mim["side_min_um"])
+    gilcap_mim_unit(kit, minimum_side(kit))
+
+
+def test_sg13g2_minimum_side_from_the_rules():
+    # The PCell accepts 1.14 um, but 1.14 um squared is 1.2996 um2, under MIM.f's 1.30 um2, and its
+    # TopMetal1 covers only its Vmim array, 1.26 um wide with one via, under TM1.a's 1.64 um. Two vias a
+    # row need 2 x 0.42 + 0.84 + 2 x 0.36 = 2.40 um of MIM.
+    kit = load_kit("ihp-sg13g2")
+    assert kit.mim["side_min_um"] == 1.14
+    assert minimum_side(kit) == 2.40
+    for side in (1.14, 1.6, 2.395):
+        with pytest.raises(LayoutError, match="under the ihp-sg13g2 minimum of 2.4 um"):
+            gilcap_mim_unit(kit, side)
+    layout = gilcap_mim_unit(kit, 2.40).layout()
+    top = db.Region(layout.top_cell().begin_shapes_rec(layout.layer(*kit.layer("TopMetal1")))).merged()
+    assert top.bbox().width() * layout.dbu >= kit.rule("TM1.a") - 1e-9
+    assert top.bbox().height() * layout.dbu >= kit.rule("TM1.a") - 1e-9
 
 
 @pytest.mark.parametrize("side", [3.0, 7.5])

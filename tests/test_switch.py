@@ -21,6 +21,18 @@ def test_negative_size_fails(kit, which):
         check_params(kit, *params)
 
 
+@pytest.mark.parametrize("which", [0, 1, 2])
+@pytest.mark.parametrize("value", [float("inf"), float("-inf"), float("nan"), "4", None, True])
+def test_garbled_size_fails_with_a_clear_error(kit, which, value):
+    # an infinite width once raised a bare OverflowError from the finger arithmetic
+    params = list(defaults(kit))
+    params[which] = value
+    with pytest.raises(LayoutError, match="finite number"):
+        check_params(kit, *params)
+    with pytest.raises(LayoutError, match="finite number"):
+        gilcap_switch(kit, *params)
+
+
 @pytest.mark.parametrize("fingers", [0, -1, 1.5, "2", True])
 def test_bad_finger_count_fails(kit, fingers):
     wn, wp, l, _ = defaults(kit)

@@ -1,4 +1,5 @@
-"""Write every primitive of a kit: GDS through klayout.db, SPICE from the templates.
+"""Write every primitive of a kit, at its default sizes and at the ends of its sizes: GDS through klayout.db,
+SPICE from the templates.
 
     python -m gilcap.build gds KIT OUT_DIR
     python -m gilcap.build spice KIT OUT_DIR
@@ -11,6 +12,8 @@ from pathlib import Path
 from .kits import KitError, load_kit
 from .layout import (LayoutError, gilcap_cap_array, gilcap_diffpair, gilcap_guard_ring, gilcap_mim_unit,
                      gilcap_mirror, gilcap_switch)
+from .layout.cap_array import array_minimum_side
+from .layout.mim import minimum_side
 from .layout.placement import proposed_groups
 from .netlist import (render_cap_array, render_diffpair, render_guard_ring, render_mim_unit, render_mirror,
                       render_switch)
@@ -39,9 +42,45 @@ def primitives(kit):
     ]
 
 
+def sizes(kit):
+    """The primitives at the ends of the sizes that the DAC and the sizing may use, each under a name
+    of its own: (cell, layout maker, schematic maker)."""
+    least = minimum_side(kit)
+    switch = kit.switch
+    small = (switch["w_min"], switch["w_min"], switch["l_min"], 1)
+    large = (16.0, 32.0, kit.primitives["switch"]["l"], 8)
+    nmos = kit.raw["nmos"]
+    pair_small = (4 * nmos["w_min"], nmos["l_min"], 4)
+    pair_large = (128.0, 4.0, 16)
+    mirror_small = (4 * nmos["w_min"], nmos["l_min"], 1, 4)
+    mirror_large = (8.0, nmos["l_max"], 4, 4)
+    groups = proposed_groups(kit.primitives["cap_array"]["bits"])
+    unit = array_minimum_side(kit)
+
+    def named(maker, render, args, name):
+        return name, lambda: maker(kit, *args, name=name), lambda: render(kit, *args, name=name)
+
+    return [
+        named(gilcap_mim_unit, render_mim_unit, (least,), "gilcap_mim_unit_min"),
+        named(gilcap_mim_unit, render_mim_unit, (12.0,), "gilcap_mim_unit_12"),
+        named(gilcap_switch, render_switch, small, "gilcap_switch_min"),
+        named(gilcap_switch, render_switch, large, "gilcap_switch_16_32"),
+        named(gilcap_diffpair, render_diffpair, pair_small, "gilcap_diffpair_min"),
+        named(gilcap_diffpair, render_diffpair, pair_large, "gilcap_diffpair_128"),
+        named(gilcap_mirror, render_mirror, mirror_small, "gilcap_mirror_min"),
+        named(gilcap_mirror, render_mirror, mirror_large, "gilcap_mirror_ratio_4"),
+        ("gilcap_cap_array_min", lambda: gilcap_cap_array(kit, groups, unit=unit, name="gilcap_cap_array_min"),
+         lambda: render_cap_array(kit, groups, "common_centroid", unit, name="gilcap_cap_array_min")),
+    ]
+
+
+def cells(kit):
+    return primitives(kit) + sizes(kit)
+
+
 def write_gds(kit, out):
     out.mkdir(parents=True, exist_ok=True)
-    for name, draw, _ in primitives(kit):
+    for name, draw, _ in cells(kit):
         cell = draw()
         cell.layout().write(str(out / f"{name}.gds"))
         print(f"wrote {out / name}.gds")
@@ -49,7 +88,7 @@ def write_gds(kit, out):
 
 def write_spice(kit, out):
     out.mkdir(parents=True, exist_ok=True)
-    for name, _, schematic in primitives(kit):
+    for name, _, schematic in cells(kit):
         (out / f"{name}.spice").write_text(schematic())
         print(f"wrote {out / name}.spice")
 

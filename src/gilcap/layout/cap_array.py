@@ -6,13 +6,14 @@ array, so top-plate wiring never crosses a channel or a bus. A top net other tha
 northwards from the west end of the top row.
 """
 
+import math
 from dataclasses import dataclass
 
 import klayout.db as db
 
-from .common import box, dbu, ihp_pcell, new_cell, port, snap, snap_up, via, via_array, via_pad
+from .common import GRID_UM, LayoutError, box, dbu, ihp_pcell, new_cell, port, snap, snap_up, via, via_pad
 from .guard_ring import gilcap_guard_ring, ring_band_um, ring_clearance_um, south_straight
-from .mim import check_side
+from .mim import check_side, minimum_side, top_overhang
 from .placement import TOP, check_groups, check_style, place
 
 CELL = "gilcap_cap_array"
@@ -55,6 +56,9 @@ def gilcap_cap_array(kit, groups, style="common_centroid", unit=None, layout=Non
     check_style(style)
     side = kit.primitives["mim_side_um"] if unit is None else unit
     check_side(kit, side)
+    least = array_minimum_side(kit)
+    if side < least - 1e-9:
+        raise LayoutError(f"unit side {side} um is under the least of {least} um that {kit.name}'s array can draw")
     placement = place(groups, style)
 
     cell = new_cell(kit, name, layout)
@@ -102,28 +106,29 @@ def _ledge(kit, side):
     if kit.tag == "sky130":
         # below the plate, clear of capm by the deck's capm-to-met2 rule
         tab_y = tie_y = snap(-roles["cap_to_tab"] - tab_pad)
+        tie_x = snap(centre + offset)
         bottom = snap(tab_y - max(via_pad(kit, roles["tab_via"], roles["plate"]), tie_plate))
         reach = bottom - roles["cap_to_plate"]
     else:
-        # the tab via fits in the plate's enclosure of MIM, and the tie via stays clear of MIM
+        # The tab via fits in the plate's enclosure of MIM, and the tie via stays clear of MIM. The tie's
+        # TopMetal1 pad must stay within the top plate's width, which at the least side is no wider
+        # than the pad, so there the tie moves to the unit's centre.
         tab_y = snap(-enclosure / 2)
+        tie_x = snap(centre + offset)
+        if tie_x + tie_top > side + top_overhang(kit, side):
+            tie_x = centre
         tie_y = snap(-roles["cap_to_via"] - kit.raw["vias"][roles["tie_via"]]["size"] / 2)
         bottom = snap(min(-enclosure, tie_y - tie_plate))
-        reach = tie_y - tie_top - kit.raw["metals"][roles["top"]]["space"] - _top_overhang(kit)
-    return {"tab_x": snap(centre - offset), "tab_y": tab_y, "tie_x": snap(centre + offset), "tie_y": tie_y,
+        reach = tie_y - tie_top - kit.raw["metals"][roles["top"]]["space"] - top_overhang(kit, side)
+    return {"tab_x": snap(centre - offset), "tab_y": tab_y, "tie_x": tie_x, "tie_y": tie_y,
             "bottom": bottom, "reach": snap(reach)}
-
-
-def _top_overhang(kit):
-    """How far the unit's top plate reaches past its capacitor (the SG13G2 PCell's TopMetal1)."""
-    return 0.02 if kit.tag == "sg13g2" else 0.0
 
 
 def _frame(kit, side, channels, placement):
     roles = kit.raw["cap_array"]
     enclosure = kit.mim["bottom_enclosure"]
     ledge = _ledge(kit, side)
-    pitch_x = snap_up(side + roles["unit_space"])
+    pitch_x = snap_up(side + max(roles["unit_space"], roles.get("top_space", 0.0) + 2 * top_overhang(kit, side)))
 
     # rows: what hangs below a unit keeps its distance, and the channel holds its tracks
     most = max(len(nets) for nets in channels.values())
@@ -155,6 +160,33 @@ def _unit_cells(kit, layout, side, ledge, name):
     return cells
 
 
+def _top_cuts(kit, side):
+    """Lower-left corners of the via3 cuts from capm up to the top plate. Magic reads a via3 array
+    inside capm as one MIM contact, which must not overlap the contact of the strap's via4 above it,
+    so the cuts keep clear of that contact by the kit's margin."""
+    mim = kit.mim
+    roles = kit.raw["cap_array"]
+    size, space, inset = mim["via_size"], mim["via_space"], mim["via_enclosure"]
+    half = kit.raw["vias"][roles["strap_via"]]["size"] / 2 + roles["top_contact_keepout"]
+    centre = snap(side / 2)
+    width = side - 2 * inset
+    count = math.floor((width - size) / (size + space) + 1e-9) + 1
+    start = snap(inset + (width - (count * size + (count - 1) * space)) / 2)
+    places = [snap(start + index * (size + space)) for index in range(count)]
+    return [(x, y) for x in places for y in places
+            if not (x < centre + half and x + size > centre - half and y < centre + half and y + size > centre - half)]
+
+
+def array_minimum_side(kit):
+    """The least unit side that the array can draw: the unit's own, and on sky130A one at which some
+    via3 cuts stand clear of the strap's via4."""
+    side = minimum_side(kit)
+    if kit.tag == "sky130":
+        while not _top_cuts(kit, side):
+            side = snap(side + GRID_UM)
+    return side
+
+
 def _capacitor_sky130(cell, kit, side, ledge):
     roles = kit.raw["cap_array"]
     mim = kit.mim
@@ -167,9 +199,9 @@ def _capacitor_sky130(cell, kit, side, ledge):
     box(cell, kit, roles["plate"], ledge["tab_x"] - pad, ledge["bottom"], ledge["tie_x"] + pad, -enclosure)
 
     # top plate
-    inset = mim["via_enclosure"]
-    via_array(cell, kit, mim["via"], inset, inset, side - inset, side - inset, mim["via_size"], mim["via_space"])
-    top_inset = inset - mim["top_via_enclosure"]
+    for x, y in _top_cuts(kit, side):
+        box(cell, kit, mim["via"], x, y, x + mim["via_size"], y + mim["via_size"])
+    top_inset = mim["via_enclosure"] - mim["top_via_enclosure"]
     box(cell, kit, roles["top"], top_inset, top_inset, side - top_inset, side - top_inset)
 
 

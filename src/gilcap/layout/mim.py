@@ -1,15 +1,47 @@
 """gilcap_mim_unit: one square MIM capacitor with TOP and BOT on metal."""
 
-from .common import LayoutError, box, ihp_pcell, new_cell, port, snap, via_array
+import math
+
+from .common import LayoutError, box, ihp_pcell, new_cell, port, snap, snap_up, via_array
 
 CELL = "gilcap_mim_unit"
 
 
+def minimum_side(kit):
+    """The least side whose layout passes the kit's rules: the generator's own limit, the least MIM
+    area where the kit has one, and a top plate over the PCell's vias at least as wide as its rule."""
+    mim = kit.mim
+    least = mim["side_min_um"]
+    if "area_min_um2" in mim:
+        least = max(least, snap_up(math.sqrt(mim["area_min_um2"])))
+    if "top_vias" in mim:
+        # the fewest vias a row whose top plate meets its width rule, and the side that holds them
+        vias = mim["top_vias"]
+        pitch = vias["size"] + vias["space"]
+        width = kit.rule(mim["top_width_rule"]) - 2 * vias["top_enclosure"] + vias["space"]
+        count = math.ceil(width / pitch - 1e-9)
+        least = max(least, snap_up(count * pitch - vias["space"] + 2 * vias["mim_enclosure"]))
+    return least
+
+
+def top_overhang(kit, side_um):
+    """How far the unit's top plate reaches past its capacitor on each side. The SG13G2 PCell's
+    TopMetal1 follows its Vmim array, so it can stand out by a few tens of nanometres; a top plate
+    inside its capacitor reaches nothing."""
+    vias = kit.mim.get("top_vias")
+    if not vias:
+        return 0.0
+    pitch = vias["size"] + vias["space"]
+    count = math.floor((side_um - 2 * vias["mim_enclosure"] + vias["space"]) / pitch + 1e-6)
+    width = count * vias["size"] + (count - 1) * vias["space"] + 2 * vias["top_enclosure"]
+    return max(0.0, snap_up((width - side_um) / 2))
+
+
 def check_side(kit, side_um):
-    side_min = kit.mim["side_min_um"]
+    side_min = minimum_side(kit)
     side_max = kit.mim["side_max_um"]
-    if not isinstance(side_um, (int, float)) or side_um != side_um:
-        raise LayoutError(f"MIM side must be a number, got {side_um!r}")
+    if isinstance(side_um, bool) or not isinstance(side_um, (int, float)) or not math.isfinite(side_um):
+        raise LayoutError(f"MIM side must be a finite number, got {side_um!r}")
     if side_um < side_min:
         raise LayoutError(f"MIM side {side_um} um is under the {kit.name} minimum of {side_min} um")
     if side_um > side_max:

@@ -10,8 +10,8 @@ PORTS = ("A", "B", "EN", "VDD", "VSS")
 
 def check_params(kit, wn, wp, l, fingers):
     for name, value in (("wn", wn), ("wp", wp), ("l", l)):
-        if not isinstance(value, (int, float)) or value != value:
-            raise LayoutError(f"switch {name} must be a number, got {value!r}")
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise LayoutError(f"switch {name} must be a finite number, got {value!r}")
         if value <= 0:
             raise LayoutError(f"switch {name} must be positive, got {value} um")
     if not isinstance(fingers, int) or isinstance(fingers, bool) or fingers < 1:

@@ -34,30 +34,30 @@ def render(cell, kit, **params):
     return template.render(kit=kit, devices=kit.devices, um=lambda value: um(kit, value), **params)
 
 
-def render_mim_unit(kit, side_um):
-    return render("gilcap_mim_unit", kit, side=side_um)
+def render_mim_unit(kit, side_um, name="gilcap_mim_unit"):
+    return render("gilcap_mim_unit", kit, name=name, side=side_um)
 
 
-def render_switch(kit, wn, wp, l, fingers):
+def render_switch(kit, wn, wp, l, fingers, name="gilcap_switch"):
     switch = kit.switch
-    return render("gilcap_switch", kit, wn=wn, wp=wp, l=l, fingers=fingers,
+    return render("gilcap_switch", kit, name=name, wn=wn, wp=wp, l=l, fingers=fingers,
                   finger_wn=wn / fingers, finger_wp=wp / fingers, gate_nmos=switch["nmos"],
                   gate_pmos=switch["pmos"], inverter_wn=switch["inverter_wn"],
                   inverter_wp=switch["inverter_wp"], inverter_l=switch["inverter_l"])
 
 
-def render_diffpair(kit, w, l, fingers):
+def render_diffpair(kit, w, l, fingers, name="gilcap_diffpair"):
     from ..layout.diffpair import check_params
 
     check_params(kit, w, l, fingers)
-    return render("gilcap_diffpair", kit, l=l, fingers=fingers, finger_w=snap(w / fingers))
+    return render("gilcap_diffpair", kit, name=name, l=l, fingers=fingers, finger_w=snap(w / fingers))
 
 
-def render_mirror(kit, w, l, ratio, fingers):
+def render_mirror(kit, w, l, ratio, fingers, name="gilcap_mirror"):
     from ..layout.mirror import check_params
 
     check_params(kit, w, l, ratio, fingers)
-    return render("gilcap_mirror", kit, l=l, ratio=ratio, fingers=fingers, finger_w=snap(w / fingers))
+    return render("gilcap_mirror", kit, name=name, l=l, ratio=ratio, fingers=fingers, finger_w=snap(w / fingers))
 
 
 def render_guard_ring(kit, kind="p", name=None):

@@ -1,5 +1,5 @@
-* gilcap_diffpair on {{ kit.name }}: rendered by gilcap.netlist from gilcap_diffpair.spice.j2
-.subckt gilcap_diffpair INP INN OUTP OUTN TAIL VSS
+* {{ name }} on {{ kit.name }}: rendered by gilcap.netlist from gilcap_diffpair.spice.j2
+.subckt {{ name }} INP INN OUTP OUTN TAIL VSS
 
 * side A, {{ fingers }} fingers
 {% for finger in range(fingers) %}
@@ -14,4 +14,4 @@ XB{{ finger }} OUTN INN TAIL VSS {{ devices.nmos }} w={{ um(finger_w) }} l={{ um
 * dummy gates at the row ends
 XD0 TAIL VSS TAIL VSS {{ devices.nmos }} w={{ um(finger_w) }} l={{ um(l) }}
 XD1 TAIL VSS TAIL VSS {{ devices.nmos }} w={{ um(finger_w) }} l={{ um(l) }}
-.ends gilcap_diffpair
+.ends {{ name }}

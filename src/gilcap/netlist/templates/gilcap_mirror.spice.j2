@@ -1,5 +1,5 @@
-* gilcap_mirror on {{ kit.name }}: rendered by gilcap.netlist from gilcap_mirror.spice.j2
-.subckt gilcap_mirror IN OUT VSS
+* {{ name }} on {{ kit.name }}: rendered by gilcap.netlist from gilcap_mirror.spice.j2
+.subckt {{ name }} IN OUT VSS
 
 * input, diode-connected, {{ fingers }} fingers
 {% for finger in range(fingers) %}
@@ -14,4 +14,4 @@ XB{{ finger }} OUT IN VSS VSS {{ devices.nmos }} w={{ um(finger_w) }} l={{ um(l)
 * dummy gates at the row ends
 XD0 VSS VSS VSS VSS {{ devices.nmos }} w={{ um(finger_w) }} l={{ um(l) }}
 XD1 VSS VSS VSS VSS {{ devices.nmos }} w={{ um(finger_w) }} l={{ um(l) }}
-.ends gilcap_mirror
+.ends {{ name }}

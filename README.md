@@ -16,7 +16,7 @@ The layouts are drawn with klayout.db, the SPICE views are rendered from Jinja2 
 | gilcap_mirror | NMOS current mirror of a whole ratio, input units spread among the output units, end dummies, p-tap guard ring | signed off on both kits |
 | gilcap_driver, gilcap_dac8 | | not built yet, listed in signoff/pending |
 
-The sizes and figures of each cell are in the report "Primitive library figures" under docs/reports/, and the centroid figures of both placement styles in "Placement of the capacitor array".
+The sizes and figures of each cell are in the report "Primitive library figures" under doc/reports/, and the centroid figures of both placement styles in "Placement of the capacitor array".
 
 ### The capacitor array
 
@@ -58,7 +58,7 @@ array.layout().write("array.gds")
 src/gilcap/dac holds the behavioural model of the proposed array and of the conventional binary-weighted one. It solves charge conservation on TOP, V1 and the floating plate of C_A for any capacitor values and parasitics, and carries charge from one switch state to the next, so it gives the levels of codes applied from reset and of codes reached as SAR trials. On top of it sit the end-point-fit linearity (DNL, INL, missing levels, gain error from the span), the closed-form sigma of DNL and INL derived in the document "Closed-form sigma of DNL and INL", and the weight fit that the linearity bench of the DAC will call. It needs no kit.
 
 ```
-make study               # writes docs/reports/study.md with 2,000 Monte Carlo samples
+make study               # writes doc/reports/study.md with 2,000 Monte Carlo samples
 make study SAMPLES=20000 # more samples
 ```
 
@@ -98,5 +98,5 @@ Each design has a configuration under signoff/, which includes the specification
 | benches/ | ngspice benches that signoff runs |
 | studies/ | runs outside the specification, such as the crossing corners and the paper's study |
 | signoff/ | sign-off configurations, locked limits and the pending list |
-| docs/ | review table and reports |
+| doc/ | design notes, the design-review table (design_review.rst) and reports |
 | tests/ | pytest, with the planted faults as patches in tests/faults/ |
