@@ -84,7 +84,9 @@ Loading SG13G2's PCell library prints "Python package 'psutil' not found!" once 
 
 ## Sign-off
 
-Each design has a configuration under signoff/, which includes the specification's locked limits (signoff/*.limits.toml, equal copies of the specification's files). The primitive library is signed off by signoff/primitives_sky130.toml and signoff/primitives_sg13g2.toml, with the benches in benches/. signoff/pending lists every item of the specification that is not built or not met yet, and CI prints it.
+Each design has a configuration under signoff/, which includes the specification's locked limits (signoff/*.limits.toml, equal copies of the specification's files). The primitive library is signed off by signoff/primitives_sky130.toml and signoff/primitives_sg13g2.toml, with the benches in benches/. signoff/sizes_sky130.toml and signoff/sizes_sg13g2.toml, configurations of our own, sign off drc, lvs and pex of every primitive at the ends of the sizes that the DAC and the sizing may use, each under a name of its own (gilcap.build.sizes), and hold the unit's mismatch at its least side to the same 0.5 %. signoff/pending lists every item of the specification that is not built or not met yet, and CI prints it.
+
+The findings of the design review, with their failing cases, severities, fixes and the tests or runs that cover them, are in doc/design_review.rst, and tests/test_design_review.py holds that table whole.
 
 ## Layout of the repository
 

@@ -108,6 +108,26 @@ The Pelgrom estimate sqrt(2) A_VT / sqrt(W L) (src/gilcap/pelgrom.py) reads A_VT
 
 At the crossing corners without mismatch the pair's offset is 0.000 mV and the mirror's error lies within -1.12 and +1.44 % (report "Crossing corners of the primitives").
 
+## Sizes at the ends of their ranges
+
+signoff/sizes_sky130.toml and signoff/sizes_sg13g2.toml sign off each primitive at the ends of the sizes that the DAC and the sizing may use. Both `signoff run` commands ended in SIGNOFF PASS on the working tree that became commit 8a76c6d, with drc, lvs and pex of every cell below and the unit_mismatch_least row.
+
+| Cell | Size | sky130A area, um2 | ihp-sg13g2 area, um2 |
+|---|---|---|---|
+| gilcap_mim_unit_min | least side: 2.0 um on sky130A, 2.4 um on SG13G2 | 8.39 | 16.56 |
+| gilcap_mim_unit_12 | 12 um | 167.99 | 187.44 |
+| gilcap_switch_min | one finger of the least width and length of each device | 10.72 | 11.57 |
+| gilcap_switch_16_32 | 16 and 32 um over 8 fingers | 61.87 | 58.41 |
+| gilcap_diffpair_min | 4 fingers a side of the least width and length | 35.29 | 52.74 |
+| gilcap_diffpair_128 | 128 um a side over 16 fingers, l = 4 um | 1884.32 | 2089.57 |
+| gilcap_mirror_min | ratio 1, 4 fingers of the least width and length | 30.16 | 46.09 |
+| gilcap_mirror_ratio_4 | ratio 4, 8 um over 4 fingers, the longest l | 2777.81 | 1676.16 |
+| gilcap_cap_array_min | the 4-bit array at its least unit: 2.2 um on sky130A, 2.4 um on SG13G2 | 796.30 | 1192.04 |
+
+The unit at its least side has a sigma over mean of 0.241 % on sky130A and 0.374 % on SG13G2 over 40 samples at tt, under the locked 0.5 %. By Pelgrom's law these are 0.47 %·um / 2.15 um = 0.219 % and 1 %·um / 2.4 um = 0.417 %.
+
+Two of these ends failed before the generators were mended, and both are held by tests now. The SG13G2 unit's data allowed a side of 1.14 um (the PCell's cmim_minLW), but its layout fails MIM.f (1.30 um2 of MIM) and TM1.a, because the PCell's TopMetal1 covers only its Vmim array and one via leaves it 1.26 um wide. The least side is now taken from those rules and the PCell's via pitch, 2.40 um. The sky130A array at a 2.0 um unit failed Magic's rule on the width of a MIM contact, because Magic reads the via3 array inside capm as one contact and cut it where the strap's via4 contact stands over it. The via3 cuts now keep 0.25 um clear of that contact, which leaves none at 2.0 um, so the array's least unit on sky130A is 2.2 um. The array at the default 4 um unit lost nine of its 81 cuts a unit, and its extracted figures did not change.
+
 ## Known weaknesses
 
 These were found while the cells were drawn and run, and are not fixed yet.
