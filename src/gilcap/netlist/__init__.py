@@ -60,6 +60,19 @@ def render_mirror(kit, w, l, ratio, fingers, name="gilcap_mirror"):
     return render("gilcap_mirror", kit, name=name, l=l, ratio=ratio, fingers=fingers, finger_w=snap(w / fingers))
 
 
+def render_driver(kit, wn, wp, wl, l, fingers, name="gilcap_driver"):
+    """The driver's schematic: its input logic from the kit's core devices at the switch's inverter
+    size, its gate from the switch's devices."""
+    from ..layout.driver import check_params
+
+    check_params(kit, wn, wp, wl, l, fingers)
+    switch = kit.switch
+    return render("gilcap_driver", kit, name=name, l=l, fingers=fingers, finger_wn=snap(wn / fingers),
+                  finger_wp=snap(wp / fingers), finger_wl=snap(wl / fingers), gate_nmos=switch["nmos"],
+                  gate_pmos=switch["pmos"], logic_nmos=kit.devices["nmos"], logic_pmos=kit.devices["pmos"],
+                  logic_wn=switch["inverter_wn"], logic_wp=switch["inverter_wp"], logic_l=switch["inverter_l"])
+
+
 def render_guard_ring(kit, kind="p", name=None):
     check_kind(kind)
     return render("gilcap_guard_ring", kit, name=name or CELLS[kind], port=PORTS[kind])
