@@ -13,4 +13,6 @@ With the capacitor array, the guard ring, the ring check and the array's three f
 
 With gilcap_diffpair and gilcap_mirror, their Monte Carlo rows (40 samples at three corners on both kits), the KLayout LVS deck and the rule script of SG13G2, .ci/run passed on a clean clone of commit 698683a beside the workplace, with an empty HOME and a fresh .venv, under `taskset -c 0,1`, in 221 s with 728 tests.
 
+With the sizes configurations of both kits and the review table's test, .ci/run passed on a clean clone of commit d183256 beside the workplace, with an empty HOME and a fresh .venv, under `taskset -c 0,1`, in 231 s with 784 tests. All four configurations ended in SIGNOFF PASS.
+
 This covers pytest and the sign-off of the primitive library on both kits. The requirement of 60 minutes on two cores is for the whole design, so the pending row gilcap:ci:time_2_cores stays open until gilcap_dac8 and its faults are in CI.
