@@ -10,13 +10,13 @@ import sys
 from pathlib import Path
 
 from .kits import KitError, load_kit
-from .layout import (LayoutError, gilcap_cap_array, gilcap_diffpair, gilcap_guard_ring, gilcap_mim_unit,
-                     gilcap_mirror, gilcap_switch)
+from .layout import (LayoutError, gilcap_cap_array, gilcap_diffpair, gilcap_driver, gilcap_guard_ring,
+                     gilcap_mim_unit, gilcap_mirror, gilcap_switch)
 from .layout.cap_array import array_minimum_side
 from .layout.mim import minimum_side
 from .layout.placement import proposed_groups
-from .netlist import (render_cap_array, render_diffpair, render_guard_ring, render_mim_unit, render_mirror,
-                      render_switch)
+from .netlist import (render_cap_array, render_diffpair, render_driver, render_guard_ring, render_mim_unit,
+                      render_mirror, render_switch)
 
 
 def primitives(kit):
@@ -30,6 +30,8 @@ def primitives(kit):
     pair = (pair["w"], pair["l"], pair["fingers"])
     mirror = kit.primitives["mirror"]
     mirror = (mirror["w"], mirror["l"], mirror["ratio"], mirror["fingers"])
+    driver = kit.primitives["driver"]
+    driver = (driver["wn"], driver["wp"], driver["wl"], driver["l"], driver["fingers"])
     return [
         ("gilcap_mim_unit", lambda: gilcap_mim_unit(kit, side), lambda: render_mim_unit(kit, side)),
         ("gilcap_switch", lambda: gilcap_switch(kit, *args), lambda: render_switch(kit, *args)),
@@ -39,6 +41,7 @@ def primitives(kit):
          lambda: render_cap_array(kit, groups, "common_centroid", side)),
         ("gilcap_diffpair", lambda: gilcap_diffpair(kit, *pair), lambda: render_diffpair(kit, *pair)),
         ("gilcap_mirror", lambda: gilcap_mirror(kit, *mirror), lambda: render_mirror(kit, *mirror)),
+        ("gilcap_driver", lambda: gilcap_driver(kit, *driver), lambda: render_driver(kit, *driver)),
     ]
 
 
@@ -57,6 +60,11 @@ def sizes(kit):
     groups = proposed_groups(kit.primitives["cap_array"]["bits"])
     unit = array_minimum_side(kit)
 
+    # the driver of the 256-unit group of a 10-bit array carries four times the 64-unit group's load
+    driver = kit.primitives["driver"]
+    driver_small = (switch["w_min"], switch["w_min"], switch["inverter_wn"], switch["l_min"], 1)
+    driver_large = (4 * driver["wn"], 4 * driver["wp"], 4 * driver["wl"], driver["l"], 4 * driver["fingers"])
+
     def named(maker, render, args, name):
         return name, lambda: maker(kit, *args, name=name), lambda: render(kit, *args, name=name)
 
@@ -69,6 +77,8 @@ def sizes(kit):
         named(gilcap_diffpair, render_diffpair, pair_large, "gilcap_diffpair_128"),
         named(gilcap_mirror, render_mirror, mirror_small, "gilcap_mirror_min"),
         named(gilcap_mirror, render_mirror, mirror_large, "gilcap_mirror_ratio_4"),
+        named(gilcap_driver, render_driver, driver_small, "gilcap_driver_min"),
+        named(gilcap_driver, render_driver, driver_large, "gilcap_driver_256"),
         ("gilcap_cap_array_min", lambda: gilcap_cap_array(kit, groups, unit=unit, name="gilcap_cap_array_min"),
          lambda: render_cap_array(kit, groups, "common_centroid", unit, name="gilcap_cap_array_min")),
     ]

@@ -12,6 +12,23 @@ def _length_for_area(area, width):
     return snap((math.floor(area / width / GRID_UM + 1e-6) + 1) * GRID_UM)
 
 
+def tap_rail(cell, kit, left, right, tap, contact_y, rail):
+    """A tap across the cell with one row of contacts up to its met1 rail."""
+    rule = kit.rule
+    contact = rule("licon.1")
+    tap_end = rule("licon.7")
+    m1_end = rule("m1.5")
+    li_enclosure = rule("li.5")
+    box(cell, kit, "tap", left, tap[0], right, tap[1])
+    cuts(cell, kit, "licon", left + tap_end, contact_y, right - tap_end, contact_y + contact, contact,
+         rule("licon.2"))
+    box(cell, kit, "li", left + tap_end - li_enclosure, contact_y, right - tap_end + li_enclosure,
+        contact_y + contact)
+    cuts(cell, kit, "mcon", left + m1_end, contact_y, right - m1_end, contact_y + rule("ct.1"), rule("ct.1"),
+         rule("ct.2"))
+    box(cell, kit, "met1", left, rail[0], right, rail[1])
+
+
 def draw(cell, kit, wn, wp, l, fingers):
     rule = kit.rule
     contact = rule("licon.1")
@@ -184,17 +201,8 @@ def draw(cell, kit, wn, wp, l, fingers):
         source_column + mcon + m1_side, vdd_top)
 
     # taps and rails
-    tap_end = rule("licon.7")
-    for tap_bottom, tap_top, contact_y, rail_bottom, rail_top in (
-            (ptap_bottom, ptap_top, vss_contact, vss_bottom, vss_top),
-            (ntap_bottom, ntap_top, vdd_contact, vdd_bottom, vdd_top)):
-        box(cell, kit, "tap", left, tap_bottom, right, tap_top)
-        cuts(cell, kit, "licon", left + tap_end, contact_y, right - tap_end, contact_y + contact,
-              contact, contact_space)
-        box(cell, kit, "li", left + tap_end - li_enclosure, contact_y, right - tap_end + li_enclosure,
-            contact_y + contact)
-        cuts(cell, kit, "mcon", left + m1_end, contact_y, right - m1_end, contact_y + mcon, mcon, mcon_space)
-        box(cell, kit, "met1", left, rail_bottom, right, rail_top)
+    tap_rail(cell, kit, left, right, (ptap_bottom, ptap_top), vss_contact, (vss_bottom, vss_top))
+    tap_rail(cell, kit, left, right, (ntap_bottom, ntap_top), vdd_contact, (vdd_bottom, vdd_top))
 
     # threshold marker over the transmission gate, clear of the inverter
     marker = kit.switch.get("threshold_layer")
