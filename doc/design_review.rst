@@ -148,5 +148,7 @@ the case. The review's own text is the document "Design review of the gilcap pla
        the port table.
      - Each driver reaches VREF through a transmission gate, VREF runs from VDD/2 to VDD, and the
        linearity and settling benches run at both ends.
-     - ``studies/vref_probe.py`` made the figure; the driver and the benches wait on
-       ``gilcap:cells:driver``, ``dac8_sky130:spec:vref_min`` and ``dac8_sg13g2:spec:vref_min``.
+     - ``studies/vref_probe.py`` made the figure. ``benches/driver.sp`` in
+       ``signoff run signoff/primitives_sky130.toml`` holds the transmission gate's on-resistance at
+       VREF = VDD/2 (row driver_ron_ref_mid); the block's benches wait on
+       ``dac8_sky130:spec:vref_min`` and ``dac8_sg13g2:spec:vref_min``.

@@ -15,7 +15,8 @@ from gilcap.kits import load_kit
 from gilcap.simreport import SimReportError, parse_sim, verdict, worst_over_corners
 
 BENCHES = {"unitcap": "c_ff", "switch": "ron_ohm", "cap_array": "ratio_err_pct", "diffpair": "vos_mv",
-           "mirror": "ratio_err_pct"}
+           "mirror": "ratio_err_pct", "driver": "ron_ref_mid_ohm"}
+DRIVER = ("ron_ref_mid_ohm", "ron_ref_ohm", "ron_low_ohm", "ron_hold_ohm")
 
 
 def main(argv):
@@ -69,7 +70,16 @@ def main(argv):
         judged = "meets" if low <= error <= high else "misses"
         misses += judged == "misses"
         print(f"| {corner} | {pair['vos_mv']:+.3f} | {pair['gm_us']:.1f} | {error:+.2f} | {judged} |")
-    print(f"\n{misses} of {3 * len(corners)} judgements miss their rows.")
+
+    print("\n| Corner | " + " | ".join(f"driver {figure}" for figure in DRIVER) + " | driver |")
+    print("|---|" + "---|" * (len(DRIVER) + 1))
+    for corner in corners:
+        values = figures[("driver", corner)]
+        judged = [verdict(values[figure], limits[f"driver.{figure}"]) for figure in DRIVER]
+        worst = "misses" if "misses" in judged else "meets"
+        misses += worst == "misses"
+        print(f"| {corner} | " + " | ".join(f"{values[figure]:.0f}" for figure in DRIVER) + f" | {worst} |")
+    print(f"\n{misses} of {4 * len(corners)} judgements miss their rows.")
 
 
 def limits_of(rows, figure):
