@@ -19,7 +19,7 @@ PYTHON := $(VENV)/bin/python
 RUN := PYTHONPATH=$(CURDIR)/src $(PYTHON)
 export PYTHONDONTWRITEBYTECODE := 1
 
-.PHONY: all venv gds spice views check-rings lvs-klayout ihp-rules signoff test pytest crossings study placement clean
+.PHONY: all venv gds spice views dac8 check-rings lvs-klayout ihp-rules signoff test pytest crossings study placement clean
 
 all: signoff
 
@@ -42,6 +42,16 @@ spice: venv
 	done
 
 views: gds spice
+
+# gilcap_dac8 alone, as the locked faults rebuild it in a copy of the project: its schematic for now.
+# Like check-rings it installs nothing.
+dac8:
+	@set -e; for kit in $(SELECTED); do \
+	  $(RUN) -m gilcap.dac.schematic $$kit build/$$($(RUN) -m gilcap.kits tag $$kit)/spice; \
+	done
+
+# kits whose gilcap_dac8 has sizes, and so a configuration
+DAC8_KITS := sky130A
 
 # Dummy ring and guard ring of the arrays already in build/. It builds nothing and installs nothing,
 # because the faults build their GDS in a step of their own first.
@@ -75,6 +85,9 @@ ihp-rules:
 
 # Every configuration of the selected kits is run, and the target fails after the last one if any failed.
 signoff: views
+	@set -e; for kit in $(filter $(DAC8_KITS),$(SELECTED)); do \
+	  $(MAKE) --no-print-directory dac8 KIT=$$kit; \
+	done
 	@failed=""; for kit in $(SELECTED); do \
 	  tag=$$($(PYTHON) -m gilcap.kits tag $$kit); \
 	  for config in $$(ls signoff/*_$$tag.toml | grep -v '\.limits\.toml$$'); do \
