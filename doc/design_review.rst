@@ -96,8 +96,9 @@ the case. The review's own text is the document "Design review of the gilcap pla
        effective p of 0.77 C0, four times the budget.
      - Sd and Sd1 get their own small size, p is modelled as a function of their width in the sizing,
        and a C_C smaller by the expected p may restore the levels.
-     - Not built yet: ``gilcap:study:v1_parasitic``, ``gilcap:cells:dac8``, ``dac8_sky130:*`` and
-       ``dac8_sg13g2:*``.
+     - ``benches/v1_load.sp`` in ``signoff run signoff/dac8_sky130.toml`` measures 0.121 C0 at worst on
+       the schematic (report "gilcap_dac8 on sky130A, schematic"); the extracted p waits on
+       ``dac8_sky130:spec:v1_parasitic`` and ``gilcap:study:v1_parasitic``.
    * - S2. Break-before-make let the Sd1 fault float C_T
      - C_T's VSS NMOS takes its gate from D(0) upstream of the pair, so tying Sd1's own control net
        leaves the NMOS off at odd codes and C_T floating.
@@ -105,8 +106,9 @@ the case. The review's own text is the document "Design review of the gilcap pla
        locked entry fails.
      - The fault ties the D(0) input of Sd1's non-overlapping pair to VSS, which gives the circuit of
        R1, and a schematic check holds C_T's plate within 1 mV of VSS at an odd code.
-     - ``tests/test_model_faults.py`` applies ``tests/faults/sd1_tied_vss.patch`` to the model; the
-       schematic check waits on ``dac8_sky130:*`` and ``dac8_sg13g2:*``.
+     - ``tests/test_model_faults.py`` applies ``tests/faults/sd1_tied_vss.patch`` to the model, and
+       ``tests/test_dac_schematic.py::test_sd1_fault_ties_the_pair_input`` to the schematic; the
+       plate check and the catch in signoff wait on ``dac8_sky130:faults:sd1_tied_vss_levels``.
    * - S3. A linearity sample cost well over 2 s of CPU
      - A transient of the 16 states the fit needs, with about 100 devices, took 5.25 s of CPU at a
        200 ps step.
@@ -115,16 +117,19 @@ the case. The review's own text is the document "Design review of the gilcap pla
      - Capacitor weights from a short AC run of the extracted netlist, transistor-level terms kept in
        the levels, own rows without Monte Carlo, and one extracted sample measured before the benches
        are finished.
-     - Not built yet: ``dac8_sky130:*``, ``dac8_sg13g2:*`` and ``gilcap:ci:time_2_cores``.
+     - ``benches/linearity.py`` takes its weights from AC runs; a sample still costs 4.0 s of CPU on
+       the schematic, held open in ``gilcap:ci:time_2_cores``.
    * - S4. The fit residual was zero by construction
      - Each D(0) case has seven weights and one offset, so a fit on eight states has no spare state.
      - A residual of 3.5e-14 LSB while code 255 lay 0.51 LSB below the fitted model, and a fitted worst
        DNL of 0.36 LSB where the simulated step was -0.58 LSB.
      - Held-out codes are simulated at transistor level and the run fails when one misses by more than
        0.02 LSB, and a fit with no spare state fails.
-     - ``tests/test_fit.py::test_fit_without_spare_state_fails_and_one_spare_passes`` and
-       ``tests/test_fit.py::test_held_out_codes``; the held-out runs wait on ``dac8_sky130:*`` and
-       ``dac8_sg13g2:*``.
+     - ``tests/test_fit.py::test_fit_without_spare_state_fails_and_one_spare_passes``,
+       ``tests/test_linearity_bench.py::test_held_out_miss_just_past_the_limit_fails`` and
+       ``tests/test_linearity_bench.py::test_exactly_as_many_states_as_unknowns_fails``; the held-out
+       codes stop every ss_hot sample of the schematic, held open in
+       ``dac8_sky130:spec:dnl/schematic``.
    * - S5. Leakage on TOP at ss_hot read as settling
      - A low-threshold reset switch leaks 235 nA at 125 C with TOP at 255/256 of 1.62 V, which droops
        half an LSB in 74 ns.
@@ -132,7 +137,9 @@ the case. The review's own text is the document "Design review of the gilcap pla
        when the RC settling takes 20 ns.
      - TOP, V1 and C_A's plate are reset by standard-threshold NMOS devices, and the settling bench
        prints TOP's drift over the last half of its window with a row of its own.
-     - Not built yet: ``gilcap:cells:dac8``, ``dac8_sky130:*`` and ``dac8_sg13g2:*``.
+     - ``benches/settling.sp`` in ``signoff run signoff/dac8_sky130.toml`` (rows top_drift and
+       top_drift_half, at most 1.2e-4 LSB on the schematic); the extracted block waits on
+       ``dac8_sky130:spec:top_drift`` and ``gilcap:cells:dac8``.
    * - Issue 7 case 1. Nothing makes TOP float before the bottom plates move when RST falls
      - RST opens the reset switches and frees the bottom-plate drivers at once, and a bench that applies
        its code after the release never sees it.

@@ -11,7 +11,7 @@ ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).parent / "cases" / "design_review"
 FINDINGS = [f"R{number}" for number in range(1, 9)] + [f"S{number}" for number in range(1, 6)] \
     + ["Issue 7 case 1", "Issue 7 case 2"]
-PENDING_KEY = re.compile(r"^[\w.-]+(:[\w.*-]+)+$")
+PENDING_KEY = re.compile(r"^[\w.-]+(:[\w.*/-]+)+$")
 
 
 class ReviewError(ValueError):
@@ -58,7 +58,7 @@ def named_problems(literal, root, keys):
             return [f"{literal}: no file {path}"]
         if not re.search(rf"^def {re.escape(function)}\(", (root / path).read_text(), re.M):
             problems.append(f"{literal}: no test {function} in {path}")
-    elif PENDING_KEY.match(literal) and "/" not in literal:
+    elif PENDING_KEY.match(literal):
         if literal not in keys:
             problems.append(f"{literal}: not a row of signoff/pending")
     else:
