@@ -15,4 +15,6 @@ With gilcap_diffpair and gilcap_mirror, their Monte Carlo rows (40 samples at th
 
 With the sizes configurations of both kits and the review table's test, .ci/run passed on a clean clone of commit d183256 beside the workplace, with an empty HOME and a fresh .venv, under `taskset -c 0,1`, in 231 s with 784 tests. All four configurations ended in SIGNOFF PASS.
 
+With gilcap_driver and the schematic of gilcap_dac8 on sky130A and its benches (signoff/dac8_sky130.toml, 40 linearity samples at three corners, the three faults that rerun the linearity bench), .ci/run passed on a clean clone of commit 4ec321a beside the workplace, with an empty HOME and a fresh .venv, under `taskset -c 0,1`, in 1575 s with 966 tests. dac8_sky130 ended in SIGNOFF OPEN, with every open item listed, and the four primitive and sizes configurations in SIGNOFF PASS. Most of the time went to the linearity bench, at about 4 s of CPU a sample, 480 samples with the faults.
+
 This covers pytest and the sign-off of the primitive library on both kits. The requirement of 60 minutes on two cores is for the whole design, so the pending row gilcap:ci:time_2_cores stays open until gilcap_dac8 and its faults are in CI.
