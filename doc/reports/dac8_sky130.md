@@ -50,6 +50,8 @@ The linearity bench (benches/linearity.py, src/gilcap/dac/linearity_bench.py) ru
 
 These are read from the command logs of the run (the nominal run and 40 samples a corner). On the passing samples the DNL is a tenth of its limit. At ss_hot every sample stops: at code 254 TOP moves 0.002 to 0.003 LSB over the last 30 ns of its hold, and held-out codes miss their prediction by up to 0.034 LSB. Our reading is leakage of the floating nodes at 125 C, most likely through the low-threshold devices of Sd and Sd1 into C_A's plate and V1, which the charge model does not hold; this has not been confirmed by a run. At tt one sample and at ff_cold four stop on a fit residual over 0.02 LSB or a held-out miss. The rows dnl, inl and missing_levels therefore give no value and stay listed in signoff/pending with these figures. The SAR-order rows read about 1 LSB on passing samples, the error that review R2 describes.
 
+One attempt on the ss_hot failure was made outside the configuration. With Sd and Sd1 of standard-threshold devices (nfet_01v8 and pfet_01v8 at the same sizes) in a copy of the rendered netlist, `signoff sim signoff/dac8_sky130.toml linearity --schematic --samples 40` passed 39 of 41 runs at tt, 34 of 41 at ss_hot and 38 of 41 at ff_cold, with DNL at most 0.042, 0.038 and 0.042 LSB, so the leakage through the low-threshold switches was the main cause at ss_hot. The runs that still stop do so on a fit residual of 0.022 to 0.14 LSB or a held-out miss, so the charge model of the bench misses a term of some samples, and a standard-threshold Sd conducts little at mid-supply when slow and cold. Neither change is in the design yet.
+
 A sample costs 4.0 s of CPU on the schematic (measured with /usr/bin/time on the whole command at tt, twice), against the 2 s of review S3. The AC runs and the model load cost 0.66 s, and the transient about 0.45 ms a Newton iteration with some 260 MOSFETs. Trapezoidal integration was faster but moved code 255 by 1.2 LSB, so the bench keeps gear. The whole `signoff run signoff/dac8_sky130.toml` took 11 minutes on eight cores (36 minutes of CPU), most of it in the three faults that rerun the linearity bench.
 
 ## Faults
