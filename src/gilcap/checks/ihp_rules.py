@@ -12,10 +12,10 @@ from pathlib import Path
 import klayout.db as db
 import numpy as np
 
+from .. import checks
 from ..kits import KitError, load_kit
 
 KIT = "ihp-sg13g2"
-GDS_HEADER = b"\x00\x06\x00\x02"
 
 # A tie reaches as far as its Minkowski sum with a polygon of this many vertices on a circle. The
 # vertices sit on the axes, so straight distances are exact, and along a diagonal the polygon falls
@@ -87,18 +87,7 @@ def rules_of(kit):
 
 
 def read_gds(path):
-    path = Path(path)
-    if not path.is_file():
-        raise RuleInputError(f"{path}: no such GDS file")
-    with path.open("rb") as stream:
-        if stream.read(len(GDS_HEADER)) != GDS_HEADER:
-            raise RuleInputError(f"{path}: not a GDS file (no GDSII header record)")
-    layout = db.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise RuleInputError(f"{path}: unreadable GDS ({error})") from None
-    return layout
+    return checks.read_gds(path, RuleInputError)
 
 
 def top_cell(layout, path):

@@ -15,6 +15,7 @@ from pathlib import Path
 
 import klayout.db as db
 
+from .. import checks
 from ..build import primitives
 from ..kits import KitError, load_kit
 
@@ -24,7 +25,6 @@ OPTIONS = ("--run_mode=deep",)
 
 MATCH = "Congratulations! Netlists match."
 MISMATCH = "ERROR : Netlists don't match"
-GDS_HEADER = b"\x00\x06\x00\x02"
 
 # supply port and well net of each kind of tap
 SUPPLIES = {"p": "VSS", "n": "VDD"}
@@ -59,18 +59,7 @@ def deck_runner(kit):
 
 
 def read_gds(path):
-    path = Path(path)
-    if not path.is_file():
-        raise LvsInputError(f"{path}: no such GDS file")
-    with path.open("rb") as stream:
-        if stream.read(len(GDS_HEADER)) != GDS_HEADER:
-            raise LvsInputError(f"{path}: not a GDS file (no GDSII header record)")
-    layout = db.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise LvsInputError(f"{path}: unreadable GDS ({error})") from None
-    return layout
+    return checks.read_gds(path, LvsInputError)
 
 
 # deck's netlist form

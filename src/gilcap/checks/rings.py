@@ -10,11 +10,11 @@ from pathlib import Path
 
 import klayout.db as db
 
+from .. import checks
 from ..kits import KitError, load_kit
 
 ARRAY_CELL = "gilcap_cap_array"
 SUPPLY = "VSS"
-GDS_HEADER = b"\x00\x06\x00\x02"
 
 # Unit centres closer than this share a row or column. Units are over a micrometre wide, so no two
 # real rows can fall within it, while an odd grid snap of a few nanometres still can.
@@ -39,18 +39,7 @@ def is_array_cell(name):
 
 
 def read_gds(path):
-    path = Path(path)
-    if not path.is_file():
-        raise RingInputError(f"{path}: no such GDS file")
-    with path.open("rb") as stream:
-        if stream.read(len(GDS_HEADER)) != GDS_HEADER:
-            raise RingInputError(f"{path}: not a GDS file (no GDSII header record)")
-    layout = db.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise RingInputError(f"{path}: unreadable GDS ({error})") from None
-    return layout
+    return checks.read_gds(path, RingInputError)
 
 
 def stack_of(kit):
