@@ -109,11 +109,14 @@ def test_drivers_scale_with_their_groups(sky130):
     assert fingers == {"gilcap_driver_64": 8, "gilcap_driver_32": 4, "gilcap_driver_16": 2, "gilcap_driver_8": 1}
 
     # Sd, Sd1 and C_T's VSS NMOS
-    assert block["XSD"][1:4] == ["A", "V1", "D0G"]
+    assert block["XSD"][1:4] == ["A", "V1", "D0"]
     assert block["XSD1"][1:4] == ["BOT_CT", "V1", "SD1_EN"]
-    assert block["XPAIR"][1:4] == ["D0G", "SD1_EN", "CT_LOW"]
+    assert block["XPAIR"][1:4] == ["D0", "SD1_EN", "CT_LOW"]
     assert block["XCTL"][1:3] == ["BOT_CT", "CT_LOW"]
-    assert block["XSD"][-1] == block["XSD1"][-1] == "gilcap_switch_sd"
+    assert (block["XSD"][-1], block["XSD1"][-1]) == ("gilcap_switch_sd", "gilcap_switch_sd1")
+    lengths = {name: {line.split()[-1] for line in lines if re.match(r"X[NP]\d", line)}
+               for name, (_, lines) in cells.items() if name.startswith("gilcap_switch_")}
+    assert lengths == {"gilcap_switch_sd": {"l=0.5"}, "gilcap_switch_sd1": {"l=0.35"}}
     for device in ("XRTOP", "XRV1", "XRA"):
         assert block[device][2] == "RST" and block[device][5] == sky130.devices["nmos"]
 
@@ -137,7 +140,7 @@ def test_sd1_fault_ties_the_pair_input(tmp_path):
     block = subcircuits(render_patched("sd1_tied_vss.patch", tmp_path))["gilcap_dac8"][1]
     pair = [line.split() for line in block if line.startswith("XPAIR")]
     assert pair[0][1:4] == ["VSS", "SD1_EN", "CT_LOW"]
-    assert [line.split()[1:4] for line in block if line.startswith("XSD ")] == [["A", "V1", "D0G"]]
+    assert [line.split()[1:4] for line in block if line.startswith("XSD ")] == [["A", "V1", "D0"]]
 
 
 # settling reader
@@ -193,9 +196,10 @@ def test_drift_and_crossing():
 @pytest.mark.parametrize("content, message", [
     (None, "no waveform"),
     ("0 0 0 0\n1e-9 0.1 1e-9 0.2 1e-9\n", "columns"),
-    ("0 0 0 0 0 0 0 0 0 0\n1e-9 x 1e-9 0 1e-9 0 1e-9 0 1e-9 0\n", "not numbers"),
-    ("0 0 0 0 0 0 0 0 0 0\n", "fewer than two"),
-    ("0 0 0 0 0 0 0 0 0 0\n1e-9 nan 1e-9 0 1e-9 0 1e-9 0 1e-9 0\n", "not finite"),
+    ("0 0 0 0 0 0 0 0 0 0\n1e-9 0 1e-9 0 1e-9 0 1e-9 0 1e-9 0\n", "columns"),
+    ("0 0 0 0 0 0 0 0 0 0 0 0\n1e-9 x 1e-9 0 1e-9 0 1e-9 0 1e-9 0 1e-9 0\n", "not numbers"),
+    ("0 0 0 0 0 0 0 0 0 0 0 0\n", "fewer than two"),
+    ("0 0 0 0 0 0 0 0 0 0 0 0\n1e-9 nan 1e-9 0 1e-9 0 1e-9 0 1e-9 0 1e-9 0\n", "not finite"),
 ])
 def test_missing_or_garbled_data_fails(tmp_path, content, message):
     path = tmp_path / "settling.txt"
@@ -210,15 +214,19 @@ def test_bench_file_gives_both_cases(tmp_path):
     code = np.where(times < 50e-9, 0.0, 1.8)
     full = np.where(times < 50e-9, 0.0, 1.79 * (1 - np.exp(-(times - 50e-9) / 1e-9)))
     half = np.where(times < 50e-9, 0.0, 0.895 * (1 - np.exp(-(times - 50e-9) / 2e-9)))
+    # 127 to 128: TOP moves one LSB of 0.9 V, but swings 0.2 V on the way and decays in 3 ns
+    lsb = 0.9 / 256
+    mid = np.where(times < 50e-9, 127 * lsb, 128 * lsb + 0.2 * np.exp(-(times - 50e-9) / 3e-9))
     columns = [times, code, times, full, times, np.full_like(times, 1.8), times, half, times,
-               np.full_like(times, 0.9)]
+               np.full_like(times, 0.9), times, mid]
     np.savetxt(tmp_path / "settling.txt", np.stack(columns, axis=1))
     result = figures(tmp_path / "settling.txt", 8)
 
     # ln(1.79 / (0.5 x 1.8 / 256)) time constants, from the edge's midpoint
     assert result["t_settle_ns"] == pytest.approx(np.log(1.79 / (0.5 * 1.8 / 256)), abs=0.15)
     assert result["t_settle_half_ns"] == pytest.approx(2 * np.log(0.895 / (0.5 * 0.9 / 256)), abs=0.15)
-    assert read_wrdata(tmp_path / "settling.txt", ["a", "b", "c", "d", "e"])["b"][1][-1] == pytest.approx(1.79)
+    assert result["t_settle_mid_ns"] == pytest.approx(3 * np.log(0.2 / (0.5 * lsb)), abs=0.15)
+    assert read_wrdata(tmp_path / "settling.txt", ["a", "b", "c", "d", "e", "f"])["b"][1][-1] == pytest.approx(1.79)
 
 
 # carries
@@ -248,3 +256,44 @@ def test_carries_output_missing_or_garbled(tmp_path, content, message):
         path.write_text(content)
     with pytest.raises(CarriesError, match=message):
         read_steps(path)
+
+
+def _plate_deck(kit, netlist):
+    """C_T's bottom plate at codes 1 and 255, each held on D while RST falls, at tt."""
+    lines = ["* C_T's bottom plate at odd codes", f".lib {kit.root}/libs.tech/combined/sky130.lib.spice tt", netlist,
+             "vsupply vdd 0 1.8", "vrst rst 0 pwl(0 1.8 100n 1.8 100.1n 0)"]
+    for code in (1, 255):
+        bits = " ".join("vdd" if code >> bit & 1 else "0" for bit in range(7, -1, -1))
+        lines += [f"x{code} vdd 0 vdd rst {bits} top{code} gilcap_dac8", f"c{code} top{code} 0 20f"]
+    lines += [".control", "tran 0.1n 200n"]
+    for code in (1, 255):
+        lines += [f"meas tran high{code} max v(x{code}.bot_ct) from=120n to=200n",
+                  f"meas tran low{code} min v(x{code}.bot_ct) from=120n to=200n"]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def _plate_range(netlist, folder):
+    kit = load_kit("sky130A")
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "plate.sp").write_text(_plate_deck(kit, netlist))
+    done = subprocess.run(["ngspice", "-b", "plate.sp"], cwd=folder, capture_output=True, text=True,
+                          env=dict(os.environ, OMP_NUM_THREADS="1"))
+    log = done.stdout + done.stderr
+    assert done.returncode == 0, log
+    assert not re.search(r"(?m)^Error", log), log
+    values = {f"{kind}{code}": float(value)
+              for kind, code, value in re.findall(r"(?m)^(high|low)(\d+)\s+=\s+(\S+)", log)}
+    assert set(values) == {f"{kind}{code}" for kind in ("high", "low") for code in (1, 255)}, log
+    return values
+
+
+def test_sd1_fault_keeps_ct_plate_on_vss(tmp_path):
+    # review S2: under the patch C_T's plate stays within 1 mV of VSS at odd codes; without it the
+    # plate follows V1, far from VSS
+    faulty = _plate_range(render_patched("sd1_tied_vss.patch", tmp_path), tmp_path / "fault")
+    for code in (1, 255):
+        assert max(abs(faulty[f"high{code}"]), abs(faulty[f"low{code}"])) < 1e-3, faulty
+    clean = _plate_range(render_dac(load_kit("sky130A")), tmp_path / "clean")
+    for code in (1, 255):
+        assert clean[f"low{code}"] > 0.1, clean

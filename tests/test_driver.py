@@ -93,7 +93,7 @@ def test_schematic_instances(kit):
              "XLN1", "XLN2", "XLP1", "XLP2", "XBN", "XBP"]
     expected = {instance: kit.devices["nmos" if "N" in instance[1:] else "pmos"] for instance in logic}
     for finger in range(fingers):
-        expected.update({f"XTN{finger}": kit.switch["nmos"], f"XTP{finger}": kit.switch["pmos"],
+        expected.update({f"XTN{finger}": kit.driver["nmos"], f"XTP{finger}": kit.driver["pmos"],
                          f"XL{finger}": kit.devices["nmos"]})
     assert models == expected
     for instance, nodes, model, params in devices:

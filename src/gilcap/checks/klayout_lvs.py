@@ -154,8 +154,8 @@ def deck_netlist(kit, spice_text, layout, cell_name):
     if not cells:
         raise LvsInputError(f"the layout has no cell {cell_name}")
 
-    nmos = {kit.devices["nmos"], kit.switch["nmos"]}
-    pmos = {kit.devices["pmos"], kit.switch["pmos"]}
+    nmos = {kit.devices["nmos"], kit.switch["nmos"], kit.driver["nmos"]}
+    pmos = {kit.devices["pmos"], kit.switch["pmos"], kit.driver["pmos"]}
     ports = circuits[cell_name][0]
     taps = {}
     for kind, supply in SUPPLIES.items():

@@ -89,9 +89,7 @@ def render_dac(kit, n_bits=8, name="gilcap_dac8"):
     names, drivers = driver_cells(kit, n_bits)
     msb = table["driver"]
     finger = {key: msb[key] / msb["fingers"] for key in ("wn", "wp", "wl")}
-    switch = table["switch"]
-    switch_cell = "gilcap_switch_sd"
-    switch_args = (switch["wn"], switch["wp"], switch["l"], switch["fingers"])
+    switches = {key: f"gilcap_switch_{key}" for key in ("sd", "sd1")}
     inverter = kit.switch
     logic = {"nmos": kit.devices["nmos"], "pmos": kit.devices["pmos"], "wn": inverter["inverter_wn"],
              "wp": inverter["inverter_wp"], "l": inverter["inverter_l"]}
@@ -100,7 +98,8 @@ def render_dac(kit, n_bits=8, name="gilcap_dac8"):
         kit=kit, name=name, n_bits=n_bits, units=sum(group.units for group in groups), side=side,
         data=[f"D{bit}" for bit in range(n_bits - 1, -1, -1)], array_nets=array_nets, drivers=drivers,
         reset=table["reset"], ct_low=table["ct_low"], delay=table["delay"],
-        delay_stages=delay_stages(table["delay"]["stages"]), switch_cell=switch_cell, logic=logic,
+        delay_stages=delay_stages(table["delay"]["stages"]), sd_cell=switches["sd"],
+        sd1_cell=switches["sd1"], logic=logic,
         um=lambda value: um(kit, value))
 
     # subcircuits that the block uses
@@ -108,7 +107,9 @@ def render_dac(kit, n_bits=8, name="gilcap_dac8"):
     for fingers, cell in sorted(names.items(), reverse=True):
         parts.append(render_driver(kit, finger["wn"] * fingers, finger["wp"] * fingers, finger["wl"] * fingers,
                                    msb["l"], fingers, name=cell))
-    parts.append(render_switch(kit, *switch_args, name=switch_cell))
+    for key, cell in switches.items():
+        switch = table[key]
+        parts.append(render_switch(kit, switch["wn"], switch["wp"], switch["l"], switch["fingers"], name=cell))
     return "\n".join(parts)
 
 

@@ -25,6 +25,7 @@ class Kit:
     rules: dict
     mim: dict
     switch: dict
+    driver: dict
     primitives: dict
     raw: dict = field(repr=False, default_factory=dict)
 
@@ -66,6 +67,7 @@ def load_kit(name):
         rules=data["rules"],
         mim=data["mim"],
         switch=data["switch"],
+        driver=data["driver"],
         primitives=data["primitives"],
         raw=data,
     )

@@ -35,7 +35,7 @@ def _sizes(kit):
 
 def _device(cell, kit, chain, nmos):
     if chain.switch:
-        model = kit.switch["nmos" if nmos else "pmos"]
+        model = kit.driver["nmos" if nmos else "pmos"]
     else:
         model = kit.devices["nmos" if nmos else "pmos"]
     fingers = len(chain.gates)

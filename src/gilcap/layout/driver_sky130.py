@@ -303,13 +303,13 @@ def _taps(cell, kit, placed, n_top, p_bottom, p_top):
 
 
 def _threshold(cell, kit, gate):
-    """The low-threshold marker over both rows of the transmission gate."""
+    """The low-threshold marker over the transmission gate's rows that the kit marks."""
     marker = kit.switch.get("threshold_layer")
-    if not marker:
+    rows = [row for row, name in zip(gate, ("n", "p")) if name in kit.driver["marked"]]
+    if not marker or not rows:
         return
     rule = kit.rule
-    n, p = gate
     enclosure = rule("lvtn.4b")
     reach = rule("poly.8") + enclosure
-    box(cell, kit, marker, min(n.left, p.left) - enclosure, n.bottom - reach, max(n.right, p.right) + enclosure,
-        p.top + reach)
+    box(cell, kit, marker, min(row.left for row in rows) - enclosure, min(row.bottom for row in rows) - reach,
+        max(row.right for row in rows) + enclosure, max(row.top for row in rows) + reach)

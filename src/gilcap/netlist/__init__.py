@@ -62,14 +62,14 @@ def render_mirror(kit, w, l, ratio, fingers, name="gilcap_mirror"):
 
 def render_driver(kit, wn, wp, wl, l, fingers, name="gilcap_driver"):
     """The driver's schematic: its input logic from the kit's core devices at the switch's inverter
-    size, its gate from the switch's devices."""
+    size, its transmission gate from the kit's driver devices."""
     from ..layout.driver import check_params
 
     check_params(kit, wn, wp, wl, l, fingers)
     switch = kit.switch
     return render("gilcap_driver", kit, name=name, l=l, fingers=fingers, finger_wn=snap(wn / fingers),
-                  finger_wp=snap(wp / fingers), finger_wl=snap(wl / fingers), gate_nmos=switch["nmos"],
-                  gate_pmos=switch["pmos"], logic_nmos=kit.devices["nmos"], logic_pmos=kit.devices["pmos"],
+                  finger_wp=snap(wp / fingers), finger_wl=snap(wl / fingers), gate_nmos=kit.driver["nmos"],
+                  gate_pmos=kit.driver["pmos"], logic_nmos=kit.devices["nmos"], logic_pmos=kit.devices["pmos"],
                   logic_wn=switch["inverter_wn"], logic_wp=switch["inverter_wp"], logic_l=switch["inverter_l"])
 
 

@@ -24,20 +24,12 @@ XDC{{ loop.index0 }} VSS {{ stage.output }} VSS VSS {{ logic.nmos }} w={{ um(del
 {% endif %}
 {% endfor %}
 
-* D(0) gated by RSTD: D0G = D0 AND NOT RSTD
-XGIN RSTD_B RSTD VSS VSS {{ logic.nmos }} w={{ um(logic.wn) }} l={{ um(logic.l) }}
-XGIP RSTD_B RSTD VDD VDD {{ logic.pmos }} w={{ um(logic.wp) }} l={{ um(logic.l) }}
-XGAN1 D0G_B D0 GAND VSS {{ logic.nmos }} w={{ um(logic.wn) }} l={{ um(logic.l) }}
-XGAN2 GAND RSTD_B VSS VSS {{ logic.nmos }} w={{ um(logic.wn) }} l={{ um(logic.l) }}
-XGAP1 D0G_B D0 VDD VDD {{ logic.pmos }} w={{ um(logic.wp) }} l={{ um(logic.l) }}
-XGAP2 D0G_B RSTD_B VDD VDD {{ logic.pmos }} w={{ um(logic.wp) }} l={{ um(logic.l) }}
-XGON D0G D0G_B VSS VSS {{ logic.nmos }} w={{ um(logic.wn) }} l={{ um(logic.l) }}
-XGOP D0G D0G_B VDD VDD {{ logic.pmos }} w={{ um(logic.wp) }} l={{ um(logic.l) }}
-
-* Sd follows D0G, and the non-overlapping pair drives Sd1 and C_T's VSS NMOS
-XSD A V1 D0G VDD VSS {{ switch_cell }}
-XPAIR D0G SD1_EN CT_LOW VDD VSS {{ name }}_pair
-XSD1 BOT_CT V1 SD1_EN VDD VSS {{ switch_cell }}
+* Sd follows D0, and the non-overlapping pair drives Sd1 and C_T's VSS NMOS. D0 is not gated by the
+* reset: a code held while RST falls has already joined C_A's and C_T's plates to V1, which the reset
+* holds on VSS, so nothing on V1 moves when RSTD frees the drivers.
+XSD A V1 D0 VDD VSS {{ sd_cell }}
+XPAIR D0 SD1_EN CT_LOW VDD VSS {{ name }}_pair
+XSD1 BOT_CT V1 SD1_EN VDD VSS {{ sd1_cell }}
 XCTL BOT_CT CT_LOW VSS VSS {{ logic.nmos }} w={{ um(ct_low.w) }} l={{ um(ct_low.l) }}
 .ends {{ name }}
 
