@@ -7,6 +7,7 @@ from gilcap.dac.linearity_bench import BenchError
 from gilcap.dac.model import from_reset, sar_order, unit_samples
 from gilcap.dac.ports import PortError, extend_ports, port_names
 from gilcap.dac.terms import Terms, fit_terms, sequences, sar_runs
+from gilcap.dac import topology
 from gilcap.dac.topology import ProposedArray
 
 N_BITS = 8
@@ -318,3 +319,23 @@ def test_render_connects_ports_by_name():
         bench.render("header.spice", "dut.spice", ports[:-1], N_BITS, 1.8, 1.8, fitted + held)
     with pytest.raises(BenchError, match="does not know"):
         bench.render("header.spice", "dut.spice", ports + ["EXTRA"], N_BITS, 1.8, 1.8, fitted + held)
+
+
+def test_switch_charge_is_zero_when_sd1_never_closes(monkeypatch):
+    # the circuit of the sd1_tied_vss fault: Sd1's pair on VSS, so no state closes Sd1 and the switch
+    # charge moves no level; the other two terms keep their spare states
+    monkeypatch.setitem(topology.CONTROLS, "pair", "VSS")
+    array = ProposedArray(N_BITS)
+    values = planted_values()
+    fitted, _ = bench.runs(N_BITS)
+    planted = Terms(q_top=PLANTED.q_top, q_v1=PLANTED.q_v1, q_switch=0.0, residual_lsb=0.0)
+    measured = planted.levels(array, values, VREF, fitted)
+    terms = fit_terms(array, values, VREF, fitted, [measured[index, :len(run)] for index, run in enumerate(fitted)])
+    assert terms.q_switch == 0.0
+    assert terms.q_top == pytest.approx(PLANTED.q_top, abs=1e-9)
+    assert terms.q_v1 == pytest.approx(PLANTED.q_v1, abs=1e-9)
+
+    # one state of D(0) = 1 from reset fewer leaves q_v1 without a spare state
+    kept = [run for run in fitted if run != [1]]
+    with pytest.raises(FitError, match="q_v1 has 1 state"):
+        fit_terms(array, values, VREF, kept, [planted.levels(array, values, VREF, [run])[0] for run in kept])

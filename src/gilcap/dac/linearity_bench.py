@@ -33,8 +33,10 @@ FREQUENCY = 1e6
 HOLD_OHM = 1e-3
 OPEN_OHM = 1e15
 # Gear integration, because the trapezoidal rule put code 2^N - 1 1.2 LSB away from a run at
-# reltol=1e-5, where Gear at the default reltol stays within 0.003 LSB of it.
-OPTIONS = "reltol=1e-3 method=gear"
+# reltol=1e-5, where Gear at the default reltol stays within 0.003 LSB of it. The looser reltol and
+# truncation error below cost a third of the CPU of reltol=1e-3, and on one sample at each corner
+# they put every level within 0.0006 LSB of a run at reltol=1e-5, trtol=1 and a 5 ns largest step.
+OPTIONS = "reltol=3e-3 method=gear trtol=50"
 
 # times in ns: the code moves as RST reaches its high level and is held while RST falls. At ss_hot
 # a reset of 200 ns left TOP 0.004 LSB off VSS and a hold of 150 ns still moved by 0.002 LSB.

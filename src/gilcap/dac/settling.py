@@ -99,8 +99,9 @@ def drift(times, values, edge):
 
 
 def figures(path, n_bits):
-    """Settling times and drifts of the settling bench's two DUTs, VREF = VDD and VREF = VDD / 2."""
-    names = ["code", "top_full", "vref_full", "top_half", "vref_half"]
+    """Settling times and drifts of the settling bench's DUTs: the full-scale step at VREF = VDD and
+    at VREF = VDD / 2, and the step from 2^(N-1) - 1 to 2^(N-1) at VREF = VDD / 2."""
+    names = ["code", "top_full", "vref_full", "top_half", "vref_half", "top_mid"]
     waves = read_wrdata(path, names)
     times = waves["code"][0]
     for name in names[1:]:
@@ -110,10 +111,9 @@ def figures(path, n_bits):
     edge = crossing(times, code, (code.min() + code.max()) / 2)
 
     result = {}
-    for case, suffix in (("full", ""), ("half", "_half")):
+    for case, suffix, reference in (("full", "", "full"), ("half", "_half", "half"), ("mid", "_mid", "half")):
         top = waves[f"top_{case}"][1]
-        vref = waves[f"vref_{case}"][1][-1]
-        lsb = vref / 2 ** n_bits
+        lsb = waves[f"vref_{reference}"][1][-1] / 2 ** n_bits
         result[f"t_settle{suffix}_ns"] = settle_time(times, top, edge, lsb) * 1e9
         result[f"drift{suffix}_lsb"] = abs(drift(times, top, edge)) / lsb
     return result

@@ -16,6 +16,9 @@ from .topology import TOP, V1
 
 TERMS = ("q_top", "q_v1", "q_switch")
 
+# a term that moves no level by more than this many LSB a C0 volt is taken as absent
+INERT = 1e-9
+
 # the states that pin each term, by the kind of state
 PINNED = {"q_top": "reset, D(0) = 0", "q_v1": "reset, D(0) = 1", "q_switch": "Sd1 closing after the release"}
 
@@ -108,24 +111,13 @@ def fit_terms(array, values, vref, runs, measured):
 
     Each term must be pinned by more states than one, because a fit without a spare state has
     zero residual whatever the data, and the fit fails when its largest residual exceeds 0.02 LSB
-    of VREF / 2^N.
+    of VREF / 2^N. A term that moves no level of the runs, as the switch charge when Sd1 never
+    closes, is zero and needs no state.
     """
     if not (np.isfinite(vref) and vref > 0):
         raise FitError(f"VREF must be a positive number, got {vref!r}")
     points = _measured(runs, measured)
     lsb = vref / array.codes
-
-    # spare states for every term
-    counts = {name: 0 for name in PINNED.values()}
-    for index, step, _ in points:
-        state = kind(runs[index], step)
-        if state in counts:
-            counts[state] += 1
-    for term, state in PINNED.items():
-        if counts[state] < 2:
-            raise FitError(f"{term} has {counts[state]} state(s) of kind '{state}' and no spare state")
-    if len(points) <= len(TERMS):
-        raise FitError(f"{len(points)} states for {len(TERMS)} unknowns and no spare state")
 
     # the model is linear in each charge
     base = sequences(array, values, vref, runs)[0]
@@ -134,9 +126,24 @@ def fit_terms(array, values, vref, runs, measured):
             sequences(array, values, vref, runs, switch_charge=1.0)[0] - base]
     rows = np.array([[column[index, step] for column in unit] for index, step, _ in points])
     excess = np.array([level - base[index, step] for index, step, level in points])
-    if np.linalg.matrix_rank(rows) < len(TERMS):
+    live = [term for term, column in enumerate(rows.T) if np.any(np.abs(column) > INERT * lsb)]
+
+    # spare states for every term that moves a level
+    counts = {name: 0 for name in PINNED.values()}
+    for index, step, _ in points:
+        state = kind(runs[index], step)
+        if state in counts:
+            counts[state] += 1
+    for term in live:
+        state = PINNED[TERMS[term]]
+        if counts[state] < 2:
+            raise FitError(f"{TERMS[term]} has {counts[state]} state(s) of kind '{state}' and no spare state")
+    if len(points) <= len(live):
+        raise FitError(f"{len(points)} states for {len(live)} unknowns and no spare state")
+    if np.linalg.matrix_rank(rows[:, live]) < len(live):
         raise FitError("the states do not pin every charge term")
-    solution = np.linalg.lstsq(rows, excess, rcond=None)[0]
+    solution = np.zeros(len(TERMS))
+    solution[live] = np.linalg.lstsq(rows[:, live], excess, rcond=None)[0]
 
     residual_lsb = float(np.max(np.abs(excess - rows @ solution))) / lsb
     if residual_lsb > RESIDUAL_LIMIT_LSB:
