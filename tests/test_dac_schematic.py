@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from gilcap.dac.carries import CarriesError, model_steps, read_steps, worst_gap
+from gilcap.dac.carries import model_steps, worst_gap
 from gilcap.dac.planted import patched_copy
 from gilcap.dac.schematic import SchematicError, render_dac
 from gilcap.dac.settling import SettlingError, crossing, drift, figures, read_wrdata, settle_time
@@ -242,20 +242,6 @@ def test_worst_gap_in_both_orders():
     predicted = {"a": 1.0, "b": 1.0}
     assert worst_gap({"a": 1.2, "b": 0.9}, predicted, ["a", "b"]) == pytest.approx(0.2)
     assert worst_gap({"a": 0.9, "b": 1.2}, predicted, ["a", "b"]) == pytest.approx(0.2)
-
-
-@pytest.mark.parametrize("content, message", [
-    (None, "no carries"),
-    ("carry_q1_lsb = 1.0\n", "lacks"),
-    ("carry_q1_lsb = one\n", "not a number"),
-    ("carry_q1_lsb 1.0 2.0\n", "unparsed"),
-])
-def test_carries_output_missing_or_garbled(tmp_path, content, message):
-    path = tmp_path / "carries.txt"
-    if content is not None:
-        path.write_text(content)
-    with pytest.raises(CarriesError, match=message):
-        read_steps(path)
 
 
 def _plate_deck(kit, netlist):

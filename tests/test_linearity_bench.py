@@ -339,3 +339,61 @@ def test_switch_charge_is_zero_when_sd1_never_closes(monkeypatch):
     kept = [run for run in fitted if run != [1]]
     with pytest.raises(FitError, match="q_v1 has 1 state"):
         fit_terms(array, values, VREF, kept, [planted.levels(array, values, VREF, [run])[0] for run in kept])
+
+
+# carries
+
+def synthetic_carries(values, shift_lsb=0.0, shifted=None):
+    """What parse() returns for a carries run on the planted sample, with one carry level moved."""
+    found, fitted, _ = synthetic_found(values)
+    found = {name: value for name, value in found.items()
+             if not name.startswith(("level_", "early_", "reset_")) or int(name.split("_")[1]) < len(fitted)}
+    carried = bench.carry_runs(N_BITS)
+    array = ProposedArray(N_BITS)
+    levels = PLANTED.levels(array, values, VREF, carried)
+    for index, codes in enumerate(carried, start=len(fitted)):
+        found[f"reset_{index}"] = 0.0
+        for step in range(len(codes)):
+            level = levels[index - len(fitted), step]
+            if (index - len(fitted), step) == shifted:
+                level += shift_lsb * LSB
+            found[f"level_{index}_{step}"] = found[f"early_{index}_{step}"] = level
+    return found, fitted, carried
+
+
+def test_carry_runs_and_steps_by_hand():
+    carried = bench.carry_runs(N_BITS)
+    assert carried == [[63], [64], [127], [128], [191], [192], [63, 64], [127, 128], [191, 192]]
+    levels = [[code * LSB] for code in (63, 64, 127, 128, 191, 192)] + [[63 * LSB, 64.5 * LSB], [0.0, LSB],
+                                                                         [0.0, 2 * LSB]]
+    steps = bench.carry_steps(levels, VREF, N_BITS)
+    assert steps == pytest.approx({"carry_q1_lsb": 1, "carry_mid_lsb": 1, "carry_q3_lsb": 1, "sar_q1_lsb": 1.5,
+                                   "sar_mid_lsb": 1, "sar_q3_lsb": 2})
+
+
+def test_planted_carries_meet_the_sample_model():
+    values = planted_values()
+    results = bench.evaluate_carries(*synthetic_carries(values), VREF)
+    assert results["reset_model_gap_lsb"] < 1e-6 and results["sar_model_gap_lsb"] < 1e-6
+    assert results["carry_mid_lsb"] == pytest.approx(results["model_carry_mid_lsb"], abs=1e-6)
+    # the ideal model lacks the charge terms and the mismatch
+    assert results["reset_ideal_gap_lsb"] > 0.001
+
+
+@pytest.mark.parametrize("shifted, figure", [((1, 0), "reset_model_gap_lsb"), ((0, 0), "reset_model_gap_lsb"),
+                                             ((8, 1), "sar_model_gap_lsb"), ((6, 0), "sar_model_gap_lsb")])
+def test_a_moved_carry_level_shows_in_its_gap(shifted, figure):
+    # a level moved up by 0.03 LSB, as the upper or the lower code of a step, in both orders
+    values = planted_values()
+    results = bench.evaluate_carries(*synthetic_carries(values, 0.03, shifted), VREF)
+    assert results[figure] == pytest.approx(0.03, abs=1e-6)
+
+
+def test_carries_output_is_read_back_and_a_missing_level_fails():
+    values = planted_values()
+    found, fitted, carried = synthetic_carries(values)
+    names = [name for name, _ in bench.schedule(fitted + carried, N_BITS, 1.8)[1]]
+    assert bench.parse(printed(found), N_BITS, names) == pytest.approx(found)
+    text = "\n".join(line for line in printed(found).splitlines() if not line.startswith(f"level_{len(fitted) + 8}_1 "))
+    with pytest.raises(BenchError, match="missing"):
+        bench.parse(text, N_BITS, names)

@@ -12,6 +12,7 @@ from pathlib import Path
 import jinja2
 import numpy as np
 
+from .carries import STEPS, model_steps, worst_gap
 from .fit import RESIDUAL_LIMIT_LSB, FitError, held_out
 from .linearity import LinearityError, linearity
 from .ports import PortError, extend_ports, port_names
@@ -79,6 +80,23 @@ def runs(n_bits):
     return fitted, [[top], [below, full - 2], [above_half], [below_half]]
 
 
+def carry_runs(n_bits):
+    """The runs of the carries, in the order of carries.STEPS: each code and the code below from
+    reset, and the code reached from the code below without a reset."""
+    quarter = 1 << (n_bits - 2)
+    codes = {"q1": quarter, "mid": 2 * quarter, "q3": 3 * quarter}
+    reset = [[[codes[name] - 1], [codes[name]]] for name in ("q1", "mid", "q3")]
+    return [run for pair in reset for run in pair] + [[codes[name] - 1, codes[name]] for name in ("q1", "mid", "q3")]
+
+
+def carry_steps(levels, vref, n_bits):
+    """The six steps of carries.STEPS in LSB from the levels of carry_runs."""
+    lsb = vref / (1 << n_bits)
+    reset = [(levels[2 * index + 1][0] - levels[2 * index][0]) / lsb for index in range(3)]
+    searched = [(levels[6 + index][1] - levels[6 + index][0]) / lsb for index in range(3)]
+    return dict(zip([name for name, _, _ in STEPS], [float(step) for step in reset + searched]))
+
+
 # schedule
 
 class _Wave:
@@ -128,7 +146,7 @@ def schedule(all_runs, n_bits, vdd, timing=TIMING):
 
 # deck
 
-def render(header, netlist, ports, n_bits, vdd, vref, all_runs, timing=TIMING):
+def render(header, netlist, ports, n_bits, vdd, vref, all_runs, timing=TIMING, load_ff=0.0):
     inner = inner_nets(n_bits)
     held = ["TOP"] + inner
     bias = {net: vref / 2 for net in ("TOP", "V1", "A")}
@@ -160,7 +178,7 @@ def render(header, netlist, ports, n_bits, vdd, vref, all_runs, timing=TIMING):
         reset=waves["reset"], data=waves["data"], connections=connections,
         held=[(net, bias[net]) for net in held], hold_ohm=HOLD_OHM, open_ohm=OPEN_OHM,
         ac_runs=ac_runs, frequency=f"{FREQUENCY:g}", step=timing["step"], stop=stop,
-        max_step=timing["max_step"], measures=measures)
+        max_step=timing["max_step"], measures=measures, load_ff=f"{load_ff:g}" if load_ff else "")
     return deck, [name for name, _ in measures]
 
 
@@ -298,8 +316,9 @@ def write_weights(path, values, c0, terms):
 
 # run
 
-def simulate(header, netlist, folder, vdd, vref, n_bits=N_BITS, timing=TIMING):
-    """The parsed results of one ngspice run of the bench in its folder."""
+def simulate(header, netlist, folder, vdd, vref, n_bits=N_BITS, timing=TIMING, held=None, load_ff=0.0):
+    """The parsed results of one ngspice run of the bench in its folder, with the runs of `held`
+    in place of the held-out codes when it is given, and a load on TOP."""
     folder = Path(folder)
     text = Path(netlist).read_text()
     inner = inner_nets(n_bits)
@@ -310,9 +329,10 @@ def simulate(header, netlist, folder, vdd, vref, n_bits=N_BITS, timing=TIMING):
         raise BenchError(str(error)) from None
     (folder / NETLIST).write_text(extended)
 
-    fitted, held = runs(n_bits)
+    fitted, standard = runs(n_bits)
+    held = standard if held is None else held
     all_runs = fitted + held
-    deck, names = render(Path(header).resolve(), NETLIST, ports, n_bits, vdd, vref, all_runs, timing)
+    deck, names = render(Path(header).resolve(), NETLIST, ports, n_bits, vdd, vref, all_runs, timing, load_ff)
     (folder / DECK).write_text(deck)
     (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset ngbehavior=hsa\n")
     environment = dict(os.environ, OMP_NUM_THREADS="1")
@@ -334,6 +354,29 @@ def evaluate(found, fitted, held, vref, n_bits=N_BITS):
     return figures(array, values, vref, terms, held_misfit), values, c0, terms
 
 
+def evaluate_carries(found, fitted, carried, vref, n_bits=N_BITS):
+    """Measured carry steps, the steps that the model predicts from this sample's capacitor values
+    and fitted charge terms, and those of ideal units."""
+    array = ProposedArray(n_bits)
+    check_settled(found, fitted + carried, vref, n_bits)
+    values, _ = capacitances(found, n_bits)
+    levels = levels_of(found, fitted + carried)
+    terms = fit_terms(array, values, vref, fitted, levels[:len(fitted)])
+    measured = carry_steps(levels[len(fitted):], vref, n_bits)
+    predicted = carry_steps(list(terms.levels(array, values, vref, carried)), vref, n_bits)
+    ideal = model_steps(n_bits)
+    reset_names = [name for name, _, from_reset in STEPS if from_reset]
+    sar_names = [name for name, _, from_reset in STEPS if not from_reset]
+    results = dict(measured)
+    results.update({f"model_{name}": value for name, value in predicted.items()})
+    results.update({"reset_model_gap_lsb": worst_gap(measured, predicted, reset_names),
+                    "sar_model_gap_lsb": worst_gap(measured, predicted, sar_names),
+                    "reset_ideal_gap_lsb": worst_gap(measured, ideal, reset_names),
+                    "sar_ideal_gap_lsb": worst_gap(measured, ideal, sar_names),
+                    "fit_residual_lsb": float(terms.residual_lsb)})
+    return results
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=f"linearity bench of {CELL}")
     parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
@@ -341,13 +384,31 @@ def main(argv=None):
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR"))
     parser.add_argument("--vdd", type=float, default=os.environ.get("SIGNOFF_VDD"))
     parser.add_argument("--vref-ratio", type=float, default=1.0, help="VREF as a fraction of VDD")
+    parser.add_argument("--carries", action="store_true",
+                        help="simulate the carries in place of the held-out codes and compare them with the model")
+    parser.add_argument("--load-ff", type=float, default=0.0, help="capacitance on TOP in fF")
     args = parser.parse_args(argv)
     for name in ("header", "netlist", "folder", "vdd"):
         if getattr(args, name) is None:
             parser.error(f"no {name}: give --{name} or run under signoff")
     if not 0.5 <= args.vref_ratio <= 1.0:
         parser.error("VREF must lie from VDD/2 to VDD")
+    if not (math.isfinite(args.load_ff) and args.load_ff >= 0):
+        parser.error("the load on TOP must be a finite capacitance of 0 fF or more")
     vref = args.vdd * args.vref_ratio
+
+    if args.carries:
+        try:
+            carried = carry_runs(N_BITS)
+            found, fitted, _ = simulate(args.header, args.netlist, args.folder, args.vdd, vref, held=carried,
+                                        load_ff=args.load_ff)
+            results = evaluate_carries(found, fitted, carried, vref)
+        except (BenchError, FitError, TopologyError) as error:
+            print(f"carries: {error}", file=sys.stderr)
+            return 1
+        for name, value in results.items():
+            print(f"{name} = {value:.6g}")
+        return 0
 
     try:
         found, fitted, held = simulate(args.header, args.netlist, args.folder, args.vdd, vref)

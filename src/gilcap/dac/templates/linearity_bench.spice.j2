@@ -15,6 +15,9 @@ VD{{ bit }} D{{ bit }} {{ "D0_DC" if bit == 0 else "0" }} PWL({% for time, value
 VD0_DC D0_DC 0 DC 0
 
 XDUT {{ connections | join(" ") }} {{ cell }}
+{% if load_ff %}
+CLOAD TOP 0 {{ load_ff }}f
+{% endif %}
 
 * holds of TOP and the inner nets: a source through a small resistor for the AC runs, opened for
 * the transient, because one circuit must serve both to keep the sample's mismatch
