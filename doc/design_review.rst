@@ -25,16 +25,19 @@ the case. The review's own text is the document "Design review of the gilcap pla
      - C_T's VSS NMOS follows the complement of Sd1's control through a non-overlapping pair driven
        by D(0), so the plate is never left floating. The fault then gives 73 missing levels and
        1.66 LSB of DNL.
-     - ``tests/test_model_faults.py::test_review_r1_sd1_tied_to_vss`` in the model; the schematic
-       and layout faults wait on ``dac8_sky130:*`` and ``dac8_sg13g2:*``.
+     - ``tests/test_model_faults.py::test_review_r1_sd1_tied_to_vss`` in the model, and the fault
+       entries sd1_tied_vss_levels and sd1_tied_vss_dnl of ``signoff run signoff/dac8_sky130.toml``
+       on the schematic (73 missing levels, 1.66 LSB); the layout waits on ``gilcap:cells:dac8``.
    * - R2. Eq. 1 holds only from reset
      - In a SAR the LSB trial comes last without a reset, and C_T carries -C0 Vx onto V1.
      - The step from 254 to 255 is 0.008 LSB, an error of -0.99 LSB, twice the 0.5 LSB DNL limit.
      - The model carries charge between states and gives both from-reset and SAR-order levels, the
        benches reset before every state, and two stretch rows print the SAR-order figures.
-     - ``tests/test_model.py::test_review_r2_sar_order_error_at_full_scale`` and
-       ``tests/test_ideal_spice.py``; the transistor-level carries wait on
-       ``gilcap:linearity:carries``.
+     - ``tests/test_model.py::test_review_r2_sar_order_error_at_full_scale``,
+       ``tests/test_ideal_spice.py``, and the carries bench of ``signoff run signoff/dac8_sky130.toml``,
+       which holds the transistor-level steps in SAR order to the model of the same run (row
+       sar_carry_model_gap, 0.0098 LSB at worst on the schematic); the extracted netlist and SG13G2
+       wait on ``gilcap:linearity:carries``.
    * - R3. Charge injected at reset is not a weight
      - 0.8 fC injected on V1 by its reset switch, and about 2 fC on TOP, which no capacitor weight
        expresses.
@@ -44,8 +47,9 @@ the case. The review's own text is the document "Design review of the gilcap pla
        0.02 LSB of residual, and gain error comes from the span V(255) - V(0).
      - ``tests/test_fit.py::test_planted_charge_offset_is_recovered``,
        ``tests/test_linearity.py::test_gain_error_counts_the_span_not_the_offset`` and
-       ``tests/test_model.py::test_top_parasitic_gain_error_against_the_hand_formula``; the bench
-       waits on ``dac8_sky130:*`` and ``dac8_sg13g2:*``.
+       ``tests/test_model.py::test_top_parasitic_gain_error_against_the_hand_formula``, and
+       ``benches/linearity.py`` in ``signoff run signoff/dac8_sky130.toml`` fits both offsets on the
+       schematic; SG13G2 waits on ``dac8_sg13g2:*``.
    * - R4. The sizing ignored the parasitic on V1
      - The least-area pick drives C0 to its minimum while the junctions and wiring on V1 stay fixed.
      - A DNL of 0.50 LSB at p = 0.8 C0 before any mismatch, the whole limit, and 0.27 LSB at
@@ -96,7 +100,7 @@ the case. The review's own text is the document "Design review of the gilcap pla
        effective p of 0.77 C0, four times the budget.
      - Sd and Sd1 get their own small size, p is modelled as a function of their width in the sizing,
        and a C_C smaller by the expected p may restore the levels.
-     - ``benches/v1_load.sp`` in ``signoff run signoff/dac8_sky130.toml`` measures 0.121 C0 at worst on
+     - ``benches/v1_load.sp`` in ``signoff run signoff/dac8_sky130.toml`` measures 0.125 C0 at worst on
        the schematic (report "gilcap_dac8 on sky130A, schematic"); the extracted p waits on
        ``dac8_sky130:spec:v1_parasitic`` and ``gilcap:study:v1_parasitic``.
    * - S2. Break-before-make let the Sd1 fault float C_T
@@ -106,9 +110,10 @@ the case. The review's own text is the document "Design review of the gilcap pla
        locked entry fails.
      - The fault ties the D(0) input of Sd1's non-overlapping pair to VSS, which gives the circuit of
        R1, and a schematic check holds C_T's plate within 1 mV of VSS at an odd code.
-     - ``tests/test_model_faults.py`` applies ``tests/faults/sd1_tied_vss.patch`` to the model, and
-       ``tests/test_dac_schematic.py::test_sd1_fault_ties_the_pair_input`` to the schematic; the
-       plate check and the catch in signoff wait on ``dac8_sky130:faults:sd1_tied_vss_levels``.
+     - ``tests/test_model_faults.py`` applies ``tests/faults/sd1_tied_vss.patch`` to the model,
+       ``tests/test_dac_schematic.py::test_sd1_fault_ties_the_pair_input`` to the schematic, and
+       ``tests/test_dac_schematic.py::test_sd1_fault_keeps_ct_plate_on_vss`` holds the plate within
+       1 mV of VSS at codes 1 and 255; signoff's fault runs on the schematic catch it.
    * - S3. A linearity sample cost well over 2 s of CPU
      - A transient of the 16 states the fit needs, with about 100 devices, took 5.25 s of CPU at a
        200 ps step.
@@ -117,8 +122,9 @@ the case. The review's own text is the document "Design review of the gilcap pla
      - Capacitor weights from a short AC run of the extracted netlist, transistor-level terms kept in
        the levels, own rows without Monte Carlo, and one extracted sample measured before the benches
        are finished.
-     - ``benches/linearity.py`` takes its weights from AC runs; a sample still costs 4.0 s of CPU on
-       the schematic, held open in ``gilcap:ci:time_2_cores``.
+     - ``benches/linearity.py`` takes its weights from AC runs; a sample costs 2.1 to 2.7 s of CPU on
+       the schematic (report "gilcap_dac8 on sky130A, schematic"), held open in
+       ``gilcap:ci:time_2_cores``.
    * - S4. The fit residual was zero by construction
      - Each D(0) case has seven weights and one offset, so a fit on eight states has no spare state.
      - A residual of 3.5e-14 LSB while code 255 lay 0.51 LSB below the fitted model, and a fitted worst
@@ -127,9 +133,8 @@ the case. The review's own text is the document "Design review of the gilcap pla
        0.02 LSB, and a fit with no spare state fails.
      - ``tests/test_fit.py::test_fit_without_spare_state_fails_and_one_spare_passes``,
        ``tests/test_linearity_bench.py::test_held_out_miss_just_past_the_limit_fails`` and
-       ``tests/test_linearity_bench.py::test_exactly_as_many_states_as_unknowns_fails``; the held-out
-       codes stop every ss_hot sample of the schematic, held open in
-       ``dac8_sky130:spec:dnl/schematic``.
+       ``tests/test_linearity_bench.py::test_exactly_as_many_states_as_unknowns_fails``; on the
+       schematic every held-out code meets its prediction to 0.005 LSB in 120 samples.
    * - S5. Leakage on TOP at ss_hot read as settling
      - A low-threshold reset switch leaks 235 nA at 125 C with TOP at 255/256 of 1.62 V, which droops
        half an LSB in 74 ns.
@@ -138,7 +143,7 @@ the case. The review's own text is the document "Design review of the gilcap pla
      - TOP, V1 and C_A's plate are reset by standard-threshold NMOS devices, and the settling bench
        prints TOP's drift over the last half of its window with a row of its own.
      - ``benches/settling.sp`` in ``signoff run signoff/dac8_sky130.toml`` (rows top_drift and
-       top_drift_half, at most 1.2e-4 LSB on the schematic); the extracted block waits on
+       top_drift_half, at most 1.0e-4 LSB on the schematic); the extracted block waits on
        ``dac8_sky130:spec:top_drift`` and ``gilcap:cells:dac8``.
    * - Issue 7 case 1. Nothing makes TOP float before the bottom plates move when RST falls
      - RST opens the reset switches and frees the bottom-plate drivers at once, and a bench that applies
@@ -147,7 +152,10 @@ the case. The review's own text is the document "Design review of the gilcap pla
        for each group, past the 0.5 LSB DNL limit.
      - The reset switches open on RST, the drivers are freed by a delayed copy of RST, and the linearity
        bench holds each code on D while RST falls.
-     - Not built yet: ``dac8_sky130:spec:reset_release`` and ``dac8_sg13g2:spec:reset_release``.
+     - ``benches/reset_release.sp`` in ``signoff run signoff/dac8_sky130.toml`` (rows reset_release,
+       at most 0.041 LSB, and reset_order, at least 3.51 ns, on the schematic), and the linearity
+       bench holds every code while RST falls; the extracted block and SG13G2 wait on
+       ``dac8_sky130:spec:reset_release`` and ``dac8_sg13g2:spec:reset_release``.
    * - Issue 7 case 2. The PMOS-only driver cannot pass a low VREF
      - With VREF = 0.9 V on a 1.62 V sky130A supply, slow and hot, the driver's PMOS has a source-gate
        voltage near its threshold.
@@ -157,5 +165,7 @@ the case. The review's own text is the document "Design review of the gilcap pla
        linearity and settling benches run at both ends.
      - ``studies/vref_probe.py`` made the figure. ``benches/driver.sp`` in
        ``signoff run signoff/primitives_sky130.toml`` holds the transmission gate's on-resistance at
-       VREF = VDD/2 (row driver_ron_ref_mid); the block's benches wait on
-       ``dac8_sky130:spec:vref_min`` and ``dac8_sg13g2:spec:vref_min``.
+       VREF = VDD/2 (row driver_ron_ref_mid), and ``signoff run signoff/dac8_sky130.toml`` holds the
+       schematic's settling and linearity at VDD/2 (rows vref_min, vref_min_dnl, vref_min_inl and
+       vref_min_missing_levels); the extracted block and SG13G2 wait on ``dac8_sky130:spec:vref_min``
+       and ``dac8_sg13g2:spec:vref_min``.

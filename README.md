@@ -56,7 +56,7 @@ array.layout().write("array.gds")
 
 ## The DAC model and the paper's study
 
-src/gilcap/dac holds the behavioural model of the proposed array and of the conventional binary-weighted one. It solves charge conservation on TOP, V1 and the floating plate of C_A for any capacitor values and parasitics, and carries charge from one switch state to the next, so it gives the levels of codes applied from reset and of codes reached as SAR trials. On top of it sit the end-point-fit linearity (DNL, INL, missing levels, gain error from the span), the closed-form sigma of DNL and INL derived in the document "Closed-form sigma of DNL and INL", and the weight fit that the linearity bench of the DAC will call. It needs no kit.
+src/gilcap/dac holds the behavioural model of the proposed array and of the conventional binary-weighted one. It solves charge conservation on TOP, V1 and the floating plate of C_A for any capacitor values and parasitics, and carries charge from one switch state to the next, so it gives the levels of codes applied from reset and of codes reached as SAR trials. On top of it sit the end-point-fit linearity (DNL, INL, missing levels, gain error from the span), the closed-form sigma of DNL and INL derived in the document "Closed-form sigma of DNL and INL", and the weight fit. It needs no kit. The linearity bench of gilcap_dac8 (src/gilcap/dac/linearity_bench.py) takes each sample's capacitor values from AC runs of the netlist and fits the transistor-level charge terms on top of this model; with --carries it simulates the carries and compares them with the model of the same run.
 
 ```
 make study               # writes doc/reports/study.md with 2,000 Monte Carlo samples

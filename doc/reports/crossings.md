@@ -44,19 +44,19 @@ The pair and the mirror were added to the same runs on the working tree that bec
 
 Every mirror figure meets its row. The pair's gm follows temperature, highest when cold, because at 5 uA a side its devices run near weak inversion.
 
-gilcap_driver joined the same runs on the working tree that became commit 4418576, judged against its four rows of at most 2700 ohm (on-resistance from VREF at VDD/2 and at VDD, to VSS, and to VSS with HOLD high), on the extracted cell with wire resistance:
+gilcap_driver joined the same runs, judged against its four rows of at most 2700 ohm (on-resistance from VREF at VDD/2 and at VDD, to VSS, and to VSS with HOLD high), on the extracted cell with wire resistance. The sky130A columns come from a rerun of `make crossings KIT=sky130A` on the working tree that became commit a197edc, whose driver has a standard-threshold PMOS (report "gilcap_dac8 on sky130A, schematic"), the ihp-sg13g2 columns from the working tree that became commit 4418576:
 
 | Corner | sky130A ref at VDD/2 | sky130A ref at VDD | sky130A to VSS | ihp-sg13g2 ref at VDD/2 | ihp-sg13g2 ref at VDD | ihp-sg13g2 to VSS |
 |---|---|---|---|---|---|---|
-| tt | 910 | 646 | 539 | 553 | 191 | 369 |
-| ss_cold | 2466 | 699 | 548 | 8914 | 223 | 448 |
-| ff_hot_low | 1033 | 738 | 926 | 366 | 188 | 496 |
-| ss_hot_passives_low | 1547 | 867 | 837 | 1154 | 249 | 557 |
-| ff_cold_passives_high | 531 | 516 | 396 | 269 | 149 | 293 |
-| sf_cold_low | 1629 | 720 | 472 | 1747 | 185 | 429 |
-| fs_cold_low | 1327 | 570 | 522 | 1741 | 211 | 395 |
+| tt | 779 | 514 | 539 | 553 | 191 | 369 |
+| ss_cold | 1584 | 634 | 548 | 8914 | 223 | 448 |
+| ff_hot_low | 1080 | 586 | 648 | 366 | 188 | 496 |
+| ss_hot_passives_low | 1531 | 644 | 824 | 1154 | 249 | 557 |
+| ff_cold_passives_high | 425 | 407 | 397 | 269 | 149 | 293 |
+| sf_cold_low | 853 | 660 | 473 | 1747 | 185 | 429 |
+| fs_cold_low | 1783 | 554 | 522 | 1741 | 211 | 395 |
 
-The SG13G2 driver misses its row at VREF = VDD/2 when slow and cold, 8.9 kOhm against 2.7 kOhm, for the reason the switch does: its PMOS is off at mid-supply there and the NMOS carries the current alone. The miss stays listed in signoff/pending (gilcap:study:crossings) until the SG13G2 block is sized, and the ss_cold settling run that issue 12 asks for will show what it costs. The pull-down's figure at ff_hot_low (926 ohm on sky130A) is its worst, because hot mobility loss outweighs the fast process.
+The SG13G2 driver misses its row at VREF = VDD/2 when slow and cold, 8.9 kOhm against 2.7 kOhm, for the reason the switch does: its PMOS is off at mid-supply there and the NMOS carries the current alone. The miss stays listed in signoff/pending (gilcap:study:crossings) until the SG13G2 block is sized, and the ss_cold settling run that issue 12 asks for will show what it costs. On sky130A the pull-down's worst figure is at ss_hot_passives_low (824 ohm), and the figure from VREF at VDD/2 is worst at fs_cold_low (1783 ohm), where the slow PMOS leaves the low-threshold NMOS to carry the current.
 
 The unit capacitance moves by -14 % and +16 % with the capacitor corners on sky130A and by -9 % and +9 % on SG13G2. The DAC's levels are ratios of units, so this moves only its settling. The array's ratio error depends only on the capacitor corner, because the capacitor model and the extraction scale every unit alike; the array meets its row at every crossing corner, with 0.054 % at worst on sky130A and 0.077 % on SG13G2.
 

@@ -110,20 +110,20 @@ At the crossing corners without mismatch the pair's offset is 0.000 mV and the m
 
 ## The bottom-plate driver
 
-gilcap_driver drives one bottom plate. With HOLD high OUT sits on VSS whatever D is, and with HOLD low D selects VREF or VSS. A NAND of D and the inverted HOLD feeds a cross-coupled pair of NOR gates, so the transmission gate from VREF and the NMOS to VSS are never on together, and an inverter drives the gate's PMOS. The gate uses the switch's devices (low-threshold on sky130A) and the logic the kit's core devices. Both kits draw an NMOS row over a p-tap and a PMOS row under an n-tap, the six logic gates first and the output fingers last, with three bands of met2 tracks between the rows. sky130A is our own geometry and SG13G2 places the kit's PCells.
+gilcap_driver drives one bottom plate. With HOLD high OUT sits on VSS whatever D is, and with HOLD low D selects VREF or VSS. A NAND of D and the inverted HOLD feeds a cross-coupled pair of NOR gates, so the transmission gate from VREF and the NMOS to VSS are never on together, and an inverter drives the gate's PMOS. On sky130A the gate has a low-threshold NMOS and a standard-threshold PMOS, and on SG13G2 the switch's devices; the logic uses the kit's core devices. The PMOS's source is on VREF, which may equal VDD, where an off low-threshold PMOS has no gate drive and leaked 67 nA a 2 um finger at ss_hot into the pull-down (report "gilcap_dac8 on sky130A, schematic"); a standard-threshold one leaks 0.04 nA. Both kits draw an NMOS row over a p-tap and a PMOS row under an n-tap, the six logic gates first and the output fingers last, with three bands of met2 tracks between the rows. sky130A is our own geometry and SG13G2 places the kit's PCells.
 
 The default size serves the 64-unit group of an 8-bit array of 4 um units: 64 x 36 fF = 2.3 pF, seen through the rest of the array as 2.3 pF x (1 - 64/131) = 1.18 pF. Keeping half of the 40 ns settling limit for the sizing, ln 512 = 6.2 time constants give R at most 20 ns / (6.2 x 1.18 pF) = 2.7 kOhm at ss_hot, the limit of its four rows.
 
 | Figure | sky130A | ihp-sg13g2 |
 |---|---|---|
-| gate NMOS, PMOS and pull-down widths, l, fingers | 4, 8 and 2 um, 0.35 um, 2 | 8, 16 and 2 um, 0.13 um, 2 |
-| area | 14.3 x 19.1 um, 273 um2 | about 18.5 x 27.2 um, 503 um2 |
-| ron_ref_mid_ohm, VREF = VDD/2, tt / ss_hot / ff_cold | 910 / 1547 / 531 | 553 / 1154 / 269 |
-| ron_ref_ohm, VREF = VDD | 646 / 867 / 516 | 191 / 249 / 149 |
-| ron_low_ohm, OUT to VSS | 539 / 837 / 396 | 369 / 557 / 293 |
-| ron_hold_ohm, D high and HOLD high | 539 / 837 / 396 | 369 / 557 / 293 |
+| gate NMOS, PMOS and pull-down widths, l, fingers | 8, 16 and 2 um, 0.35 um, 2 | 8, 16 and 2 um, 0.13 um, 2 |
+| area | 14.3 x 25.1 um, 359 um2 | about 18.5 x 27.2 um, 503 um2 |
+| ron_ref_mid_ohm, VREF = VDD/2, tt / ss_hot / ff_cold | 779 / 1531 / 425 | 553 / 1154 / 269 |
+| ron_ref_ohm, VREF = VDD | 514 / 644 / 407 | 191 / 249 / 149 |
+| ron_low_ohm, OUT to VSS | 539 / 824 / 397 | 369 / 557 / 293 |
+| ron_hold_ohm, D high and HOLD high | 539 / 824 / 397 | 369 / 557 / 293 |
 
-These come from `signoff run signoff/primitives_sky130.toml` and `signoff run signoff/primitives_sg13g2.toml` on the tree that was merged as commit 8ca4a86, both SIGNOFF PASS, with the driver's LVS matching 24 devices and 6 ports on each kit. ron_hold_ohm equals ron_low_ohm, which shows HOLD taking OUT to VSS with D high. At the crossing corners the SG13G2 driver misses its row at VREF = VDD/2 when slow and cold (report "Crossing corners of the primitives").
+The sky130A figures come from `signoff run signoff/primitives_sky130.toml` on the working tree that became commit a197edc, the SG13G2 figures from `signoff run signoff/primitives_sg13g2.toml` on the tree that was merged as commit 8ca4a86, both SIGNOFF PASS, with the driver's LVS matching 24 devices and 6 ports on SG13G2 (the count was not read from the later sky130A run). ron_hold_ohm equals ron_low_ohm, which shows HOLD taking OUT to VSS with D high. At the crossing corners the SG13G2 driver misses its row at VREF = VDD/2 when slow and cold (report "Crossing corners of the primitives").
 
 ## Sizes at the ends of their ranges
 
@@ -153,7 +153,7 @@ These were found while the cells were drawn and run, and are not fixed yet.
 - The SG13G2 row is one nmos PCell whose total width and finger count pass the PCell's own maxW and maxNG. It draws correctly and passes both LVS decks and DRC.
 - The SG13G2 mirror still moves by several per cent with its drain voltage at l = 10 um, the PCell's longest. A buffer that runs a mirror output far from V(IN) needs a cascode.
 - The pair and the mirror are NMOS only. The buffer will need PMOS versions of both.
-- The driver gives each net its own track in three bands, so it is tall (19.1 um on sky130A, about 27.2 um on SG13G2). Its break-before-make timing is not simulated as a transient yet, and its logic is checked in ngspice on the sky130A schematic only.
+- The driver gives each net its own track in three bands, so it is tall (25.1 um on sky130A, about 27.2 um on SG13G2). Its break-before-make timing is not simulated as a transient yet, and its logic is checked in ngspice on the sky130A schematic only.
 
 - In the extracted 4-bit array, TOP and V1 are coupled by 0.53 fF on sky130A and 0.65 fF on SG13G2 (the netlists of the runs above). About 0.29 fF of it on sky130A comes from C_C lying right above a C(2) unit: with spare sites there in a trial placement it fell to 0.24 fF (scratch extractions while the array was drawn, not kept). In the DAC this capacitor is in parallel with C_T and C_A whenever D(0) is 1, 1.5 % of a unit.
 - A unit's extracted capacitance depends on its neighbours, by up to 0.1 fF on sky130A (single_err_pct above). Dummies round the array keep the etch surroundings alike, but a unit next to a dummy sees a VSS top plate where an inner unit sees TOP.
