@@ -108,17 +108,20 @@ def test_drivers_scale_with_their_groups(sky130):
                for name, (_, lines) in cells.items() if name.startswith("gilcap_driver_")}
     assert fingers == {"gilcap_driver_64": 8, "gilcap_driver_32": 4, "gilcap_driver_16": 2, "gilcap_driver_8": 1}
 
-    # Sd, Sd1 and C_T's VSS NMOS
-    assert block["XSD"][1:4] == ["A", "V1", "D0"]
-    assert block["XSD1"][1:4] == ["BOT_CT", "V1", "SD1_EN"]
-    assert block["XPAIR"][1:4] == ["D0", "SD1_EN", "CT_LOW"]
-    assert block["XCTL"][1:3] == ["BOT_CT", "CT_LOW"]
-    assert (block["XSD"][-1], block["XSD1"][-1]) == ("gilcap_switch_sd", "gilcap_switch_sd1")
+    # Sd, Sd1 and C_T's VSS NMOS, in the control subcircuit
+    assert block["XCTRL"][1:] == ["TOP", "V1", "A", "BOT_CT", "RST", "RSTD", "D0", "VDD", "VSS", "gilcap_dac8_ctrl"]
+    assert cells["gilcap_dac8_ctrl"][0] == block["XCTRL"][1:-1]
+    ctrl = {line.split()[0]: line.split() for line in cells["gilcap_dac8_ctrl"][1]}
+    assert ctrl["XSD"][1:4] == ["A", "V1", "D0"]
+    assert ctrl["XSD1"][1:4] == ["BOT_CT", "V1", "SD1_EN"]
+    assert ctrl["XPAIR"][1:4] == ["D0", "SD1_EN", "CT_LOW"]
+    assert ctrl["XCTL"][1:3] == ["BOT_CT", "CT_LOW"]
+    assert (ctrl["XSD"][-1], ctrl["XSD1"][-1]) == ("gilcap_switch_sd", "gilcap_switch_sd1")
     lengths = {name: {line.split()[-1] for line in lines if re.match(r"X[NP]\d", line)}
                for name, (_, lines) in cells.items() if name.startswith("gilcap_switch_")}
     assert lengths == {"gilcap_switch_sd": {"l=0.5"}, "gilcap_switch_sd1": {"l=0.35"}}
     for device in ("XRTOP", "XRV1", "XRA"):
-        assert block[device][2] == "RST" and block[device][5] == sky130.devices["nmos"]
+        assert ctrl[device][2] == "RST" and ctrl[device][5] == sky130.devices["nmos"]
 
 
 def render_patched(patch, tmp_path):
@@ -137,7 +140,7 @@ def test_msb_fault_removes_one_unit_from_the_schematic(tmp_path):
 
 
 def test_sd1_fault_ties_the_pair_input(tmp_path):
-    block = subcircuits(render_patched("sd1_tied_vss.patch", tmp_path))["gilcap_dac8"][1]
+    block = subcircuits(render_patched("sd1_tied_vss.patch", tmp_path))["gilcap_dac8_ctrl"][1]
     pair = [line.split() for line in block if line.startswith("XPAIR")]
     assert pair[0][1:4] == ["VSS", "SD1_EN", "CT_LOW"]
     assert [line.split()[1:4] for line in block if line.startswith("XSD ")] == [["A", "V1", "D0"]]

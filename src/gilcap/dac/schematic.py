@@ -9,6 +9,7 @@ from ..netlist import render_cap_array, render_driver, render_switch, templates,
 from .topology import TopologyError, check_bits
 
 STYLE = "common_centroid"
+SWITCHES = {"sd": "gilcap_switch_sd", "sd1": "gilcap_switch_sd1"}
 
 _templates = templates(Path(__file__).parent / "templates")
 
@@ -70,6 +71,34 @@ def delay_stages(stages):
     return [Stage(nets[index], nets[index + 1], index % 2 == 0) for index in range(stages)]
 
 
+def _ctrl_values(kit, table, name):
+    """Template values of the control subcircuit and the pair."""
+    inverter = kit.switch
+    logic = {"nmos": kit.devices["nmos"], "pmos": kit.devices["pmos"], "wn": inverter["inverter_wn"],
+             "wp": inverter["inverter_wp"], "l": inverter["inverter_l"]}
+    return dict(kit=kit, name=name, reset=table["reset"], ct_low=table["ct_low"], delay=table["delay"],
+                delay_stages=delay_stages(table["delay"]["stages"]), sd_cell=SWITCHES["sd"],
+                sd1_cell=SWITCHES["sd1"], logic=logic, um=lambda value: um(kit, value))
+
+
+def _switches(kit, table):
+    """Subcircuits of Sd and Sd1."""
+    parts = []
+    for key, cell in SWITCHES.items():
+        switch = table[key]
+        parts.append(render_switch(kit, switch["wn"], switch["wp"], switch["l"], switch["fingers"], name=cell))
+    return parts
+
+
+def render_ctrl(kit, name="gilcap_dac8"):
+    """The SPICE text of NAME_ctrl, then the pair and the switches that it uses."""
+    table = sizes(kit)
+    template = _templates.get_template("gilcap_dac.spice.j2")
+    context = template.new_context(_ctrl_values(kit, table, name))
+    block = "".join(template.blocks["ctrl"](context))
+    return "\n".join([block] + _switches(kit, table))
+
+
 def render_dac(kit, n_bits=8, name="gilcap_dac8"):
     """The whole SPICE text of the DAC: its subcircuit, then every subcircuit that it uses."""
     try:
@@ -89,28 +118,18 @@ def render_dac(kit, n_bits=8, name="gilcap_dac8"):
     names, drivers = driver_cells(kit, n_bits)
     msb = table["driver"]
     finger = {key: msb[key] / msb["fingers"] for key in ("wn", "wp", "wl")}
-    switches = {key: f"gilcap_switch_{key}" for key in ("sd", "sd1")}
-    inverter = kit.switch
-    logic = {"nmos": kit.devices["nmos"], "pmos": kit.devices["pmos"], "wn": inverter["inverter_wn"],
-             "wp": inverter["inverter_wp"], "l": inverter["inverter_l"]}
 
     block = _templates.get_template("gilcap_dac.spice.j2").render(
-        kit=kit, name=name, n_bits=n_bits, units=sum(group.units for group in groups), side=side,
+        n_bits=n_bits, units=sum(group.units for group in groups), side=side,
         data=[f"D{bit}" for bit in range(n_bits - 1, -1, -1)], array_nets=array_nets, drivers=drivers,
-        reset=table["reset"], ct_low=table["ct_low"], delay=table["delay"],
-        delay_stages=delay_stages(table["delay"]["stages"]), sd_cell=switches["sd"],
-        sd1_cell=switches["sd1"], logic=logic,
-        um=lambda value: um(kit, value))
+        **_ctrl_values(kit, table, name))
 
     # subcircuits that the block uses
     parts = [block, render_cap_array(kit, groups, STYLE, side, name="gilcap_cap_array")]
     for fingers, cell in sorted(names.items(), reverse=True):
         parts.append(render_driver(kit, finger["wn"] * fingers, finger["wp"] * fingers, finger["wl"] * fingers,
                                    msb["l"], fingers, name=cell))
-    for key, cell in switches.items():
-        switch = table[key]
-        parts.append(render_switch(kit, switch["wn"], switch["wp"], switch["l"], switch["fingers"], name=cell))
-    return "\n".join(parts)
+    return "\n".join(parts + _switches(kit, table))
 
 
 def main(argv=None):

@@ -10,6 +10,14 @@ XARRAY {{ array_nets | join(" ") }} gilcap_cap_array
 XDRV{{ driver.label }} {{ driver.out }} {{ driver.data }} RSTD VREF VDD VSS {{ driver.cell }}
 {% endfor %}
 
+* reset devices, the RSTD delay, Sd, Sd1 and C_T's plate
+XCTRL TOP V1 A BOT_CT RST RSTD D0 VDD VSS {{ name }}_ctrl
+.ends {{ name }}
+
+{% block ctrl %}
+* {{ name }}_ctrl on {{ kit.name }}: rendered by gilcap.dac.schematic from gilcap_dac.spice.j2
+.subckt {{ name }}_ctrl TOP V1 A BOT_CT RST RSTD D0 VDD VSS
+
 * reset of TOP, V1 and C_A's plate
 XRTOP TOP RST VSS VSS {{ logic.nmos }} w={{ um(reset.top_w) }} l={{ um(reset.l) }}
 XRV1 V1 RST VSS VSS {{ logic.nmos }} w={{ um(reset.w) }} l={{ um(reset.l) }}
@@ -31,7 +39,7 @@ XSD A V1 D0 VDD VSS {{ sd_cell }}
 XPAIR D0 SD1_EN CT_LOW VDD VSS {{ name }}_pair
 XSD1 BOT_CT V1 SD1_EN VDD VSS {{ sd1_cell }}
 XCTL BOT_CT CT_LOW VSS VSS {{ logic.nmos }} w={{ um(ct_low.w) }} l={{ um(ct_low.l) }}
-.ends {{ name }}
+.ends {{ name }}_ctrl
 
 * {{ name }}_pair: OUT follows IN and OUT_B is its complement, never both high
 .subckt {{ name }}_pair IN OUT OUT_B VDD VSS
@@ -50,3 +58,4 @@ XBN2 OUT_B OUT VSS VSS {{ logic.nmos }} w={{ um(logic.wn) }} l={{ um(logic.l) }}
 XBP1 NOR_OUT_B IN VDD VDD {{ logic.pmos }} w={{ um(logic.wp) }} l={{ um(logic.l) }}
 XBP2 OUT_B OUT NOR_OUT_B VDD {{ logic.pmos }} w={{ um(logic.wp) }} l={{ um(logic.l) }}
 .ends {{ name }}_pair
+{% endblock %}

@@ -1,0 +1,636 @@
+"""gilcap_dac8 on sky130A: the capacitor array, its drivers in a row to the north, and a site for the control cell."""
+
+from dataclasses import dataclass
+
+import klayout.db as db
+
+from ..dac.schematic import SchematicError, driver_cells, sizes
+from .cap_array import bottom_port, gilcap_cap_array
+from .common import LayoutError, box, dbu, new_cell, port, snap, snap_up, via, via_pad
+from .driver import gilcap_driver
+from .guard_ring import ring_band_um
+from .placement import proposed_groups
+
+CELL = "gilcap_dac8"
+ARRAY = "gilcap_cap_array"
+SITE = (30.0, 30.0)
+
+# space between the control site and the array's guard ring
+SITE_GAP = 1.0
+# The top-plate stubs keep this far from other wiring in their band, so that TOP and V1 see the
+# bottom plates only where they cross them.
+TOP_CLEARANCE = 1.0
+# supply rails grow this far past the drivers' own rails
+RAIL_EXTRA = 0.6
+VREF_WIDTH = 1.0
+# D pins stand this far north of the VDD rail
+PIN_MARGIN = 0.5
+PIN_LENGTH = 1.0
+# a landing may run this far along its driver's track to find room for its pad
+LANDING_REACH = 6.0
+# VSS straps keep this far from the buses and from the ring's corners
+STRAP_MARGIN = 1.0
+
+
+@dataclass(frozen=True)
+class Stub:
+    """A wire end on the edge of the control site: its net, its metal and its box in um."""
+
+    net: str
+    metal: str
+    box: tuple
+
+
+@dataclass(frozen=True)
+class ControlSite:
+    """The empty box left for gilcap_dac8_ctrl, in the block's um, and the stubs that end on its edges."""
+
+    box: tuple
+    stubs: tuple
+
+    def stub(self, net):
+        for stub in self.stubs:
+            if stub.net == net:
+                return stub
+        raise KeyError(f"the control site has no stub of {net}")
+
+
+@dataclass(frozen=True)
+class DacLayout:
+    cell: object
+    array: tuple
+    site: ControlSite
+
+
+@dataclass(frozen=True)
+class Metals:
+    """Routing layers by use, taken from the array's roles: rails and channel tracks on the ring's
+    metal, buses and drops on the tab metal, links over the drivers on the plate metal, the rails
+    over the drivers on the top-plate metal, and the top-plate stubs on the strap metal."""
+
+    rail: str
+    bus: str
+    link: str
+    overhead: str
+    top: str
+    rail_via: str
+    link_via: str
+    overhead_via: str
+
+
+@dataclass
+class Placed:
+    """A driver instance: its schematic entry, lower-left corner and width, its pins, and its shapes on
+    the bus metal in the block's dbu."""
+
+    driver: object
+    x: float
+    y: float
+    width: float
+    pins: dict
+    blocked: db.Region
+
+
+def gilcap_dac(kit, n_bits=8, site=SITE, label_stubs=False, layout=None, name=CELL):
+    """The block without its control cell. With label_stubs, the stubs to the empty site and C_B's
+    plate are ports as well, so that the drawing can be checked on its own."""
+    table = _table(kit)
+    groups = proposed_groups(n_bits)
+    width, height = _check_site(site)
+    metals = _metals(kit)
+    cell = new_cell(kit, name, layout)
+
+    array = place_array(cell, kit, groups, table["unit_side_um"], width)
+    plates = _plate_nets(groups)
+    names, drivers = driver_cells(kit, n_bits)
+    levels = channel(kit, metals, array, plates, drivers)
+    placed = place_drivers(cell, kit, table, names, drivers, array, levels["y"]["row"])
+    rails = supply_rails(cell, kit, metals, placed)
+    landings = land(cell, kit, metals, placed)
+
+    route_outputs(cell, kit, metals, array, placed, landings, levels)
+    overhead = overhead_rails(cell, kit, metals, placed, landings, rails)
+    data = data_pins(cell, kit, metals, placed, landings, rails)
+    straps = tie_vss(cell, kit, metals, array, placed, rails, plates)
+    control = control_stubs(cell, kit, metals, array, placed, landings, levels, rails, (width, height))
+    shield_top_nets(cell, kit, metals, array, levels, control, straps)
+
+    block_ports(cell, kit, metals, n_bits, array, rails, overhead, data, levels, control, label_stubs)
+    return DacLayout(cell, array["bbox"], control)
+
+
+def port_names(n_bits=8, label_stubs=False):
+    """The block's ports in the order that they are drawn."""
+    names = ["VDD", "VSS", "VREF"] + [f"D{bit}" for bit in range(n_bits - 1, 0, -1)] + ["TOP"]
+    if label_stubs:
+        names += ["V1", "A", "BOT_CT", "BOT_CB", "RSTD"]
+    return names
+
+
+def extents(drawn):
+    """Bounding boxes of the block, the array and the control site, each as (x1, y1, x2, y2) in um."""
+    return {"block": _um_box(drawn.cell.bbox()), "array": drawn.array, "site": drawn.site.box}
+
+
+def unlabelled_ports(cell, kit, names):
+    """The names of `names` with no label on a drawn shape of its metal in the top cell."""
+    layout = cell.layout()
+    found = set()
+    for metal, spec in kit.labels.items():
+        labels = layout.find_layer(*spec)
+        drawn = layout.find_layer(*kit.layer(metal))
+        if labels is None or drawn is None:
+            continue
+        shapes = db.Region(cell.begin_shapes_rec(drawn))
+        for text in cell.shapes(labels).each():
+            if not text.is_text():
+                continue
+            point = text.text.trans.disp
+            spot = db.Region(db.Box(point.x - 1, point.y - 1, point.x + 1, point.y + 1))
+            if not (spot & shapes).is_empty():
+                found.add(text.text.string)
+    return [name for name in names if name not in found]
+
+
+# data
+
+def _table(kit):
+    if kit.tag != "sky130":
+        raise LayoutError(f"gilcap_dac is drawn on sky130A only, not on {kit.name}")
+    try:
+        return sizes(kit)
+    except SchematicError as error:
+        raise LayoutError(str(error)) from None
+
+
+def _check_site(site):
+    try:
+        width, height = site
+    except (TypeError, ValueError):
+        raise LayoutError(f"the control site must be (width, height) in um, got {site!r}") from None
+    for value in (width, height):
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not value > 0:
+            raise LayoutError(f"the control site must have a positive width and height, got {site!r}")
+    return snap(width), snap(height)
+
+
+def _metals(kit):
+    roles = kit.raw["cap_array"]
+    if kit.raw["guard_ring"]["metal"] != roles["track"]:
+        raise LayoutError(f"{kit.name}'s guard ring is not on the array's track metal")
+    return Metals(rail=roles["track"], bus=roles["tab"], link=roles["plate"], overhead=roles["top"],
+                  top=roles["strap"], rail_via=roles["track_via"], link_via=roles["tab_via"],
+                  overhead_via=roles["tie_via"])
+
+
+def _plate_nets(groups):
+    """The block's net on each group's bottom plate: C_A's is A and C_C's is VSS, as in the schematic."""
+    nets = {bottom_port(group.name): bottom_port(group.name) for group in groups}
+    nets["BOT_CA"] = "A"
+    nets["BOT_CC"] = "VSS"
+    return nets
+
+
+def _half(kit, metal, *vias):
+    """Half the width of a wire on `metal` that holds any of `vias`."""
+    rules = kit.raw["metals"][metal]
+    half = rules["width"] / 2
+    for name in vias:
+        spec = kit.raw["vias"][name]
+        index = (spec["lower"], spec["upper"]).index(metal)
+        half = max(half, spec["size"] / 2 + spec["enclosure"][index])
+    return snap_up(half)
+
+
+def _pitch(kit, metal, half):
+    return snap(2 * half + kit.raw["metals"][metal]["space"])
+
+
+def _cut(cell, kit, name, x, y):
+    half = kit.raw["vias"][name]["size"] / 2
+    box(cell, kit, name, x - half, y - half, x + half, y + half)
+
+
+def _wire(cell, kit, metal, x1, y1, x2, y2, half):
+    """A straight wire between two points, reaching `half` past both ends."""
+    return box(cell, kit, metal, min(x1, x2) - half, min(y1, y2) - half, max(x1, x2) + half, max(y1, y2) + half)
+
+
+def _um_box(shape):
+    return (shape.left / 1000, shape.bottom / 1000, shape.right / 1000, shape.top / 1000)
+
+
+def _pins(cell, kit, dx=0.0, dy=0.0):
+    """{name: (metal, box in um)} of the cell's own ports, moved by (dx, dy)."""
+    layout = cell.layout()
+    found = {}
+    for metal, spec in kit.labels.items():
+        labels = layout.find_layer(*spec)
+        pins = layout.find_layer(*kit.pins[metal])
+        if labels is None or pins is None:
+            continue
+        for text in cell.shapes(labels).each():
+            if not text.is_text():
+                continue
+            point = text.text.trans.disp
+            for shape in cell.shapes(pins).each_overlapping(db.Box(point, point)):
+                x1, y1, x2, y2 = _um_box(shape.bbox())
+                found[text.text.string] = (metal, (snap(x1 + dx), snap(y1 + dy), snap(x2 + dx), snap(y2 + dy)))
+    return found
+
+
+def _stub(net, metal, corners):
+    return Stub(net, metal, tuple(snap(value) for value in corners))
+
+
+def _centre(pin):
+    x1, y1, x2, y2 = pin
+    return snap((x1 + x2) / 2), snap((y1 + y2) / 2)
+
+
+# array
+
+def place_array(cell, kit, groups, side, site_width):
+    """The array with the site west of its north-west corner; the block's origin is the lower-left
+    corner of the site's column and of the array."""
+    array = gilcap_cap_array(kit, groups, unit=side, layout=cell.layout(), name=ARRAY)
+    x1, y1, x2, y2 = _um_box(array.bbox())
+    dx = snap(site_width + SITE_GAP - x1)
+    dy = snap(-y1)
+    cell.insert(db.CellInstArray(array.cell_index(), db.Trans(dbu(dx), dbu(dy))))
+
+    # the ring's outer box, from its taps, which nothing else in the array has
+    tap = cell.layout().find_layer(*kit.layer(kit.raw["stack"]["ptap"]["tap"]))
+    ring = _um_box(db.Region(array.begin_shapes_rec(tap)).bbox())
+    return {"bbox": (snap(x1 + dx), snap(y1 + dy), snap(x2 + dx), snap(y2 + dy)),
+            "pins": _pins(array, kit, dx, dy),
+            "ring": (snap(ring[0] + dx), snap(ring[1] + dy), snap(ring[2] + dx), snap(ring[3] + dy)),
+            "band": ring_band_um(kit, "p")}
+
+
+def channel(kit, metals, array, plates, drivers):
+    """Heights of the wiring between the array and the drivers, from south to north: the plates that
+    go to the control site, the top-plate nets, one track a driven plate, then the drivers' row."""
+    pins = array["pins"]
+    driven = sorted((driver.out for driver in drivers), key=lambda net: pins[net][1][0])
+    top = array["bbox"][3]
+    rail_half = _half(kit, metals.rail, metals.rail_via)
+    rail_pitch = _pitch(kit, metals.rail, rail_half)
+    top_half = _half(kit, metals.top)
+    top_pitch = _pitch(kit, metals.top, top_half)
+
+    # the net whose exit lies further east runs higher, so that no exit crosses another's stub
+    site_plates = sorted((net for net in plates.values() if net != "VSS" and net not in driven),
+                         key=lambda net: pins[_array_port(net)][1][0])
+    top_nets = sorted((net for net in pins if net not in plates and net != "VSS"), key=lambda net: pins[net][1][0])
+
+    levels = {}
+    y = snap(top + kit.raw["metals"][metals.rail]["space"] + rail_half)
+    for net in site_plates:
+        levels[net] = y
+        y = snap(y + rail_pitch)
+    y = snap(y - rail_pitch + rail_half + TOP_CLEARANCE + top_half)
+    shields = []
+    for index, net in enumerate(top_nets):
+        if index:
+            shields.append((y, top_nets[index - 1], net))
+            y = snap(y + top_pitch)
+        levels[net] = y
+        y = snap(y + top_pitch)
+    y = snap(y - top_pitch + top_half + TOP_CLEARANCE + rail_half)
+    for net in driven:
+        levels[net] = y
+        y = snap(y + rail_pitch)
+    levels["row"] = snap(y - rail_pitch + rail_half + kit.raw["metals"][metals.rail]["space"] + RAIL_EXTRA)
+    return {"y": levels, "site_plates": site_plates, "top_nets": top_nets, "shields": shields}
+
+
+def _array_port(net):
+    return "BOT_CA" if net == "A" else net
+
+
+# drivers
+
+def place_drivers(cell, kit, table, names, drivers, array, row):
+    """One driver a group, west to east in the order of their buses, spread over the block's width,
+    with at least the n-well spacing between them. Each cell is sized as the schematic sizes it."""
+    msb = table["driver"]
+    finger = {key: msb[key] / msb["fingers"] for key in ("wn", "wp", "wl")}
+    layout = cell.layout()
+    cells = {}
+    for fingers, name in names.items():
+        cells[name] = gilcap_driver(kit, finger["wn"] * fingers, finger["wp"] * fingers, finger["wl"] * fingers,
+                                    msb["l"], fingers, layout=layout, name=name)
+
+    pins = array["pins"]
+    order = sorted(drivers, key=lambda driver: pins[driver.out][1][0])
+    widths = [_um_box(cells[driver.cell].bbox())[2] for driver in order]
+    west = 0.0
+    least = kit.rule("nwell.2a")
+    east = max(array["bbox"][2], snap_up(west + sum(widths) + least * (len(order) - 1)))
+    gap = max(least, (east - west - sum(widths)) / (len(order) - 1))
+
+    bus = layout.find_layer(*kit.layer(kit.raw["cap_array"]["tab"]))
+    placed = []
+    x = west
+    for driver, width in zip(order, widths):
+        x = snap(x)
+        subcell = cells[driver.cell]
+        cell.insert(db.CellInstArray(subcell.cell_index(), db.Trans(dbu(x), dbu(row))))
+        shapes = db.Region(subcell.begin_shapes_rec(bus)).merged().moved(dbu(x), dbu(row))
+        placed.append(Placed(driver, x, row, width, _pins(subcell, kit, x, row), shapes))
+        x += width + gap
+    return placed
+
+
+def supply_rails(cell, kit, metals, placed):
+    """VSS and VDD along the row, grown past the drivers' own rails away from the devices."""
+    west = placed[0].x
+    east = placed[-1].x + placed[-1].width
+    rails = {}
+    for net, grow in (("VSS", -RAIL_EXTRA), ("VDD", RAIL_EXTRA)):
+        boxes = {entry.pins[net][1][1::2] for entry in placed}
+        if len(boxes) != 1:
+            raise LayoutError(f"the drivers' {net} rails do not line up")
+        bottom, top = boxes.pop()
+        bottom, top = (snap(bottom + grow), top) if grow < 0 else (bottom, snap(top + grow))
+        rails[net] = (west, bottom, east, top)
+        box(cell, kit, metals.rail, *rails[net])
+    return rails
+
+
+def land(cell, kit, metals, placed):
+    """Where each driver's pins are taken up: OUT by a drop on the bus metal at its east end, and
+    HOLD, VREF and D by a pad for a via up to the link metal. Draws the pads and returns
+    [{pin: x}] in the row's order."""
+    space = kit.raw["metals"][metals.bus]["space"]
+    drop_half = _half(kit, metals.bus, metals.rail_via)
+    pad_half = _half(kit, metals.bus, metals.rail_via, metals.link_via)
+    link_half = _half(kit, metals.link, metals.link_via, metals.overhead_via)
+    link_space = kit.raw["metals"][metals.link]["space"]
+    found = []
+    for entry in placed:
+        blocked = entry.blocked
+        spots = {}
+        for name, half, prefer, drop in (("OUT", drop_half, "east", True), ("HOLD", pad_half, "centre", False),
+                                         ("D", pad_half, "centre", False), ("VREF", pad_half, "centre", False)):
+            metal, pin = entry.pins[name]
+            if metal != metals.bus:
+                raise LayoutError(f"{entry.driver.cell}'s {name} pin is not on {metals.bus}")
+            bottom = entry.y if drop else None
+            others = blocked.not_interacting(db.Region(db.Box(*(dbu(value) for value in pin))))
+            x, shapes = _landing(others, pin, half, space, prefer, bottom, (entry.x, entry.x + entry.width))
+            for shape in shapes.each():
+                box(cell, kit, metals.bus, *_um_box(shape.bbox()))
+            spots[name] = x
+            blocked = blocked + shapes
+
+        # the links up from HOLD, D and VREF must clear one another
+        xs = sorted(spots[name] for name in ("HOLD", "D", "VREF"))
+        if any(right - left < 2 * link_half + link_space for left, right in zip(xs, xs[1:])):
+            raise LayoutError(f"{entry.driver.cell}'s links from HOLD, D and VREF would touch")
+        found.append(spots)
+    return found
+
+
+def _landing(blocked, pin, half, space, prefer, bottom, span):
+    """The x nearest the preferred place on a pin where a square pad of `half`, joined to the pin
+    along its own height and, with a bottom, dropped to it, keeps `space` from every other shape.
+    Returns x in um and the shapes that the pad adds, in dbu."""
+    x1, y1, x2, y2 = (dbu(value) for value in pin)
+    y = (y1 + y2) // 2
+    h = dbu(half)
+    step = dbu(0.005)
+    target = x2 - h if prefer == "east" else (x1 + x2) // 2
+    target -= target % step
+    low = max(dbu(span[0]) + h, x1 - dbu(LANDING_REACH))
+    high = min(dbu(span[1]) - h, x2 + dbu(LANDING_REACH))
+    candidates = sorted(range(low - (low - target) % step, high + 1, step), key=lambda x: (abs(x - target), x))
+    gap = dbu(space)
+    for x in candidates:
+        shapes = [db.Box(x - h, y - h, x + h, y + h)]
+        if x - h < x1:
+            shapes.append(db.Box(x - h, y1, x1, y2))
+        if x + h > x2:
+            shapes.append(db.Box(x2, y1, x + h, y2))
+        if bottom is not None:
+            shapes.append(db.Box(x - h, dbu(bottom), x + h, y))
+        grown = db.Region()
+        for shape in shapes:
+            grown.insert(shape.enlarged(gap - 1, gap - 1))
+        if (grown & blocked).is_empty():
+            return x / 1000, db.Region(shapes)
+    raise LayoutError(f"no room for a {2 * half:g} um pad on the pin at {pin}")
+
+
+# routing
+
+def route_outputs(cell, kit, metals, array, placed, landings, levels):
+    """Each driver's OUT down its drop to a track of its own, and the track to its group's bus,
+    which rises from the array's exit."""
+    rail_half = _half(kit, metals.rail, metals.rail_via)
+    drop_half = _half(kit, metals.bus, metals.rail_via)
+    for entry, spots in zip(placed, landings):
+        net = entry.driver.out
+        y = levels["y"][net]
+        _, pin = entry.pins["OUT"]
+        out_x = spots["OUT"]
+        box(cell, kit, metals.bus, out_x - drop_half, y - drop_half, out_x + drop_half, pin[3])
+        _cut(cell, kit, metals.rail_via, out_x, y)
+
+        # the bus keeps the array's width
+        _, exit_box = array["pins"][net]
+        bus_x = _centre(exit_box)[0]
+        box(cell, kit, metals.bus, exit_box[0], exit_box[1], exit_box[2], y + drop_half)
+        _cut(cell, kit, metals.rail_via, bus_x, y)
+        _wire(cell, kit, metals.rail, bus_x, y, out_x, y, rail_half)
+
+
+def overhead_rails(cell, kit, metals, placed, landings, rails):
+    """VREF and HOLD on rails over the row, each driver's pin linked up to them. HOLD is RSTD."""
+    link_half = _half(kit, metals.link, metals.link_via, metals.overhead_via)
+    hold_half = _half(kit, metals.overhead, metals.overhead_via)
+    west, vdd_bottom, east, _ = rails["VDD"]
+    hold_y = snap(vdd_bottom - hold_half - kit.raw["metals"][metals.overhead]["space"])
+    vref_y = snap(hold_y - hold_half - kit.raw["metals"][metals.overhead]["space"] - VREF_WIDTH / 2)
+    overhead = {"VREF": (west, snap(vref_y - VREF_WIDTH / 2), east, snap(vref_y + VREF_WIDTH / 2)),
+                "RSTD": (west, snap(hold_y - hold_half), east, snap(hold_y + hold_half))}
+    for rail in overhead.values():
+        box(cell, kit, metals.overhead, *rail)
+
+    for entry, spots in zip(placed, landings):
+        for pin, y in (("VREF", vref_y), ("HOLD", hold_y)):
+            x = spots[pin]
+            pin_y = _centre(entry.pins[pin][1])[1]
+            _cut(cell, kit, metals.link_via, x, pin_y)
+            _wire(cell, kit, metals.link, x, pin_y, x, y, link_half)
+            _cut(cell, kit, metals.overhead_via, x, y)
+    return overhead
+
+
+def data_pins(cell, kit, metals, placed, landings, rails):
+    """Each D up to a pin at the block's north edge; C_B's driver's D down onto the VDD rail.
+    Returns {D pin: box}."""
+    link_half = _half(kit, metals.link, metals.link_via, metals.overhead_via)
+    vdd = rails["VDD"]
+    north = snap(vdd[3] + PIN_MARGIN)
+    pins = {}
+    for entry, spots in zip(placed, landings):
+        x = spots["D"]
+        pin_y = _centre(entry.pins["D"][1])[1]
+        _cut(cell, kit, metals.link_via, x, pin_y)
+        if entry.driver.data == "VDD":
+            y = _centre(vdd)[1]
+            _wire(cell, kit, metals.link, x, pin_y, x, y, link_half)
+            _cut(cell, kit, metals.link_via, x, y)
+            pad = _half(kit, metals.bus, metals.rail_via, metals.link_via)
+            box(cell, kit, metals.bus, x - pad, y - pad, x + pad, y + pad)
+            _cut(cell, kit, metals.rail_via, x, y)
+            continue
+        box(cell, kit, metals.link, x - link_half, pin_y - link_half, x + link_half, north)
+        pins[entry.driver.data] = (x - link_half, snap(north - 2 * link_half), x + link_half, north)
+    return pins
+
+
+def tie_vss(cell, kit, metals, array, placed, rails, plates):
+    """The guard ring's north side up to the drivers' VSS rail between drivers, clear of the buses,
+    and C_C's bus onto the ring where it crosses it. Returns the straps' x."""
+    strap_half = _half(kit, metals.bus, metals.rail_via)
+    _, _, x2, y2 = array["ring"]
+    band_y = snap(y2 - array["band"] / 2)
+    rail_y = _centre(rails["VSS"])[1]
+    buses = [_centre(box_)[0] for net, (_, box_) in array["pins"].items() if net.startswith("BOT_")]
+    clear = max(buses) + 2 * strap_half + kit.raw["metals"][metals.bus]["space"] + STRAP_MARGIN
+    straps = []
+    for left, right in zip(placed, placed[1:]):
+        x = snap((left.x + left.width + right.x) / 2)
+        if x < clear or x > x2 - array["band"] - STRAP_MARGIN:
+            continue
+        _cut(cell, kit, metals.rail_via, x, band_y)
+        _wire(cell, kit, metals.bus, x, band_y, x, rail_y, strap_half)
+        _cut(cell, kit, metals.rail_via, x, rail_y)
+        straps.append(x)
+    if not straps:
+        raise LayoutError("no gap between drivers lies over the array's ring for a VSS strap")
+
+    for port_name, net in plates.items():
+        if net == "VSS":
+            _cut(cell, kit, metals.rail_via, _centre(array["pins"][port_name][1])[0], band_y)
+    return straps
+
+
+def shield_top_nets(cell, kit, metals, array, levels, control, straps):
+    """A VSS line between each pair of top-plate stubs where they run side by side, so that TOP and
+    V1 do not couple along it, taken down to a VSS strap."""
+    half = _half(kit, metals.top)
+    space = kit.raw["metals"][metals.top]["space"]
+    stack = kit.raw["cap_array"]["strap_via"]
+    cut = kit.raw["vias"][stack]["size"] / 2
+    for y, lower, upper in levels["shields"]:
+        west = snap(control.stub(upper).box[2] + space)
+        east = snap(array["pins"][lower][1][2] + TOP_CLEARANCE)
+        inside = [x for x in straps if west + cut + half <= x <= east - cut - half]
+        if not inside:
+            raise LayoutError(f"no VSS strap runs under the shield between {lower} and {upper}")
+        x = inside[0]
+        box(cell, kit, metals.top, west, y - half, east, y + half)
+        _cut(cell, kit, stack, x, y)
+        pad = via_pad(kit, stack, metals.overhead)
+        box(cell, kit, metals.overhead, x - pad, y - pad, x + pad, y + pad)
+        via(cell, kit, metals.overhead_via, x, y)
+        via(cell, kit, metals.link_via, x, y)
+
+
+def control_stubs(cell, kit, metals, array, placed, landings, levels, rails, site):
+    """Stubs from the array's exits, RSTD and the supplies to the edges of the empty control site."""
+    width, height = site
+    north = array["bbox"][3]
+    site_box = (0.0, snap(north - height), width, north)
+    if site_box[1] < 0:
+        raise LayoutError(f"the control site is taller than the array ({height} um)")
+    rail_half = _half(kit, metals.rail, metals.rail_via)
+    top_half = _half(kit, metals.top)
+    link_half = _half(kit, metals.link, metals.link_via, metals.overhead_via)
+    bus_half = _half(kit, metals.bus, metals.rail_via)
+    stubs = []
+
+    # plates, then top-plate nets, along the north edge from its east end; higher runs end further west
+    x = snap(width - TOP_CLEARANCE / 2)
+    for net in levels["site_plates"]:
+        x = snap(x - rail_half)
+        y = levels["y"][net]
+        _, exit_box = array["pins"][_array_port(net)]
+        bus_x = _centre(exit_box)[0]
+        box(cell, kit, metals.bus, exit_box[0], exit_box[1], exit_box[2], y + bus_half)
+        _cut(cell, kit, metals.rail_via, bus_x, y)
+        _wire(cell, kit, metals.rail, bus_x, y, x, y, rail_half)
+        box(cell, kit, metals.rail, x - rail_half, north, x + rail_half, y)
+        stubs.append(_stub(net, metals.rail, (x - rail_half, north, x + rail_half, snap(north + 2 * rail_half))))
+        x = snap(x - rail_half - kit.raw["metals"][metals.rail]["space"])
+    x = snap(x - TOP_CLEARANCE)
+    for net in levels["top_nets"]:
+        x = snap(x - top_half)
+        y = levels["y"][net]
+        _, exit_box = array["pins"][net]
+        box(cell, kit, metals.top, exit_box[0], exit_box[1], exit_box[2], y + top_half)
+        box(cell, kit, metals.top, x - top_half, y - top_half, exit_box[2], y + top_half)
+        box(cell, kit, metals.top, x - top_half, north, x + top_half, y)
+        stubs.append(_stub(net, metals.top, (x - top_half, north, x + top_half, snap(north + 2 * top_half))))
+        x = snap(x - top_half - kit.raw["metals"][metals.top]["space"])
+    west_most = snap(x + kit.raw["metals"][metals.top]["space"] - TOP_CLEARANCE)
+
+    # RSTD on from the westmost driver's HOLD link, VDD down the first gap of the row
+    first, second = placed[0], placed[1]
+    hold_x = landings[0]["HOLD"]
+    hold_y = _centre(first.pins["HOLD"][1])[1]
+    vdd_x = snap((first.x + first.width + second.x) / 2)
+    for net, stub_x in (("RSTD", hold_x), ("VDD", vdd_x)):
+        if not site_box[0] + link_half <= stub_x <= west_most - link_half:
+            raise LayoutError(f"the control site is too narrow for the {net} stub ({width} um)")
+    box(cell, kit, metals.link, hold_x - link_half, north, hold_x + link_half, hold_y)
+    stubs.append(_stub("RSTD", metals.link, (hold_x - link_half, north, hold_x + link_half,
+                                            snap(north + 2 * link_half))))
+    vdd_y = _centre(rails["VDD"])[1]
+    box(cell, kit, metals.bus, vdd_x - bus_half, north, vdd_x + bus_half, vdd_y + bus_half)
+    _cut(cell, kit, metals.rail_via, vdd_x, vdd_y)
+    stubs.append(_stub("VDD", metals.bus, (vdd_x - bus_half, north, vdd_x + bus_half, snap(north + 2 * bus_half))))
+
+    # VSS from the ring's west side to the site's east edge, halfway up the site
+    ring_x1 = array["ring"][0]
+    y = snap(north - height / 2)
+    box(cell, kit, metals.rail, width, y - rail_half, snap(ring_x1 + array["band"]), y + rail_half)
+    stubs.append(_stub("VSS", metals.rail, (width, y - rail_half, snap(width + 2 * rail_half), y + rail_half)))
+    return ControlSite(site_box, tuple(stubs))
+
+
+def block_ports(cell, kit, metals, n_bits, array, rails, overhead, data, levels, control, label_stubs):
+    """Supplies and VREF at the east end of their rails, D at the north edge, TOP out to the east edge,
+    and with label_stubs the stub ends, C_B's track and RSTD."""
+    east = rails["VSS"][2]
+    for net in ("VDD", "VSS"):
+        _, bottom, _, top = rails[net]
+        port(cell, kit, metals.rail, net, east - PIN_LENGTH, bottom, east, top)
+    _, bottom, _, top = overhead["VREF"]
+    port(cell, kit, metals.overhead, "VREF", east - PIN_LENGTH, bottom, east, top)
+    for bit in range(n_bits - 1, 0, -1):
+        port(cell, kit, metals.link, f"D{bit}", *data[f"D{bit}"])
+
+    # TOP carried on from its exit to the block's east edge
+    half = _half(kit, metals.top)
+    y = levels["y"]["TOP"]
+    exit_x = array["pins"]["TOP"][1][0]
+    block_east = max(east, array["bbox"][2])
+    box(cell, kit, metals.top, exit_x, y - half, block_east, y + half)
+    port(cell, kit, metals.top, "TOP", block_east - PIN_LENGTH, y - half, block_east, y + half)
+
+    if not label_stubs:
+        return
+    for net in ("V1", "A", "BOT_CT"):
+        stub = control.stub(net)
+        port(cell, kit, stub.metal, net, *stub.box)
+    rail_half = _half(kit, metals.rail, metals.rail_via)
+    y = levels["y"]["BOT_CB"]
+    x = _centre(array["pins"]["BOT_CB"][1])[0]
+    port(cell, kit, metals.rail, "BOT_CB", x - PIN_LENGTH, y - rail_half, x, y + rail_half)
+    stub = control.stub("RSTD")
+    port(cell, kit, stub.metal, "RSTD", *stub.box)

@@ -1,0 +1,111 @@
+"""gilcap_dac8_ctrl: the DAC's reset devices, the RSTD delay, Sd, Sd1 and C_T's VSS NMOS."""
+
+from dataclasses import dataclass
+from pathlib import Path
+
+from .common import LayoutError, new_cell
+from .driver import Chain, Stage
+from .switch import gilcap_switch
+
+CELL = "gilcap_dac8_ctrl"
+PORTS = ("TOP", "V1", "A", "BOT_CT", "RST", "RSTD", "D0", "VDD", "VSS")
+# nets on the pins of Sd and Sd1, as XSD and XSD1 of the schematic join them
+SWITCH_NETS = {"sd": {"A": "A", "B": "V1", "EN": "D0"}, "sd1": {"A": "BOT_CT", "B": "V1", "EN": "SD1_EN"}}
+
+
+@dataclass(frozen=True)
+class Load:
+    """An NMOS used as a capacitor on a delay stage's output, its source, drain and body on VSS."""
+
+    net: str
+    width: float
+    length: float
+
+
+@dataclass(frozen=True)
+class Plan:
+    """The cell's devices: logic stages and loads, each west to east, and the switches' cell names
+    and sizes by schematic key."""
+
+    stages: tuple
+    loads: tuple
+    switches: dict
+
+
+def plan(kit):
+    """The schematic's devices as stages. The delay chain comes first, beside its loads west of it,
+    and the devices that feed Sd and Sd1 come last, beside the switches."""
+    from ..dac.schematic import SWITCHES, SchematicError, delay_stages, sizes
+
+    try:
+        table = sizes(kit)
+        delay = delay_stages(table["delay"]["stages"])
+    except SchematicError as error:
+        raise LayoutError(str(error)) from None
+    switch = kit.switch
+    wn, wp, l = switch["inverter_wn"], switch["inverter_wp"], switch["inverter_l"]
+
+    def inverter(net_in, net_out):
+        return Stage(Chain(("VSS", net_out), (net_in,), wn, l), Chain(("VDD", net_out), (net_in,), wp, l))
+
+    def nor(net_out, series, gates):
+        return Stage(Chain(("VSS", net_out, "VSS"), gates, wn, l), Chain(("VDD", series, net_out), gates, wp, l))
+
+    reset = table["reset"]
+    ct_low = table["ct_low"]
+    stages = [inverter(stage.input, stage.output) for stage in delay]
+    stages += [
+        Stage(Chain(("VSS", "TOP"), ("RST",), reset["top_w"], reset["l"]), None),
+        inverter("D0", "IN_B"),
+        nor("SD1_EN", "NOR_OUT", ("IN_B", "CT_LOW")),
+        nor("CT_LOW", "NOR_OUT_B", ("D0", "SD1_EN")),
+        Stage(Chain(("VSS", "BOT_CT"), ("CT_LOW",), ct_low["w"], ct_low["l"]), None),
+        Stage(Chain(("V1", "VSS", "A"), ("RST", "RST"), reset["w"], reset["l"]), None),
+    ]
+    loads = [Load(stage.output, table["delay"]["load_w"], table["delay"]["load_l"])
+             for stage in delay if stage.loaded]
+    switches = {key: (cell, table[key]) for key, cell in SWITCHES.items()}
+    return Plan(tuple(stages), tuple(loads), switches)
+
+
+def gilcap_dac_ctrl(kit, layout=None, name=CELL):
+    if kit.tag != "sky130":
+        raise LayoutError(f"{name} is drawn on sky130A only, not on {kit.name}")
+    devices = plan(kit)
+    cell = new_cell(kit, name, layout)
+
+    # Sd and Sd1 as cells of their own, named as the schematic's subcircuits
+    switches = {}
+    for key, (cell_name, size) in devices.switches.items():
+        switches[key] = gilcap_switch(kit, size["wn"], size["wp"], size["l"], size["fingers"],
+                                      layout=cell.layout(), name=cell_name)
+
+    from .dac_ctrl_sky130 import draw
+    draw(cell, kit, devices, switches)
+    return cell
+
+
+def main(argv=None):
+    import argparse
+    import sys
+
+    from ..kits import KitError, load_kit
+
+    parser = argparse.ArgumentParser(prog="python -m gilcap.layout.dac_ctrl")
+    parser.add_argument("kit")
+    parser.add_argument("out", type=Path)
+    args = parser.parse_args(argv)
+    try:
+        cell = gilcap_dac_ctrl(load_kit(args.kit))
+    except (KitError, LayoutError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 2
+    args.out.mkdir(parents=True, exist_ok=True)
+    path = args.out / f"{CELL}.gds"
+    cell.layout().write(str(path))
+    print(f"wrote {path}")
+    return 0
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())
