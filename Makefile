@@ -43,11 +43,11 @@ spice: venv
 
 views: gds spice
 
-# gilcap_dac8 alone, as the locked faults rebuild it in a copy of the project: its schematic for now.
-# Like check-rings it installs nothing.
+# gilcap_dac8 alone, as the locked faults rebuild it in a copy of the project: its netlist in spice/
+# and, on a kit where the block is drawn, its GDS in gds/. Like check-rings it installs nothing.
 dac8:
 	@set -e; for kit in $(SELECTED); do \
-	  $(RUN) -m gilcap.dac.schematic $$kit build/$$($(RUN) -m gilcap.kits tag $$kit)/spice; \
+	  $(RUN) -m gilcap.dac.block $$kit build/$$($(RUN) -m gilcap.kits tag $$kit); \
 	done
 
 # kits whose gilcap_dac8 has sizes, and so a configuration

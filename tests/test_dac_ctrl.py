@@ -1,14 +1,21 @@
+import os
+import subprocess
+import sys
 from collections import Counter
+from pathlib import Path
 
 import klayout.db as db
 import pytest
 
+from gilcap.dac.planted import patched_copy
 from gilcap.dac.schematic import render_ctrl, render_dac
 from gilcap.kits import load_kit
 from gilcap.layout import LayoutError
 from gilcap.layout.dac_ctrl import CELL, PORTS, gilcap_dac_ctrl, main
 
-from conftest import metal_region, top_labels, written
+from conftest import RowNets, metal_region, top_labels, written
+
+FAULTS = Path(__file__).parent / "faults"
 
 
 @pytest.fixture(scope="module")
@@ -116,3 +123,24 @@ def test_wrong_kit_name_fails_with_a_clear_error(tmp_path, capsys):
     assert main(["nokit", str(tmp_path)]) == 2
     assert "unknown kit 'nokit'" in capsys.readouterr().err
     assert not list(tmp_path.iterdir())
+
+
+def port_gates(layout, kit):
+    """Count of the gate fingers on each port's net."""
+    return Counter(net for _, net, _ in RowNets(kit, layout).gates if net in PORTS)
+
+
+def test_sd1_fault_ties_the_pair_input_in_the_layout(layout, sky130, tmp_path):
+    source = patched_copy(FAULTS / "sd1_tied_vss.patch", tmp_path / "copy")
+    subprocess.run([sys.executable, "-m", "gilcap.layout.dac_ctrl", "sky130A", str(tmp_path / "gds")], check=True,
+                   capture_output=True, env=dict(os.environ, PYTHONPATH=str(source), PYTHONDONTWRITEBYTECODE="1"))
+    faulty = db.Layout()
+    faulty.read(str(tmp_path / "gds" / f"{CELL}.gds"))
+
+    # the pair's inverter and the NOR gate of CT_LOW, each an NMOS and a PMOS, move from D0 to VSS
+    clean = port_gates(layout, sky130)
+    tied = port_gates(faulty, sky130)
+    assert clean["VSS"] == 0 and tied["VSS"] == 4
+    assert clean["D0"] - tied["D0"] == 4
+    assert {net: count for net, count in clean.items() if net not in ("D0", "VSS")} == \
+        {net: count for net, count in tied.items() if net not in ("D0", "VSS")}

@@ -1,25 +1,30 @@
+import dataclasses
 import tomllib
 from pathlib import Path
 
 import klayout.db as db
 import pytest
 
+from gilcap.dac.block import main as build_main
+from gilcap.dac.block import write_views
+from gilcap.dac.ports import port_names as schematic_ports
+from gilcap.dac.schematic import render_dac
 from gilcap.kits import load_kit
 from gilcap.layout import LayoutError
 from gilcap.layout.cap_array import gilcap_cap_array
-from gilcap.layout.common import PORT_ORDER, box, layer_index, new_cell
-from gilcap.layout.dac import extents, gilcap_dac, port_names, unlabelled_ports
+from gilcap.layout.common import box, layer_index, new_cell
+from gilcap.layout.dac import CELL, extents, gilcap_dac, port_names, unlabelled_ports
+from gilcap.layout.dac_ctrl import PORTS as CONTROL_PORTS
 from gilcap.layout.placement import proposed_groups
 
 from conftest import metal_region, top_labels, written
 
-NAME = "gilcap_dac8_without_control"
 LIMITS = Path(__file__).parent.parent / "signoff" / "dac8_sky130.limits.toml"
 
 
 def area_limit():
     rows = tomllib.loads(LIMITS.read_text())["spec"]
-    return next(row["max"] for row in rows if row["figure"] == "gilcap_dac8.area_um2")
+    return next(row["max"] for row in rows if row["figure"] == f"{CELL}.area_um2")
 
 
 @pytest.fixture(scope="module")
@@ -29,12 +34,12 @@ def sky130():
 
 @pytest.fixture(scope="module")
 def drawn(sky130):
-    return gilcap_dac(sky130, label_stubs=True, name=NAME)
+    return gilcap_dac(sky130)
 
 
 @pytest.fixture(scope="module")
 def read_back(drawn, tmp_path_factory):
-    return written(drawn.cell, tmp_path_factory.mktemp("dac") / f"{NAME}.gds")
+    return written(drawn.cell, tmp_path_factory.mktemp("dac") / f"{CELL}.gds")
 
 
 @pytest.fixture(scope="module")
@@ -90,11 +95,15 @@ def instance_pins(layout, kit, instance):
     return found
 
 
+def instance(layout, name):
+    return next(placed for placed in layout.top_cell().each_inst() if placed.cell.name == name)
+
+
 def test_every_output_reaches_its_groups_bus_and_no_other(sky130, read_back, nets):
     top = read_back.top_cell()
-    array = next(instance for instance in top.each_inst() if instance.cell.name == "gilcap_cap_array")
+    array = instance(read_back, "gilcap_cap_array")
     buses = {name: pin for name, pin in instance_pins(read_back, sky130, array).items() if name.startswith("BOT_")}
-    drivers = [instance for instance in top.each_inst() if instance.cell.name.startswith("gilcap_driver_")]
+    drivers = [placed for placed in top.each_inst() if placed.cell.name.startswith("gilcap_driver_")]
     assert len(drivers) == 8
 
     reached = []
@@ -111,18 +120,42 @@ def test_every_output_reaches_its_groups_bus_and_no_other(sky130, read_back, net
     assert sorted(reached) == sorted(["BOT_CB"] + [f"BOT_C{bit}" for bit in range(1, 8)])
 
 
-def test_every_port_is_a_label_on_metal_in_port_order(sky130, drawn, read_back):
-    assert unlabelled_ports(read_back.top_cell(), sky130, port_names(8, True)) == []
-    assert [label[0] for label in top_labels(read_back, sky130)] == port_names(8, True)
+def test_every_control_port_reaches_its_own_net_and_no_other(sky130, read_back, nets):
+    control = instance_pins(read_back, sky130, instance(read_back, f"{CELL}_ctrl"))
+    array = instance_pins(read_back, sky130, instance(read_back, "gilcap_cap_array"))
+    drivers = (placed for placed in read_back.top_cell().each_inst() if placed.cell.name.startswith("gilcap_driver_"))
+    driver = instance_pins(read_back, sky130, next(drivers))
+    assert sorted(control) == sorted(CONTROL_PORTS)
+
+    # the block's ports by their labels, the rest by the pins that they must join
+    expected = {net: ("label", net) for net in ("TOP", "RST", "D0", "VDD", "VSS")}
+    expected.update({"V1": array["V1"], "A": array["BOT_CA"], "BOT_CT": array["BOT_CT"], "RSTD": driver["HOLD"]})
+    found = {}
+    for net in CONTROL_PORTS:
+        kind, pin = expected[net]
+        reached = nets.at(*control[net])
+        if kind == "label":
+            assert nets.names(*control[net]) == {net}
+        else:
+            assert reached == nets.at(kind, pin), f"the control cell's {net} does not reach its net"
+        found[net] = reached
+    assert len(set(found.values())) == len(CONTROL_PORTS)
+
+
+def test_every_port_is_a_label_on_metal_in_the_schematics_order(sky130, read_back):
+    order = schematic_ports(render_dac(sky130), CELL)
+    assert port_names(8) == order
+    assert unlabelled_ports(read_back.top_cell(), sky130, order) == []
+    assert [label[0] for label in top_labels(read_back, sky130)] == order
 
 
 def test_one_missing_label_fails(sky130, drawn, tmp_path):
     layout = written(drawn.cell, tmp_path / "copy.gds")
     top = layout.top_cell()
     index = layer_index(layout, sky130.labels["met3"])
-    victim = next(shape for shape in top.shapes(index).each() if shape.is_text() and shape.text.string == "RSTD")
+    victim = next(shape for shape in top.shapes(index).each() if shape.is_text() and shape.text.string == "D0")
     top.shapes(index).erase(victim)
-    assert unlabelled_ports(top, sky130, port_names(8, True)) == ["RSTD"]
+    assert unlabelled_ports(top, sky130, port_names(8)) == ["D0"]
 
 
 def test_a_cell_without_labels_misses_every_port(sky130):
@@ -155,43 +188,23 @@ def test_a_label_just_off_its_metal_fails(sky130, drawn, tmp_path, offset, missi
     assert unlabelled_ports(layout.top_cell(), sky130, ["VDD", "TOP"]) == missing
 
 
-def test_stubs_end_on_the_empty_site_on_their_own_nets(sky130, drawn, read_back, nets):
-    x1, y1, x2, y2 = drawn.site.box
-    site = db.Box(*(round(value * 1000) for value in drawn.site.box))
-    everything = db.Region()
-    for index in read_back.layer_indexes():
-        everything += db.Region(read_back.top_cell().begin_shapes_rec(index))
-    assert (everything & db.Region(site)).is_empty()
-
-    assert {stub.net for stub in drawn.site.stubs} == {"TOP", "V1", "A", "BOT_CT", "RSTD", "VDD", "VSS"}
-    for stub in drawn.site.stubs:
-        sx1, sy1, sx2, sy2 = stub.box
-        on_north = sy1 == pytest.approx(y2) and x1 <= sx1 < sx2 <= x2
-        on_east = sx1 == pytest.approx(x2) and y1 <= sy1 < sy2 <= y2
-        assert on_north or on_east, f"the {stub.net} stub does not end on the site's edge"
-        centre = db.Point(round((sx1 + sx2) * 500), round((sy1 + sy2) * 500))
-        assert nets.names(stub.metal, centre) == {stub.net}
-
-
-def test_extents_of_the_block_and_the_array(sky130, drawn):
+def test_the_control_cell_sits_in_its_site_west_of_the_array(sky130, drawn, read_back):
     sizes = extents(drawn)
-    block, array, site = sizes["block"], sizes["array"], sizes["site"]
+    block, array, site, control = sizes["block"], sizes["array"], sizes["site"], sizes["control"]
     assert block[:2] == (0.0, 0.0)
     alone = gilcap_cap_array(sky130, proposed_groups(8), unit=5.0).dbbox()
     assert array[2] - array[0] == pytest.approx(alone.width())
     assert array[3] - array[1] == pytest.approx(alone.height())
-    for inner in (array, site):
-        assert block[0] <= inner[0] and inner[2] <= block[2] and block[1] <= inner[1] and inner[3] <= block[3]
-    assert site[2] < array[0]
-    assert (block[2] - block[0]) * (block[3] - block[1]) <= area_limit()
+    for outer, inner in ((block, array), (block, site), (site, control)):
+        assert outer[0] <= inner[0] and inner[2] <= outer[2] and outer[1] <= inner[1] and inner[3] <= outer[3]
+    assert site[0] == 0.0 and site[2] < array[0]
+    assert [cell.name for cell in read_back.top_cells()] == [CELL]
+    assert instance(read_back, f"{CELL}_ctrl").cell.name == f"{CELL}_ctrl"
 
 
-@pytest.mark.parametrize("site, message", [((10.0, 30.0), "too narrow"), ((30.0, 200.0), "taller"),
-                                           ((30.0, 0.0), "positive"), ((30.0,), "width, height"),
-                                           ("30x30", "width, height")])
-def test_a_site_that_cannot_hold_the_stubs_fails(sky130, site, message):
-    with pytest.raises(LayoutError, match=message):
-        gilcap_dac(sky130, site=site)
+def test_the_block_keeps_to_the_area_row(drawn):
+    x1, y1, x2, y2 = extents(drawn)["block"]
+    assert (x2 - x1) * (y2 - y1) <= area_limit()
 
 
 def test_a_kit_without_the_block_fails():
@@ -199,11 +212,32 @@ def test_a_kit_without_the_block_fails():
         gilcap_dac(load_kit("ihp-sg13g2"))
 
 
-def test_the_unlabelled_block_has_only_its_own_ports(sky130):
-    cell = gilcap_dac(sky130).cell
-    assert unlabelled_ports(cell, sky130, port_names(8)) == []
-    layout = cell.layout()
-    found = [shape.text.string for spec in sky130.labels.values() if layout.find_layer(*spec) is not None
-             for shape in cell.shapes(layout.find_layer(*spec)).each()
-             if shape.is_text() and shape.property(PORT_ORDER) is not None]
-    assert sorted(found) == sorted(port_names(8))
+# build entry
+
+def test_the_build_writes_both_views_on_sky130(tmp_path):
+    assert build_main(["sky130A", str(tmp_path)]) == 0
+    assert sorted(path.relative_to(tmp_path).as_posix() for path in tmp_path.rglob("*.*")) == [
+        f"gds/{CELL}.gds", f"spice/{CELL}.spice"]
+    layout = db.Layout()
+    layout.read(str(tmp_path / "gds" / f"{CELL}.gds"))
+    names = {cell.name for cell in layout.each_cell()}
+    assert {f"{CELL}_ctrl", "gilcap_switch_sd", "gilcap_switch_sd1", "gilcap_cap_array"} <= names
+
+
+def test_the_build_says_why_sg13g2_has_no_views(tmp_path, capsys):
+    assert build_main(["ihp-sg13g2", str(tmp_path)]) == 0
+    assert "ihp-sg13g2 has no [dac8] sizes, so neither its netlist nor its GDS is written" in capsys.readouterr().out
+    assert not list(tmp_path.iterdir())
+
+
+def test_the_build_skips_the_gds_of_a_kit_where_the_block_is_not_drawn(sky130, tmp_path):
+    undrawn = dataclasses.replace(sky130, tag="nokit")
+    lines = write_views(undrawn, tmp_path)
+    assert lines[1] == f"{CELL} on sky130A: the block has no layout on this kit yet, so no GDS is written"
+    assert [path.relative_to(tmp_path).as_posix() for path in tmp_path.rglob("*.*")] == [f"spice/{CELL}.spice"]
+
+
+def test_the_build_of_a_wrong_kit_fails(tmp_path, capsys):
+    assert build_main(["nokit", str(tmp_path)]) == 2
+    assert "unknown kit 'nokit'" in capsys.readouterr().err
+    assert not list(tmp_path.iterdir())

@@ -1,4 +1,5 @@
-"""gilcap_dac8 on sky130A: the capacitor array, its drivers in a row to the north, and a site for the control cell."""
+"""gilcap_dac8 on sky130A: the capacitor array, its drivers in a row to the north, and the control cell
+west of the array."""
 
 from dataclasses import dataclass
 
@@ -6,14 +7,16 @@ import klayout.db as db
 
 from ..dac.schematic import SchematicError, driver_cells, sizes
 from .cap_array import bottom_port, gilcap_cap_array
-from .common import LayoutError, box, dbu, new_cell, port, snap, snap_up, via, via_pad
+from .common import GRID_UM, LayoutError, box, dbu, new_cell, port, rect, snap, snap_up, via, via_pad
+from .dac_ctrl import gilcap_dac_ctrl
 from .driver import gilcap_driver
 from .guard_ring import ring_band_um
 from .placement import proposed_groups
 
 CELL = "gilcap_dac8"
 ARRAY = "gilcap_cap_array"
-SITE = (30.0, 30.0)
+# kits with a drawing of the block, by tag
+DRAWN = ("sky130",)
 
 # space between the control site and the array's guard ring
 SITE_GAP = 1.0
@@ -26,10 +29,25 @@ VREF_WIDTH = 1.0
 # D pins stand this far north of the VDD rail
 PIN_MARGIN = 0.5
 PIN_LENGTH = 1.0
-# a landing may run this far along its driver's track to find room for its pad
+# a landing may run this far along its track to find room for its pad
 LANDING_REACH = 6.0
 # VSS straps keep this far from the buses and from the ring's corners
 STRAP_MARGIN = 1.0
+# the control cell and its wiring keep this far inside the site's east and south edges, and the
+# band's wiring this far under the array's north edge
+CONTROL_MARGIN = 0.5
+# Ports of the control cell taken up to the stubs, in the order that their via stacks are placed,
+# and those taken to the block's west edge. The tracks of BOT_CT and A lie between others along most
+# of their length, so they go first and take the room at their east ends before V1.
+NORTH_NETS = ("BOT_CT", "A", "V1", "TOP", "RSTD", "VDD")
+WEST_NETS = ("RST", "D0")
+# nets whose stubs come down from the array's side of the site, east of those from the drivers' row
+EAST_STUBS = ("TOP", "V1", "A", "BOT_CT")
+# The control cell is mirrored about its length, so that the tracks of the nets that leave it north
+# lie near its north edge and their risers stay short.
+MIRRORED = True
+# The band's levels are tried from the control cell's top up to this height over it.
+BAND_REACH = 20.0
 
 
 @dataclass(frozen=True)
@@ -43,16 +61,20 @@ class Stub:
 
 @dataclass(frozen=True)
 class ControlSite:
-    """The empty box left for gilcap_dac8_ctrl, in the block's um, and the stubs that end on its edges."""
+    """The box of the control cell and its wiring, in the block's um, and the stubs that end on its edges."""
 
     box: tuple
     stubs: tuple
 
     def stub(self, net):
-        for stub in self.stubs:
-            if stub.net == net:
-                return stub
-        raise KeyError(f"the control site has no stub of {net}")
+        return stub_of(self.stubs, net)
+
+
+def stub_of(stubs, net):
+    for stub in stubs:
+        if stub.net == net:
+            return stub
+    raise KeyError(f"the control site has no stub of {net}")
 
 
 @dataclass(frozen=True)
@@ -60,13 +82,16 @@ class DacLayout:
     cell: object
     array: tuple
     site: ControlSite
+    control: tuple
 
 
 @dataclass(frozen=True)
 class Metals:
     """Routing layers by use, taken from the array's roles: rails and channel tracks on the ring's
     metal, buses and drops on the tab metal, links over the drivers on the plate metal, the rails
-    over the drivers on the top-plate metal, and the top-plate stubs on the strap metal."""
+    over the drivers on the top-plate metal, and the top-plate stubs on the strap metal. The control
+    cell's tracks are on the tab metal, its nets rise on the top-plate metal and cross the band over
+    it on the plate metal."""
 
     rail: str
     bus: str
@@ -91,14 +116,30 @@ class Placed:
     blocked: db.Region
 
 
-def gilcap_dac(kit, n_bits=8, site=SITE, label_stubs=False, layout=None, name=CELL):
-    """The block without its control cell. With label_stubs, the stubs to the empty site and C_B's
-    plate are ports as well, so that the drawing can be checked on its own."""
+@dataclass(frozen=True)
+class Control:
+    """The control cell in its own um as placed, after `flip`: its size, its ports, its metals by
+    name, the shapes, as (layer, box), that take each of its nets to the band over it or to the
+    block's west edge, and the pins of those at the west edge."""
+
+    cell: object
+    flip: db.Trans
+    width: float
+    height: float
+    pins: dict
+    regions: dict
+    shapes: dict
+    west: dict
+
+
+def gilcap_dac(kit, n_bits=8, layout=None, name=CELL):
+    """The whole block, with the control cell under the name that the schematic gives it."""
     table = _table(kit)
     groups = proposed_groups(n_bits)
-    width, height = _check_site(site)
     metals = _metals(kit)
     cell = new_cell(kit, name, layout)
+    control = control_cell(cell, kit, metals, f"{name}_ctrl")
+    width = site_width(control)
 
     array = place_array(cell, kit, groups, table["unit_side_um"], width)
     plates = _plate_nets(groups)
@@ -112,24 +153,35 @@ def gilcap_dac(kit, n_bits=8, site=SITE, label_stubs=False, layout=None, name=CE
     overhead = overhead_rails(cell, kit, metals, placed, landings, rails)
     data = data_pins(cell, kit, metals, placed, landings, rails)
     straps = tie_vss(cell, kit, metals, array, placed, rails, plates)
-    control = control_stubs(cell, kit, metals, array, placed, landings, levels, rails, (width, height))
-    shield_top_nets(cell, kit, metals, array, levels, control, straps)
+    stubs = control_stubs(cell, kit, metals, array, placed, landings, levels, rails, width)
+    shield_top_nets(cell, kit, metals, array, levels, stubs, straps)
 
-    block_ports(cell, kit, metals, n_bits, array, rails, overhead, data, levels, control, label_stubs)
-    return DacLayout(cell, array["bbox"], control)
+    origin, band = control_band(kit, metals, control, stubs, array)
+    place_control(cell, kit, metals, control, origin, band, stubs, array)
+    site = tie_control_vss(cell, kit, metals, control, origin, stubs, array, width)
+    inputs = west_pins(control, origin)
+
+    pins = {"VREF": (metals.overhead, _east_end(overhead["VREF"]))}
+    for net in ("VDD", "VSS"):
+        pins[net] = (metals.rail, _east_end(rails[net]))
+    pins.update({net: (metals.link, corners) for net, corners in data.items()})
+    pins.update(inputs)
+    pins["TOP"] = top_to_east_edge(cell, kit, metals, array, levels, rails)
+    block_ports(cell, kit, pins, port_names(n_bits))
+    x0, y0 = origin
+    return DacLayout(cell, array["bbox"], site, (x0, y0, snap(x0 + control.width), snap(y0 + control.height)))
 
 
-def port_names(n_bits=8, label_stubs=False):
-    """The block's ports in the order that they are drawn."""
-    names = ["VDD", "VSS", "VREF"] + [f"D{bit}" for bit in range(n_bits - 1, 0, -1)] + ["TOP"]
-    if label_stubs:
-        names += ["V1", "A", "BOT_CT", "BOT_CB", "RSTD"]
-    return names
+def port_names(n_bits=8):
+    """The block's ports in the schematic's order."""
+    return ["VDD", "VSS", "VREF", "RST"] + [f"D{bit}" for bit in range(n_bits - 1, -1, -1)] + ["TOP"]
 
 
 def extents(drawn):
-    """Bounding boxes of the block, the array and the control site, each as (x1, y1, x2, y2) in um."""
-    return {"block": _um_box(drawn.cell.bbox()), "array": drawn.array, "site": drawn.site.box}
+    """Bounding boxes of the block, the array, the control site and the control cell, each as
+    (x1, y1, x2, y2) in um."""
+    return {"block": _um_box(drawn.cell.bbox()), "array": drawn.array, "site": drawn.site.box,
+            "control": drawn.control}
 
 
 def unlabelled_ports(cell, kit, names):
@@ -155,23 +207,12 @@ def unlabelled_ports(cell, kit, names):
 # data
 
 def _table(kit):
-    if kit.tag != "sky130":
+    if kit.tag not in DRAWN:
         raise LayoutError(f"gilcap_dac is drawn on sky130A only, not on {kit.name}")
     try:
         return sizes(kit)
     except SchematicError as error:
         raise LayoutError(str(error)) from None
-
-
-def _check_site(site):
-    try:
-        width, height = site
-    except (TypeError, ValueError):
-        raise LayoutError(f"the control site must be (width, height) in um, got {site!r}") from None
-    for value in (width, height):
-        if isinstance(value, bool) or not isinstance(value, (int, float)) or not value > 0:
-            raise LayoutError(f"the control site must have a positive width and height, got {site!r}")
-    return snap(width), snap(height)
 
 
 def _metals(kit):
@@ -250,12 +291,12 @@ def _centre(pin):
 
 # array
 
-def place_array(cell, kit, groups, side, site_width):
+def place_array(cell, kit, groups, side, site_east):
     """The array with the site west of its north-west corner; the block's origin is the lower-left
     corner of the site's column and of the array."""
     array = gilcap_cap_array(kit, groups, unit=side, layout=cell.layout(), name=ARRAY)
     x1, y1, x2, y2 = _um_box(array.bbox())
-    dx = snap(site_width + SITE_GAP - x1)
+    dx = snap(site_east + SITE_GAP - x1)
     dy = snap(-y1)
     cell.insert(db.CellInstArray(array.cell_index(), db.Trans(dbu(dx), dbu(dy))))
 
@@ -379,7 +420,9 @@ def land(cell, kit, metals, placed):
                 raise LayoutError(f"{entry.driver.cell}'s {name} pin is not on {metals.bus}")
             bottom = entry.y if drop else None
             others = blocked.not_interacting(db.Region(db.Box(*(dbu(value) for value in pin))))
-            x, shapes = _landing(others, pin, half, space, prefer, bottom, (entry.x, entry.x + entry.width))
+            x1, x2 = dbu(pin[0]), dbu(pin[2])
+            target = (x2 - dbu(half) if prefer == "east" else (x1 + x2) // 2) / 1000
+            x, shapes = _landing(others, pin, half, space, target, bottom, (entry.x, entry.x + entry.width))
             for shape in shapes.each():
                 box(cell, kit, metals.bus, *_um_box(shape.bbox()))
             spots[name] = x
@@ -393,15 +436,15 @@ def land(cell, kit, metals, placed):
     return found
 
 
-def _landing(blocked, pin, half, space, prefer, bottom, span):
-    """The x nearest the preferred place on a pin where a square pad of `half`, joined to the pin
-    along its own height and, with a bottom, dropped to it, keeps `space` from every other shape.
-    Returns x in um and the shapes that the pad adds, in dbu."""
+def _landing(blocked, pin, half, space, target, bottom, span):
+    """The x nearest `target` on a pin where a square pad of `half`, joined to the pin along its own
+    height and, with a bottom, dropped to it, keeps `space` from every other shape. Returns x in um
+    and the shapes that the pad adds, in dbu."""
     x1, y1, x2, y2 = (dbu(value) for value in pin)
     y = (y1 + y2) // 2
     h = dbu(half)
     step = dbu(0.005)
-    target = x2 - h if prefer == "east" else (x1 + x2) // 2
+    target = int(round(target * 1000))
     target -= target % step
     low = max(dbu(span[0]) + h, x1 - dbu(LANDING_REACH))
     high = min(dbu(span[1]) - h, x2 + dbu(LANDING_REACH))
@@ -519,7 +562,7 @@ def tie_vss(cell, kit, metals, array, placed, rails, plates):
     return straps
 
 
-def shield_top_nets(cell, kit, metals, array, levels, control, straps):
+def shield_top_nets(cell, kit, metals, array, levels, stubs, straps):
     """A VSS line between each pair of top-plate stubs where they run side by side, so that TOP and
     V1 do not couple along it, taken down to a VSS strap."""
     half = _half(kit, metals.top)
@@ -527,7 +570,7 @@ def shield_top_nets(cell, kit, metals, array, levels, control, straps):
     stack = kit.raw["cap_array"]["strap_via"]
     cut = kit.raw["vias"][stack]["size"] / 2
     for y, lower, upper in levels["shields"]:
-        west = snap(control.stub(upper).box[2] + space)
+        west = snap(stub_of(stubs, upper).box[2] + space)
         east = snap(array["pins"][lower][1][2] + TOP_CLEARANCE)
         inside = [x for x in straps if west + cut + half <= x <= east - cut - half]
         if not inside:
@@ -541,13 +584,9 @@ def shield_top_nets(cell, kit, metals, array, levels, control, straps):
         via(cell, kit, metals.link_via, x, y)
 
 
-def control_stubs(cell, kit, metals, array, placed, landings, levels, rails, site):
-    """Stubs from the array's exits, RSTD and the supplies to the edges of the empty control site."""
-    width, height = site
+def control_stubs(cell, kit, metals, array, placed, landings, levels, rails, width):
+    """Stubs from the array's exits, RSTD and VDD down to the array's north edge over the control site."""
     north = array["bbox"][3]
-    site_box = (0.0, snap(north - height), width, north)
-    if site_box[1] < 0:
-        raise LayoutError(f"the control site is taller than the array ({height} um)")
     rail_half = _half(kit, metals.rail, metals.rail_via)
     top_half = _half(kit, metals.top)
     link_half = _half(kit, metals.link, metals.link_via, metals.overhead_via)
@@ -585,7 +624,7 @@ def control_stubs(cell, kit, metals, array, placed, landings, levels, rails, sit
     hold_y = _centre(first.pins["HOLD"][1])[1]
     vdd_x = snap((first.x + first.width + second.x) / 2)
     for net, stub_x in (("RSTD", hold_x), ("VDD", vdd_x)):
-        if not site_box[0] + link_half <= stub_x <= west_most - link_half:
+        if not link_half <= stub_x <= west_most - link_half:
             raise LayoutError(f"the control site is too narrow for the {net} stub ({width} um)")
     box(cell, kit, metals.link, hold_x - link_half, north, hold_x + link_half, hold_y)
     stubs.append(_stub("RSTD", metals.link, (hold_x - link_half, north, hold_x + link_half,
@@ -594,43 +633,295 @@ def control_stubs(cell, kit, metals, array, placed, landings, levels, rails, sit
     box(cell, kit, metals.bus, vdd_x - bus_half, north, vdd_x + bus_half, vdd_y + bus_half)
     _cut(cell, kit, metals.rail_via, vdd_x, vdd_y)
     stubs.append(_stub("VDD", metals.bus, (vdd_x - bus_half, north, vdd_x + bus_half, snap(north + 2 * bus_half))))
-
-    # VSS from the ring's west side to the site's east edge, halfway up the site
-    ring_x1 = array["ring"][0]
-    y = snap(north - height / 2)
-    box(cell, kit, metals.rail, width, y - rail_half, snap(ring_x1 + array["band"]), y + rail_half)
-    stubs.append(_stub("VSS", metals.rail, (width, y - rail_half, snap(width + 2 * rail_half), y + rail_half)))
-    return ControlSite(site_box, tuple(stubs))
+    return tuple(stubs)
 
 
-def block_ports(cell, kit, metals, n_bits, array, rails, overhead, data, levels, control, label_stubs):
-    """Supplies and VREF at the east end of their rails, D at the north edge, TOP out to the east edge,
-    and with label_stubs the stub ends, C_B's track and RSTD."""
-    east = rails["VSS"][2]
-    for net in ("VDD", "VSS"):
-        _, bottom, _, top = rails[net]
-        port(cell, kit, metals.rail, net, east - PIN_LENGTH, bottom, east, top)
-    _, bottom, _, top = overhead["VREF"]
-    port(cell, kit, metals.overhead, "VREF", east - PIN_LENGTH, bottom, east, top)
-    for bit in range(n_bits - 1, 0, -1):
-        port(cell, kit, metals.link, f"D{bit}", *data[f"D{bit}"])
+# control cell
 
-    # TOP carried on from its exit to the block's east edge
+def control_cell(cell, kit, metals, name, mirrored=MIRRORED):
+    """The control cell, and where each of its nets leaves it, in the cell's um as placed: a via
+    stack up from its track and a riser over the cell for the nets of the band, and a wire to the
+    block's west edge for RST and D0."""
+    drawn = gilcap_dac_ctrl(kit, layout=cell.layout(), name=name)
+    extent = drawn.bbox()
+    if (extent.left, extent.bottom) != (0, 0):
+        raise LayoutError(f"{name} does not start at its origin")
+    flip = db.Trans(db.Trans.M0, 0, extent.top) if mirrored else db.Trans()
+    pins = {net: (metal, _um_box(rect(*corners).transformed(flip)))
+            for net, (metal, corners) in _pins(drawn, kit).items()}
+    regions = {metal: region.transformed(flip) for metal, region in _metal_regions(kit, drawn).items()}
+    blocked = dict(regions)
+    riser_half = kit.raw["metals"][metals.overhead]["width"] / 2
+    top = extent.top / 1000
+
+    shapes = {}
+    for net in NORTH_NETS:
+        metal, track = pins[net]
+        x, y, found = _rise(kit, metals, blocked, net, metal, track, extent.right / 1000)
+        shapes[net] = tuple(found)
+        _block(kit, blocked, found + [(metals.overhead, (x - riser_half, y, x + riser_half, top + BAND_REACH))])
+
+    west = {}
+    for net in WEST_NETS:
+        metal, track = pins[net]
+        if metal != metals.bus:
+            raise LayoutError(f"the control cell's {net} is not on {metals.bus}")
+        found, pin = _to_west_edge(kit, metals, blocked, net, track)
+        shapes[net] = tuple(found)
+        west[net] = pin
+        _block(kit, blocked, found)
+    return Control(drawn, flip, snap(extent.width() / 1000), snap(top), pins, regions, shapes, west)
+
+
+def site_width(control):
+    """The control cell and the vias that stand east of it, with the margin to the site's east edge."""
+    east = max([control.width] + [corners[2] for shapes in control.shapes.values() for _, corners in shapes])
+    return snap_up(east + CONTROL_MARGIN)
+
+
+def control_band(kit, metals, control, stubs, array):
+    """The cell's origin in the block, and the band over it: each net rises from its via stack to a
+    level of its own, where it crosses on the plate metal to its stub. The nets that cross least are
+    placed first, and each takes the lowest level that keeps clear of what is already there."""
+    ceiling = control.height + BAND_REACH + CONTROL_MARGIN
+    riser_half = kit.raw["metals"][metals.overhead]["width"] / 2
+    risers = {net: _via_centre(control.shapes[net], metals.overhead_via) for net in NORTH_NETS}
+    order = sorted(NORTH_NETS, key=lambda net: abs(_centre(stub_of(stubs, net).box)[0] - risers[net][0]))
+    blocked = dict(control.regions)
+    _block(kit, blocked, [_vss_wire(metals, control, array, 0.0)])
+    levels = {}
+    for net in order:
+        stub = stub_of(stubs, net)
+        others = dict(blocked)
+        for name, shapes in control.shapes.items():
+            if name != net:
+                _block(kit, others, shapes)
+
+        # the risers of the nets still to come, up to the top of the band
+        for name in order[len(levels) + 1:]:
+            x, y = risers[name]
+            _block(kit, others, [(metals.overhead, (x - riser_half, y, x + riser_half, ceiling))])
+
+        for step in range(int(round(BAND_REACH / GRID_UM))):
+            y = snap(control.height + step * GRID_UM)
+            shapes = _crossing(kit, metals, risers[net], stub, y, ceiling)
+            if _clear(kit, shapes, others):
+                break
+        else:
+            raise LayoutError(f"no level in the band over the control cell takes {net} to its stub")
+        levels[net] = y
+        _block(kit, blocked, shapes)
+
+    # the band's top, from everything but the stubs' runs up to the array's edge
+    top = max(corners[3] for net, y in levels.items()
+              for _, corners in _crossing(kit, metals, risers[net], stub_of(stubs, net), y, y))
+    north = array["bbox"][3]
+    origin = (0.0, snap(north - CONTROL_MARGIN - top))
+    if origin[1] < CONTROL_MARGIN:
+        raise LayoutError("the control cell and its band are taller than the array")
+    return origin, {"levels": levels, "risers": risers}
+
+
+def place_control(cell, kit, metals, control, origin, band, stubs, array):
+    """The control cell, its via stacks and wires to the west edge, and the band."""
+    x0, y0 = origin
+    cell.insert(db.CellInstArray(control.cell.cell_index(), db.Trans(dbu(x0), dbu(y0)) * control.flip))
+    north = snap(array["bbox"][3] - y0)
+    shapes = [shape for found in control.shapes.values() for shape in found]
+    for net, y in band["levels"].items():
+        shapes += _crossing(kit, metals, band["risers"][net], stub_of(stubs, net), y, north)
+    for layer, (x1, y1, x2, y2) in shapes:
+        box(cell, kit, layer, x1 + x0, y1 + y0, x2 + x0, y2 + y0)
+
+
+def tie_control_vss(cell, kit, metals, control, origin, stubs, array, width):
+    """VSS from the guard ring's west side to the control cell's rail, at the rail's height. Returns
+    the site: the control cell and its wiring up to the array's north edge."""
+    x0, y0 = origin
+    metal, wire = _vss_wire(metals, control, array, x0)
+    others = {name: region for name, region in control.regions.items() if name != metal}
+    others[metal] = control.regions[metal].not_interacting(db.Region(rect(*control.pins["VSS"][1])))
+    for found in control.shapes.values():
+        _block(kit, others, found)
+    if not _clear(kit, [(metal, wire)], others):
+        raise LayoutError("VSS cannot reach the control cell's rail from the east")
+    box(cell, kit, metal, wire[0] + x0, wire[1] + y0, wire[2] + x0, wire[3] + y0)
+
+    y1, y2 = snap(wire[1] + y0), snap(wire[3] + y0)
+    stub = _stub("VSS", metal, (width, y1, snap(width + y2 - y1), y2))
+    return ControlSite((0.0, snap(y0 - CONTROL_MARGIN), width, array["bbox"][3]), stubs + (stub,))
+
+
+def _vss_wire(metals, control, array, x0):
+    """The wire from the east end of the control cell's VSS rail to the guard ring, in the cell's um."""
+    metal, rail = control.pins["VSS"]
+    if metal != metals.rail:
+        raise LayoutError(f"the control cell's VSS is not on {metals.rail}")
+    joined = control.regions[metal].interacting(db.Region(rect(*rail)))
+    east = (joined & db.Region(rect(rail[0], rail[1], control.width, rail[3]))).bbox().right / 1000
+    return metal, (east, rail[1], snap(array["ring"][0] - x0 + array["band"]), rail[3])
+
+
+def west_pins(control, origin):
+    """{net: (metal, box)} of RST and D0 at the block's west edge."""
+    x0, y0 = origin
+    return {net: (metal, (x1 + x0, y1 + y0, x2 + x0, y2 + y0))
+            for net, (metal, (x1, y1, x2, y2)) in control.west.items()}
+
+
+def _rise(kit, metals, blocked, net, metal, track, east):
+    """The via stack on a track, nearest the end that faces the net's stub, that takes it up to a
+    riser. Returns the stack's centre and the shapes that join it to the track."""
+    x1, y1, x2, y2 = track
+    y = snap((y1 + y2) / 2)
+    others = dict(blocked)
+    others[metal] = blocked[metal].not_interacting(db.Region(rect(*track)))
+    riser_half = kit.raw["metals"][metals.overhead]["width"] / 2
+    layers = kit.raw["stack"]["layers"]
+    pad = via_pad(kit, layers[layers.index(metal) + 1], metal)
+    target = east if net in EAST_STUBS else x1
+    for x in _candidates(max(x1 - LANDING_REACH, pad), x2 + LANDING_REACH, target):
+        shapes = [(metal, (min(x, x1), y1, max(x, x2), y2))] + _stack_shapes(kit, x, y, metal, metals.overhead)
+        column = (metals.overhead, (x - riser_half, y, x + riser_half, y + BAND_REACH))
+        if _clear(kit, shapes + [column], others):
+            return x, y, shapes
+    raise LayoutError(f"no room for a via up from the control cell's {net} track")
+
+
+def _to_west_edge(kit, metals, blocked, net, track):
+    """A track carried on to the block's west edge on its own metal, or where something is in the
+    way, a via near its west end and the plate metal from there. Returns the shapes and the pin."""
+    x1, y1, x2, y2 = track
+    others = dict(blocked)
+    others[metals.bus] = blocked[metals.bus].not_interacting(db.Region(rect(*track)))
+    direct = [(metals.bus, (0.0, y1, x1, y2))]
+    if _clear(kit, direct, others):
+        return direct, (metals.bus, (0.0, y1, PIN_LENGTH, y2))
+
+    y = snap((y1 + y2) / 2)
+    half = kit.raw["metals"][metals.link]["width"] / 2
+    pad = via_pad(kit, metals.link_via, metals.bus)
+    for x in _candidates(max(x1 - LANDING_REACH, pad), x2, x1):
+        shapes = [(metals.bus, (min(x, x1), y1, max(x, x2), y2))]
+        shapes += _via_shapes(kit, metals.link_via, x, y) + [(metals.link, (0.0, y - half, x, y + half))]
+        if _clear(kit, shapes, others):
+            return shapes, (metals.link, (0.0, snap(y - half), PIN_LENGTH, snap(y + half)))
+    raise LayoutError(f"no way from the control cell's {net} track to the block's west edge")
+
+
+def _crossing(kit, metals, riser, stub, y, north):
+    """A net's wiring in the band at level y: its riser, the run on the plate metal to its stub, the
+    vias to the stub's metal, and the stub's metal up to `north`."""
+    x, bottom = riser
+    stub_x = _centre(stub.box)[0]
+    riser_half = kit.raw["metals"][metals.overhead]["width"] / 2
+    half = kit.raw["metals"][metals.link]["width"] / 2
+    shapes = [(metals.overhead, (x - riser_half, bottom, x + riser_half, y))]
+    shapes += _via_shapes(kit, metals.overhead_via, x, y)
+
+    # a run shorter than two pads and their space would leave a notch between them, so it takes
+    # the pads' height
+    pad = via_pad(kit, metals.overhead_via, metals.link)
+    if abs(x - stub_x) < 2 * pad + kit.raw["metals"][metals.link]["space"]:
+        half = max(half, pad)
+    shapes.append((metals.link, (min(x, stub_x) - half, y - half, max(x, stub_x) + half, y + half)))
+
+    # The stub's own width takes the last via, so that its pad is no wider than the stub.
+    stack = _stack_shapes(kit, stub_x, y, metals.link, stub.metal)
+    reach = half
+    for layer, _ in stack:
+        spec = kit.raw["vias"].get(layer)
+        if spec and stub.metal in (spec["lower"], spec["upper"]):
+            index = (spec["lower"], spec["upper"]).index(stub.metal)
+            reach = max(reach, spec["size"] / 2 + spec["enclosure"][index])
+    shapes += [shape for shape in stack if shape[0] != stub.metal]
+    shapes.append((stub.metal, (stub.box[0], snap(y - snap_up(reach)), stub.box[2], max(north, snap(y + reach)))))
+    return shapes
+
+
+def _candidates(low, high, target):
+    """x on the grid from low to high, nearest `target` first."""
+    step = 0.005
+    first = int(round(snap_up(low) / step))
+    last = int(round(snap(high) / step))
+    return sorted((snap(index * step) for index in range(first, last + 1)), key=lambda x: (abs(x - target), x))
+
+
+def _via_centre(shapes, name):
+    for layer, (x1, y1, x2, y2) in shapes:
+        if layer == name:
+            return snap((x1 + x2) / 2), snap((y1 + y2) / 2)
+    raise LayoutError(f"no {name} among the shapes")
+
+
+def _via_shapes(kit, name, x, y):
+    """A via's cut and its square pads on both metals, as (layer, box) in um."""
+    spec = kit.raw["vias"][name]
+    half = spec["size"] / 2
+    shapes = [(name, (snap(x - half), snap(y - half), snap(x + half), snap(y + half)))]
+    for metal in (spec["lower"], spec["upper"]):
+        pad = via_pad(kit, name, metal)
+        shapes.append((metal, (snap(x - pad), snap(y - pad), snap(x + pad), snap(y + pad))))
+    return shapes
+
+
+def _stack_shapes(kit, x, y, lower, upper):
+    """The vias from one metal to another at one point."""
+    layers = kit.raw["stack"]["layers"]
+    start, end = sorted((layers.index(lower), layers.index(upper)))
+    shapes = []
+    for index in range(start + 1, end, 2):
+        shapes += _via_shapes(kit, layers[index], x, y)
+    return shapes
+
+
+def _metal_regions(kit, cell):
+    """{metal: merged region in dbu} of a cell's shapes, flattened."""
+    layout = cell.layout()
+    found = {}
+    for metal in kit.raw["metals"]:
+        index = layout.find_layer(*kit.layer(metal))
+        found[metal] = db.Region() if index is None else db.Region(cell.begin_shapes_rec(index)).merged()
+    return found
+
+
+def _block(kit, blocked, shapes):
+    for layer, corners in shapes:
+        if layer in kit.raw["metals"]:
+            blocked[layer] = blocked[layer] + db.Region(rect(*corners))
+
+
+def _clear(kit, shapes, blocked):
+    """Whether every metal shape keeps its metal's space from the blocked shapes."""
+    for layer, corners in shapes:
+        if layer not in blocked:
+            continue
+        space = dbu(kit.raw["metals"][layer]["space"])
+        probe = db.Region(rect(*corners).enlarged(space - 1, space - 1))
+        if not (probe & blocked[layer]).is_empty():
+            return False
+    return True
+
+
+def _east_end(corners):
+    x1, y1, x2, y2 = corners
+    return (snap(x2 - PIN_LENGTH), y1, x2, y2)
+
+
+# ports
+
+def top_to_east_edge(cell, kit, metals, array, levels, rails):
+    """TOP carried on from its exit to the block's east edge. Returns its pin."""
     half = _half(kit, metals.top)
     y = levels["y"]["TOP"]
     exit_x = array["pins"]["TOP"][1][0]
-    block_east = max(east, array["bbox"][2])
-    box(cell, kit, metals.top, exit_x, y - half, block_east, y + half)
-    port(cell, kit, metals.top, "TOP", block_east - PIN_LENGTH, y - half, block_east, y + half)
+    east = max(rails["VSS"][2], array["bbox"][2])
+    box(cell, kit, metals.top, exit_x, y - half, east, y + half)
+    return metals.top, (snap(east - PIN_LENGTH), snap(y - half), east, snap(y + half))
 
-    if not label_stubs:
-        return
-    for net in ("V1", "A", "BOT_CT"):
-        stub = control.stub(net)
-        port(cell, kit, stub.metal, net, *stub.box)
-    rail_half = _half(kit, metals.rail, metals.rail_via)
-    y = levels["y"]["BOT_CB"]
-    x = _centre(array["pins"]["BOT_CB"][1])[0]
-    port(cell, kit, metals.rail, "BOT_CB", x - PIN_LENGTH, y - rail_half, x, y + rail_half)
-    stub = control.stub("RSTD")
-    port(cell, kit, stub.metal, "RSTD", *stub.box)
+
+def block_ports(cell, kit, pins, names):
+    """The block's ports in the schematic's order, each on its metal and box."""
+    for name in names:
+        metal, corners = pins[name]
+        port(cell, kit, metal, name, *corners)

@@ -3,14 +3,17 @@
 from dataclasses import dataclass
 from pathlib import Path
 
+from ..dac.topology import CONTROLS
 from .common import LayoutError, new_cell
 from .driver import Chain, Stage
 from .switch import gilcap_switch
 
 CELL = "gilcap_dac8_ctrl"
 PORTS = ("TOP", "V1", "A", "BOT_CT", "RST", "RSTD", "D0", "VDD", "VSS")
-# nets on the pins of Sd and Sd1, as XSD and XSD1 of the schematic join them
-SWITCH_NETS = {"sd": {"A": "A", "B": "V1", "EN": "D0"}, "sd1": {"A": "BOT_CT", "B": "V1", "EN": "SD1_EN"}}
+# nets on the pins of Sd and Sd1, as XSD and XSD1 of the schematic join them. Sd's gate and the
+# pair's input are the model's control nets, so that the drawing follows the model where they change.
+SWITCH_NETS = {"sd": {"A": "A", "B": "V1", "EN": CONTROLS["sd"]},
+               "sd1": {"A": "BOT_CT", "B": "V1", "EN": "SD1_EN"}}
 
 
 @dataclass(frozen=True)
@@ -53,12 +56,13 @@ def plan(kit):
 
     reset = table["reset"]
     ct_low = table["ct_low"]
+    pair_input = CONTROLS["pair"]
     stages = [inverter(stage.input, stage.output) for stage in delay]
     stages += [
         Stage(Chain(("VSS", "TOP"), ("RST",), reset["top_w"], reset["l"]), None),
-        inverter("D0", "IN_B"),
+        inverter(pair_input, "IN_B"),
         nor("SD1_EN", "NOR_OUT", ("IN_B", "CT_LOW")),
-        nor("CT_LOW", "NOR_OUT_B", ("D0", "SD1_EN")),
+        nor("CT_LOW", "NOR_OUT_B", (pair_input, "SD1_EN")),
         Stage(Chain(("VSS", "BOT_CT"), ("CT_LOW",), ct_low["w"], ct_low["l"]), None),
         Stage(Chain(("V1", "VSS", "A"), ("RST", "RST"), reset["w"], reset["l"]), None),
     ]

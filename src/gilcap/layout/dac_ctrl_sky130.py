@@ -7,7 +7,7 @@ import klayout.db as db
 
 from .common import LayoutError, box, cuts, dbu, port, snap
 from .dac_ctrl import PORTS, SWITCH_NETS
-from .driver import SUPPLIES, channel_tracks, risers
+from .driver import SUPPLIES, Tracks, channel_tracks, risers
 from .driver_sky130 import _contacted, _contacts, _gates, _place, _rows, _sizes, _straps, _taps, _tracks
 from .switch_sky130 import tap_rail
 
@@ -41,7 +41,7 @@ class SwitchFrame:
 
 def draw(cell, kit, plan, switches):
     sizes = _sizes(kit)
-    tracks = channel_tracks(plan.stages, _contacted)
+    tracks = _channel(plan)
     lifted = risers(tracks)
 
     # x: loads from the west edge, the logic, then the switches
@@ -55,7 +55,7 @@ def draw(cell, kit, plan, switches):
     placed = [(_place(kit, stage.n, left, 0.0) if stage.n else None,
                _place(kit, stage.p, left, 0.0) if stage.p else None) for stage, left in zip(plan.stages, lefts)]
     landings = _landings(frames, pins, tracks)
-    elements = _elements(kit, placed, tracks, loads, landings, drop_x)
+    elements = _elements(kit, sizes, placed, tracks, loads, landings, drop_x)
     levels, p_bottom = _levels(kit, sizes, tracks, elements, riser_x, landings, n_top)
     placed = [(n, _place(kit, stage.p, n_left, p_bottom) if stage.p else None)
               for (n, _), stage, n_left in zip(placed, plan.stages, lefts)]
@@ -77,6 +77,22 @@ def draw(cell, kit, plan, switches):
     # lower-left corner of the drawing to the origin
     extent = cell.bbox()
     cell.transform(db.Trans(-extent.left, -extent.bottom))
+
+
+def _channel(plan):
+    """The driver's tracks, with a gate track for a gate on VSS and for a switch's net that no device
+    of the logic reaches."""
+    tracks = channel_tracks(plan.stages, _contacted)
+    order = list(tracks.order)
+    known = {net for _, net in order}
+    gates = [net for stage in plan.stages for chain in (stage.n, stage.p) if chain for net in chain.gates]
+    for net in gates + [net for key, _ in ORDER for net in SWITCH_NETS[key].values()]:
+        if net == "VDD":
+            raise LayoutError("a gate on VDD has no track in the control cell")
+        if net not in known:
+            order.append(("gate", net))
+            known.add(net)
+    return Tracks(tuple(order))
 
 
 def _zone(tracks, net):
@@ -246,9 +262,10 @@ def _landings(frames, pins, tracks):
     return found
 
 
-def _elements(kit, placed, tracks, loads, landings, drop_x):
+def _elements(kit, sizes, placed, tracks, loads, landings, drop_x):
     """{(zone, net): [x]} of everything that each track reaches: contacted columns, gates, the loads'
-    gate contacts, the switches' pins and the drops to them."""
+    gate contacts, the switches' pins and the drops to them. A gate track of VSS reaches down to the
+    westmost load's VSS strap."""
     contact = kit.rule("licon.1")
     found = {}
     for n, p in placed:
@@ -266,6 +283,8 @@ def _elements(kit, placed, tracks, loads, landings, drop_x):
         found.setdefault(key, []).extend(xs)
     for net, x in drop_x.items():
         found.setdefault((_zone(tracks, net), net), []).append(x)
+    if ("gate", "VSS") in tracks.order:
+        found[("gate", "VSS")].append(snap(loads[0].strap + sizes.half))
     return found
 
 
@@ -364,7 +383,10 @@ def _loads(cell, kit, sizes, frames, levels, rails, logic_left):
             cuts(cell, kit, "mcon", x1, row, x2, row + mcon, mcon, rule("ct.2"))
             box(cell, kit, "li", x1 - li_enclosure, row, x2 + li_enclosure, row + contact)
             box(cell, kit, "met1", frame.strap, row - rule("m1.4"), frame.right, row + mcon + rule("m1.4"))
-        box(cell, kit, "met1", frame.strap, vss[1], frame.left, snap(top - enclosure + rule("m1.4")))
+        strap_top = snap(top - enclosure + rule("m1.4"))
+        box(cell, kit, "met1", frame.strap, vss[1], frame.left, strap_top)
+        if index == 0 and ("gate", "VSS") in levels and levels[("gate", "VSS")] + sizes.end > strap_top:
+            raise LayoutError("the gate track of VSS runs over the top of the loads' strap")
 
         # n+ implant over the diffusion
         box(cell, kit, "nsdm", frame.left - implant, -max(implant, rule("nsd.7"), rule("licon.9")),

@@ -15,7 +15,7 @@ The layouts are drawn with klayout.db, the SPICE views are rendered from Jinja2 
 | gilcap_diffpair | NMOS differential pair, 2-finger units in A B B A order with end dummies, in a p-tap guard ring | signed off on both kits |
 | gilcap_mirror | NMOS current mirror of a whole ratio, input units spread among the output units, end dummies, p-tap guard ring | signed off on both kits |
 | gilcap_driver | bottom-plate driver: a transmission gate from VREF and an NMOS to VSS, break-before-make from a non-overlapping pair, held on VSS by HOLD | signed off on both kits |
-| gilcap_dac8 | the 8-bit DAC (any N from 4 to 10): the array, a driver a group, Sd and Sd1, C_T's pair, reset devices and the delay that frees the drivers | schematic on sky130A, its benches run by signoff/dac8_sky130.toml; layout and SG13G2 not built yet, listed in signoff/pending |
+| gilcap_dac8 | the 8-bit DAC (any N from 4 to 10): the array, a driver a group, Sd and Sd1, C_T's pair, reset devices and the delay that frees the drivers | schematic and layout on sky130A, the benches run on the schematic by signoff/dac8_sky130.toml; SG13G2 not built yet, listed in signoff/pending |
 
 The sizes and figures of each cell are in the report "Primitive library figures" under doc/reports/, and the centroid figures of both placement styles in "Placement of the capacitor array".
 
@@ -24,6 +24,10 @@ The sizes and figures of each cell are in the report "Primitive library figures"
 gilcap_cap_array takes the groups as (name, units) pairs or `Group` objects. A group's top plates join TOP unless it names another top net, and each group's bottom plates get a port of their own, BOT_<name>. `proposed_groups(N)` gives the groups of the N-bit DAC: C(N-1) down to C(1), C_T and C_A on TOP and C_B and C_C on V1.
 
 The units sit on a grid inside a ring of dummy units. Each row of units has a channel below it, where a tab from each unit's bottom plate meets its group's track, and the tracks run west to one bus a group. The buses leave the array northwards. Top plates are strapped along each row on the upper metal (met5, TopMetal2) to a spine east of the array, which also leaves northwards, so top-plate wiring never crosses a channel or a bus. Groups on another top net, and groups marked `edge`, sit at the west end of a top row of their own, where their top net leaves northwards and where the DAC's Sd and Sd1 will sit. A spare dummy separates two top nets in that row. In common_centroid style the other groups take point-symmetric pairs of sites from the centre outwards, so every group of two or more units has its centroid on the centre of its core. Spare sites hold dummies.
+
+### The DAC block
+
+gilcap_dac draws gilcap_dac8 on sky130A. The array sits in the south-east with its drivers in a row north of it, one a group, and the control cell gilcap_dac8_ctrl sits west of the array's north-west corner. The control cell is mirrored, so that the tracks of V1, A, BOT_CT, TOP and RSTD lie next to its north edge. Each of these nets leaves its track through a via stack to a short riser on met4, crosses the band over the cell on met3 at a level of its own, and meets the stub that comes down from the array or the driver row on that stub's metal. VDD comes down the same way onto the cell's VDD rail, and VSS runs from the guard ring along the cell's VSS rail. RST (met2) and D0 (met3) have their pins on the block's west edge. The ports are drawn in the schematic's order.
 
 `make check-rings KIT=...` runs src/gilcap/checks/rings.py over every array and DAC in build/<tag>/gds/. It reads the GDS, extracts the nets of the kit's layer stack with klayout.db, and fails with "dummy ring" when an outer site holds no unit or a unit whose plates are not on VSS, and with "guard ring" when no closed p-tap ring encloses every unit.
 
@@ -36,7 +40,7 @@ make        # builds and signs off every design that exists, on both kits
 make test   # runs the tests, then signoff on every configuration, and prints signoff/pending
 ```
 
-Both create a virtual environment in .venv and install gilcap into it with pip. Add `KIT=sky130A` or `KIT=ihp-sg13g2` to work on one kit. `make dac8 KIT=sky130A` renders the schematic of gilcap_dac8 into build/sky130/spice/ (report "gilcap_dac8 on sky130A, schematic"). Other targets are `make gds` (GDS into build/<tag>/gds/), `make spice` (netlists into build/<tag>/spice/), `make signoff`, `make check-rings` (the ring check of the arrays), `make crossings` (the unit, switch and array benches at corners that cross the specification's, reported in "Crossing corners of the primitives") and `make placement` (the centroid offsets of both placement styles).
+Both create a virtual environment in .venv and install gilcap into it with pip. Add `KIT=sky130A` or `KIT=ihp-sg13g2` to work on one kit. `make dac8 KIT=sky130A` writes the netlist of gilcap_dac8 into build/sky130/spice/ (report "gilcap_dac8 on sky130A, schematic") and its GDS, with every sub-cell, into build/sky130/gds/. On ihp-sg13g2, which has no sizes for the block yet, it says so and writes nothing. Other targets are `make gds` (GDS into build/<tag>/gds/), `make spice` (netlists into build/<tag>/spice/), `make signoff`, `make check-rings` (the ring check of the arrays), `make crossings` (the unit, switch and array benches at corners that cross the specification's, reported in "Crossing corners of the primitives") and `make placement` (the centroid offsets of both placement styles).
 
 SG13G2 needs two checks besides signoff, and `make test` runs both after it. `make lvs-klayout KIT=ihp-sg13g2` runs the kit's own KLayout LVS deck (run_lvs.py, deep mode) on every SG13G2 primitive, with the netlist converted to the deck's form, where the tap PCells are devices (report "KLayout LVS of the SG13G2 primitives"). `make ihp-rules` runs src/gilcap/checks/ihp_rules.py, our own KLayout Python script for two SG13G2 rules that the sign-off deck does not hold as written: LU.b (every part of an N+ area outside an n-well within 20 um of a substrate tie) and the space beside wide metal lines (M1.e, M1.f, Mn.e, Mn.f and TM2.bR), with the limits in the kit data. The tags are sky130 and sg13g2.
 
