@@ -7,7 +7,7 @@ xdut vdd 0 vref 0 0 0 0 0 0 0 0 vdd top gilcap_dac8
 * C_T and C_A join V1 to TOP, C_B and C_C to AC ground: V1 = 2 / (4 + p) of TOP
 .control
 op
-print v(xdut.v1) v(xdut.a) v(xdut.bot_ct) v(xdut.xctrl.sd1_en) v(xdut.xctrl.ct_low)
+print v(xdut.v1) v(xdut.a) v(xdut.bot_ct)
 ac lin 1 1meg 1meg
 let v1_ac = real(v(xdut.v1))
 let v1_c0 = 2 / v1_ac - 4

@@ -21,6 +21,8 @@ VSS = "VSS"
 
 # space between the guard ring and what it encloses, over the rules' least
 RING_MARGIN = 0.5
+# the cell property that holds the ring's outer box in um, for the blocks that wire to it
+RING_PROPERTY = "gilcap_ring_um"
 
 
 @dataclass(frozen=True)
@@ -45,6 +47,14 @@ class Frame:
     def ring_sites(self):
         return [(row, column) for row in range(self.rows) for column in range(self.columns)
                 if row in (0, self.rows - 1) or column in (0, self.columns - 1)]
+
+
+def ring_box(cell):
+    """The outer box of an array's guard ring in um, as the array recorded it."""
+    text = cell.property(RING_PROPERTY)
+    if text is None:
+        raise LayoutError(f"{cell.name} records no guard ring box")
+    return tuple(float(value) for value in text.split())
 
 
 def bottom_port(group):
@@ -378,6 +388,7 @@ def _guard_ring(cell, kit, frame, buses, exits):
              last_y + frame.side + frame.enclosure + clearance)
     x1, y1 = snap(inner[0] - band), snap(inner[1] - band)
     x2, y2 = snap_up(inner[2] + band), snap_up(inner[3] + band)
+    cell.set_property(RING_PROPERTY, " ".join(f"{value:g}" for value in (x1, y1, x2, y2)))
     ring = gilcap_guard_ring(kit, snap(x2 - x1), snap(y2 - y1), "p", layout=cell.layout(),
                              name=f"ring_of_{cell.name}")
     cell.insert(db.CellInstArray(ring.cell_index(), db.Trans(dbu(x1), dbu(y1))))

@@ -6,7 +6,7 @@ from dataclasses import dataclass
 import klayout.db as db
 
 from ..dac.schematic import SchematicError, driver_cells, sizes
-from .cap_array import bottom_port, gilcap_cap_array
+from .cap_array import bottom_port, gilcap_cap_array, ring_box
 from .common import GRID_UM, LayoutError, box, dbu, new_cell, port, rect, snap, snap_up, via, via_pad
 from .dac_ctrl import gilcap_dac_ctrl
 from .driver import gilcap_driver
@@ -300,9 +300,7 @@ def place_array(cell, kit, groups, side, site_east):
     dy = snap(-y1)
     cell.insert(db.CellInstArray(array.cell_index(), db.Trans(dbu(dx), dbu(dy))))
 
-    # the ring's outer box, from its taps, which nothing else in the array has
-    tap = cell.layout().find_layer(*kit.layer(kit.raw["stack"]["ptap"]["tap"]))
-    ring = _um_box(db.Region(array.begin_shapes_rec(tap)).bbox())
+    ring = ring_box(array)
     return {"bbox": (snap(x1 + dx), snap(y1 + dy), snap(x2 + dx), snap(y2 + dy)),
             "pins": _pins(array, kit, dx, dy),
             "ring": (snap(ring[0] + dx), snap(ring[1] + dy), snap(ring[2] + dx), snap(ring[3] + dy)),
