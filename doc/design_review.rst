@@ -101,8 +101,9 @@ the case. The review's own text is the document "Design review of the gilcap pla
      - Sd and Sd1 get their own small size, p is modelled as a function of their width in the sizing,
        and a C_C smaller by the expected p may restore the levels.
      - ``benches/v1_load.sp`` in ``signoff run signoff/dac8_sky130.toml`` measures 0.125 C0 at worst on
-       the schematic (report "gilcap_dac8 on sky130A, schematic"); the extracted p waits on
-       ``dac8_sky130:spec:v1_parasitic`` and ``gilcap:study:v1_parasitic``.
+       the schematic (report "gilcap_dac8 on sky130A, schematic"); on the drawn block it reads
+       0.653 C0 at tt, held open in ``dac8_sky130:spec:v1_parasitic`` and
+       ``gilcap:study:v1_parasitic``.
    * - S2. Break-before-make let the Sd1 fault float C_T
      - C_T's VSS NMOS takes its gate from D(0) upstream of the pair, so tying Sd1's own control net
        leaves the NMOS off at odd codes and C_T floating.

@@ -84,3 +84,24 @@ Under tests/faults/sd1_tied_vss.patch the D(0) input of Sd1's pair is tied to VS
 Under both faults the bench's own checks pass (held-out misses at most 0.011 LSB), because the patched model describes the patched circuit. With Sd1 never closing, the switch charge moves no level, so the fit takes it as zero rather than stopping (tests/test_linearity_bench.py::test_switch_charge_is_zero_when_sd1_never_closes).
 
 Under the Sd1 patch C_T's plate stays within 0.33 uV of VSS at code 1 and 37 uV at code 255 over 100 ns after the release at tt, against 1 mV, and without the patch it follows V1 (tests/test_dac_schematic.py::test_sd1_fault_keeps_ct_plate_on_vss).
+
+## Layout, drawn but not yet in the configuration
+
+gilcap.layout.dac draws the block on sky130A (`make dac8 KIT=sky130A` writes build/sky130/gds/gilcap_dac8.gds). The array of the 8-bit groups at 5.0 um units sits in the south-east, with its dummy ring and p-tap guard ring. The drivers stand in one row north of it, in bus order, each output dropping onto its group's bus, with VDD and VSS on met1 along the row and VREF and RSTD on met4 over it. The control cell gilcap_dac8_ctrl (reset devices, RSTD delay, Sd, Sd1, the pair and C_T's VSS NMOS, 35.6 x 9.5 um) sits mirrored west of the array's north-west corner, wired to the V1, A, BOT_CT, TOP, RSTD and VDD stubs through via stacks. RST and D0 enter on the west edge.
+
+| Figure | Value |
+|---|---|
+| block | 138.52 x 139.79 um, 19364 um2, against the 30000 um2 of the area row |
+| array alone | 100.83 x 104.59 um, 10545 um2 |
+| block area per active unit | 148 um2 (131 units) |
+
+In a scratch configuration of three corners with the block's GDS and netlist, `signoff run` on the working tree that became commit 4d558a7 passed drc, lvs (429 devices and 13 ports) and pex, and `make check-rings KIT=sky130A` passed on the block. A second scratch configuration with the four layout faults, on commit 35e63bc, caught all four: top_bottom_short by lvs, finger_spacing by drc, and dummy_ring_removed and guard_ring_removed by check-rings. Under the Sd1 fault the control cell takes the pair's input from the same table as the model (topology.CONTROLS), so the patched GDS ties that gate to VSS; lvs of the patched GDS against the patched netlist passed, and each against the other failed on exactly those four gates.
+
+The extracted block misses two things that the schematic met, so signoff/dac8_sky130.toml still reads the schematic and the rows stay listed in signoff/pending:
+
+- The capacitance on V1 with Sd and Sd1 closed is 0.653 C0 (36.8 fF of a 56.4 fF unit) at tt, against the 0.2 C0 of review S1 (`signoff sim signoff/dac8_sky130.toml v1_load --corner tt` on the working tree of commit 60128a5, with the configuration's layout key set to the block's GDS). The extracted wiring capacitance on V1, A and BOT_CT comes to 20.6, 20.2 and 22.3 fF (summed from the extracted netlist of the linearity run below); an extraction of the block without its control cell, made while it was drawn, gave 14.5, 16.7 and 17.6 fF, so most of it lies in the array's own channel and buses, not in the wiring to the control cell. The largest parts in the extraction are V1 to VSS (12.2 fF), BOT_CT to VSS (7.1 fF), A to BOT_CT (7.1 fF) and A to VSS (5.8 fF).
+- The linearity bench stops on the extracted netlist: at ss_hot its fit residual is 0.031 LSB against 0.02, and held-out codes 255 and 127 miss by 0.059 and 0.032 LSB while the even codes fit to 0.0001 LSB (`signoff sim signoff/dac8_sky130.toml linearity --corner ss_hot --samples 0`, same tree). Its AC runs show couplings that the charge model has no element for: the V1 net group couples 2.0 fF to BOT_C1 (its bus runs beside BOT_CT's), 0.71 fF to BOT_C6 and 0.54 fF to BOT_C7, and A couples 1.75 fF to BOT_CB. On an odd code these plates move with their bits, and their charge reaches TOP through C_T and C_A.
+
+The same AC runs give 1.64 C0 (105 fF) from TOP to VSS at ss_hot, against 0.0076 C0 on the schematic; the extracted netlist holds 101.6 fF of wiring from TOP to VSS. With the 20 fF load, 255 Cp / (C_TOP + Cp) with C_TOP = 129 units of 63.9 fF gives a span error of 3.8 LSB, past the 2 LSB of the gain-error stretch row (a hand figure; the bench did not reach its own). 88.5 fF of TOP's wiring to VSS lies in the array cell alone (its extraction in a scratch configuration of the 8-bit array at 5.0 um units), and the rest in the wiring from the array's spine to the control cell's reset device.
+
+The CPU of one linearity sample on the extracted netlist (C only, 816 wiring capacitors) was 3.1 and 3.8 s in two runs at ss_hot, against 2.1 to 2.7 s on the schematic; the run stopped at the fit, so it covers the whole simulation but not the model's 256 levels (about 0.05 s).
