@@ -17,6 +17,13 @@ C0_FF = 53.0
 UNITS = 2 ** (N_BITS - 1) - 1 + 3
 PARASITICS = {"P_TOP": 0.4, "P_V1": 0.15, "P_A": 0.05}
 
+# couplings in C0, near those of the extracted layout and unequal, so a swap shows. V1's coupling to
+# C_B's plate is counted in C_B, so none is planted.
+COUPLINGS = {"P_TOP_V1": 0.028, "P_TOP_CB": 0.0012, "P_CA_V1": 0.017, "P_CA_CT": 0.11, "P_CA_CB": 0.027,
+             **{f"P_CA_C{bit}": 0.0006 + 0.001 * bit for bit in range(1, N_BITS)},
+             **{f"P_CT_C{bit}": 0.03 / bit for bit in range(1, N_BITS)},
+             **{f"P_V1_C{bit}": 0.0003 * bit for bit in range(1, N_BITS)}}
+
 # charges in C0 volts, about those of a transistor-level run
 PLANTED = Terms(q_top=-0.03, q_v1=0.08, q_switch=-0.01, residual_lsb=0.0)
 
@@ -31,19 +38,44 @@ def planted_values():
     return {**values, "CC": 1.0, **PARASITICS}
 
 
-def synthetic_found(values, terms=PLANTED):
-    """What parse() returns for a run of the bench on the planted sample."""
+def circuit_nets(n_bits=N_BITS):
+    """The held nets that each capacitor of the model joins in the circuit, with 0 for VSS."""
+    nets = {f"C{bit}": ("TOP", f"BOT_C{bit}") for bit in range(1, n_bits)}
+    nets.update({"CT": ("TOP", "BOT_CT"), "CA": ("TOP", "A"), "CB": ("V1", "BOT_CB"), "CC": ("V1", "0"),
+                 "P_TOP": ("TOP", "0"), "P_V1": ("V1", "0"), "P_A": ("A", "0"), "P_TOP_V1": ("TOP", "V1"),
+                 "P_TOP_CB": ("TOP", "BOT_CB"), "P_V1_CB": ("V1", "BOT_CB"), "P_CA_V1": ("A", "V1"),
+                 "P_CA_CT": ("A", "BOT_CT"), "P_CA_CB": ("A", "BOT_CB")})
+    for name, net in (("V1", "V1"), ("CA", "A"), ("CT", "BOT_CT")):
+        nets.update({f"P_{name}_C{bit}": (net, f"BOT_C{bit}") for bit in range(1, n_bits)})
+    return nets
+
+
+# the nets that each AC run drives
+AC_DRIVEN = {"top": ["TOP"], "a": ["A"], "ct": ["BOT_CT"], "v1": ["V1", "A", "BOT_CT"]}
+
+
+def ac_output(values):
+    """The AC results of the bench in fF on a circuit of the model's capacitors: each held net reads
+    the capacitance that joins it to the driven nets, and a driven net the negative of what joins it
+    to the others."""
+    found = {}
+    for run, driven in AC_DRIVEN.items():
+        for net in ["TOP"] + bench.inner_nets(N_BITS):
+            current = 0.0
+            for name, ends in circuit_nets().items():
+                if net in ends:
+                    other = ends[1] if ends[0] == net else ends[0]
+                    if (net in driven) != (other in driven):
+                        current += values.get(name, 0.0) * C0_FF * (-1 if net in driven else 1)
+            found[f"ac_{run}_{net}".lower()] = current
+    return found
+
+
+def synthetic_found(values, terms=PLANTED, measured_values=None):
+    """What parse() returns for a run of the bench on the planted sample, with the AC results of
+    measured_values when it is given."""
     fitted, held = bench.runs(N_BITS)
-    femto = {name: value * C0_FF for name, value in values.items()}
-    binary = sum(femto[f"C{bit}"] for bit in range(1, N_BITS))
-    found = {f"ac_{run}_{net}".lower(): 0.0 for run in ("top", "a", "v1") for net in ["TOP"] + bench.inner_nets(N_BITS)}
-    for bit in range(1, N_BITS):
-        found[f"ac_top_bot_c{bit}"] = femto[f"C{bit}"]
-    found.update({"ac_top_bot_ct": femto["CT"], "ac_top_a": femto["CA"],
-                  "ac_top_top": -(binary + femto["CT"] + femto["CA"] + femto["P_TOP"]),
-                  "ac_a_top": femto["CA"], "ac_a_a": -(femto["CA"] + femto["P_A"]),
-                  "ac_v1_top": femto["CT"] + femto["CA"], "ac_v1_bot_cb": femto["CB"],
-                  "ac_v1_v1": -(femto["CT"] + femto["CA"] + femto["CB"] + femto["CC"] + femto["P_V1"] + femto["P_A"])})
+    found = ac_output(values if measured_values is None else measured_values)
 
     array = ProposedArray(N_BITS)
     all_runs = fitted + held
@@ -96,6 +128,63 @@ def test_planted_weights_and_charges_are_recovered():
     assert results["heldout_misfit_lsb"] < 1e-6
     assert results["v1_parasitic_c0"] == pytest.approx(PARASITICS["P_V1"] + PARASITICS["P_A"], abs=1e-9)
     assert bench.verdict(results) is None
+
+
+def test_planted_couplings_are_recovered():
+    values = {**planted_values(), **COUPLINGS}
+    found, fitted, held = synthetic_found(values)
+    results, measured, c0, terms = bench.evaluate(found, fitted, held, VREF)
+    assert c0 == pytest.approx(C0_FF, rel=1e-12)
+    for name in ProposedArray(N_BITS).names:
+        assert measured[name] == pytest.approx(values.get(name, 0.0), abs=1e-9), name
+    assert terms.q_top == pytest.approx(PLANTED.q_top, abs=1e-9)
+    assert terms.q_v1 == pytest.approx(PLANTED.q_v1, abs=1e-9)
+    assert terms.q_switch == pytest.approx(PLANTED.q_switch, abs=1e-9)
+    assert results["heldout_misfit_lsb"] < 1e-9
+    assert results["fit_residual_lsb"] < 1e-9
+    assert bench.verdict(results) is None
+
+    # V1's load with D(0) = 1 by hand: all that the V1 run reads on its driven nets, less TOP, C_B's plate and C_C
+    group = -(found["ac_v1_v1"] + found["ac_v1_a"] + found["ac_v1_bot_ct"])
+    load = (group - found["ac_v1_top"] - found["ac_v1_bot_cb"]) / C0_FF - 1.0
+    assert results["v1_parasitic_c0"] == pytest.approx(load, abs=1e-9)
+
+
+@pytest.mark.parametrize("name", ["P_TOP_V1", "P_CA_V1", "P_CA_CT", "P_CT_C1", "P_V1_C1"])
+def test_a_coupling_missing_from_the_ac_output_fails_the_held_out_codes(name):
+    # 0.03 C0 of coupling is in the levels but not in the AC results
+    values = planted_values()
+    found, fitted, held = synthetic_found({**values, name: 0.03}, measured_values=values)
+    results = bench.evaluate(found, fitted, held, VREF)[0]
+    assert results["fit_residual_lsb"] < bench.RESIDUAL_LIMIT_LSB
+    assert results["heldout_misfit_lsb"] > bench.RESIDUAL_LIMIT_LSB
+    assert "held-out code" in bench.verdict(results)
+
+
+@pytest.mark.parametrize("key, name", [("ac_ct_bot_c3", "P_CT_C3"), ("ac_a_v1", "P_CA_V1"),
+                                       ("ac_v1_bot_c2", "P_V1_C2")])
+@pytest.mark.parametrize("below, passes", [(0.99e-4, True), (1.01e-4, False)])
+def test_negative_coupling_past_the_floor_fails(key, name, below, passes):
+    # the coupling is moved to just below zero; P_V1_C2 is what the V1 run reads less C_A's and C_T's
+    values = {**planted_values(), **COUPLINGS}
+    found, _, _ = synthetic_found(values)
+    found[key] -= (values[name] + below) * C0_FF
+    if passes:
+        assert bench.capacitances(found, N_BITS)[0][name] == 0.0
+    else:
+        with pytest.raises(BenchError, match=f"coupling {name} measured -"):
+            bench.capacitances(found, N_BITS)
+
+
+@pytest.mark.parametrize("key, name, shares", [("ac_a_a", "P_A", ["P_A"]), ("ac_v1_v1", "CC", ["P_V1", "CC"])])
+def test_negative_capacitance_to_vss_fails(key, name, shares):
+    # what is left to VSS, less its share of a driven net's reading, and 0.001 C0 more; C_C takes
+    # all of V1's when that is less than a unit
+    values = {**planted_values(), **COUPLINGS}
+    found, _, _ = synthetic_found(values)
+    found[key] += (sum(values[share] for share in shares) + 0.001) * C0_FF
+    with pytest.raises(BenchError, match=f"{name} measured -"):
+        bench.capacitances(found, N_BITS)
 
 
 def test_charge_offset_by_hand():
@@ -240,6 +329,45 @@ def test_missing_or_garbled_output_fails(change, match):
     found, _, _ = synthetic_found(planted_values())
     with pytest.raises(BenchError, match=match):
         bench.parse(change(printed(found)), N_BITS, measure_names())
+
+
+@pytest.mark.parametrize("change, match", [
+    (lambda text: "\n".join(line for line in text.splitlines() if not line.startswith("ac_ct_bot_c1 ")), "missing"),
+    (lambda text: "\n".join(line for line in text.splitlines() if not line.startswith("ac_ct_")), "missing"),
+    (lambda text: text.replace("ac_ct_bot_c4 = ", "ac_ct_bot_c4 = x"), "not a number"),
+    (lambda text: text.replace("ac_ct_a = ", "ac_ct_a = inf\nac_ct_x = "), "ac_ct_a is inf"),
+    (lambda text: text.replace("ac_ct_v1 = ", "ac_ct_v1 "), "unparsed line"),
+    (lambda text: text + "\nac_ct_bot_cb = 0.1", "printed twice"),
+    (lambda text: text + "\nac_ct_d0 = 0.1", "unexpected result"),
+])
+def test_missing_or_garbled_lines_of_the_ct_run_fail(change, match):
+    found, _, _ = synthetic_found({**planted_values(), **COUPLINGS})
+    with pytest.raises(BenchError, match=match):
+        bench.parse(change(printed(found)), N_BITS, measure_names())
+
+
+def test_ac_runs_of_the_deck():
+    # D(0) and the nets driven in each AC run, read back from the deck
+    fitted, held = bench.runs(N_BITS)
+    ports = bench.cell_ports(N_BITS) + bench.inner_nets(N_BITS)
+    deck, _ = bench.render("header.spice", "dut.spice", ports, N_BITS, 1.8, 1.8, fitted + held)
+    runs, driven, d0, simulated = {}, set(), None, None
+    for line in deck.splitlines():
+        if line.startswith("alter VD0_DC dc="):
+            d0 = float(line.split("=")[1])
+        elif line.startswith("alter @VH_"):
+            net, magnitude = line[len("alter @VH_"):].split("[acmag]=")
+            driven = driven | {net} if magnitude == "1" else driven - {net}
+        elif line.startswith("ac "):
+            simulated = (d0, sorted(driven))
+        elif line.startswith("let ac_") and simulated:
+            runs[line.split("_")[1]] = simulated
+            simulated = None
+        elif line.startswith("tran "):
+            assert not driven, "an AC source is left on for the transient"
+    assert runs == {"top": (0.0, ["TOP"]), "a": (0.0, ["A"]), "ct": (0.0, ["BOT_CT"]),
+                    "v1": (1.8, ["A", "BOT_CT", "V1"])}
+    assert {name: sorted(nets) for name, nets in AC_DRIVEN.items()} == {name: nets for name, (_, nets) in runs.items()}
 
 
 def test_schedule_holds_each_code_while_reset_falls():

@@ -149,3 +149,62 @@ def test_unit_samples_are_seeded_and_sum_units():
         unit_samples(array, float("nan"), 3, seed=7)
     with pytest.raises(ValueError):
         unit_samples(array, 0.004, 0, seed=7)
+
+
+def test_each_coupling_joins_the_nets_of_its_name():
+    # code 2 leaves Sd and Sd1 open, code 3 closes them; C1's plate is on VREF in both
+    array = ProposedArray(8)
+    names = {array.index(net): net for net in array.floating + ("VSS", "VREF")}
+    expected = {
+        "P_TOP_V1": [("TOP", "V1"), ("TOP", "V1")], "P_TOP_CB": [("TOP", "VREF"), ("TOP", "VREF")],
+        "P_V1_CB": [("V1", "VREF"), ("V1", "VREF")], "P_CA_V1": [("A", "V1"), ("V1", "V1")],
+        "P_CA_CT": [("A", "VSS"), ("V1", "V1")], "P_CA_CB": [("A", "VREF"), ("V1", "VREF")],
+        "P_V1_C1": [("V1", "VREF"), ("V1", "VREF")], "P_V1_C7": [("V1", "VSS"), ("V1", "VSS")],
+        "P_CA_C1": [("A", "VREF"), ("V1", "VREF")], "P_CA_C7": [("A", "VSS"), ("V1", "VSS")],
+        "P_CT_C1": [("VSS", "VREF"), ("V1", "VREF")], "P_CT_C7": [("VSS", "VSS"), ("V1", "VSS")],
+    }
+    table = array.nets([2, 3])
+    for name, states in expected.items():
+        row = array.names.index(name)
+        assert [(names[table[row, 0, code]], names[table[row, 1, code]]) for code in range(2)] == states, name
+    roles = {cap.name: cap.role for cap in array.capacitors}
+    assert sorted(name for name, role in roles.items() if role == "coupling") == sorted(array.coupling_names())
+    assert len(array.coupling_names()) == 6 + 3 * 7
+    assert all(cap.units == 0 for cap in array.capacitors if cap.role == "coupling")
+
+
+def test_coupling_of_ct_plate_to_c1_against_the_hand_formula():
+    # D(0) = 1: V = VREF (a (4 + k) + 2 (1 + k D(1))) / (129 (4 + k) - 4), with a = code >> 1
+    array = ProposedArray(8)
+    k = 0.05
+    levels = from_reset(array, {"P_CT_C1": k})[0]
+    for code in range(1, 256, 2):
+        a, d1 = code >> 1, (code >> 1) & 1
+        assert levels[code] == pytest.approx((a * (4 + k) + 2 * (1 + k * d1)) / (129 * (4 + k) - 4), abs=1e-12)
+    assert levels[0::2] * 256 == pytest.approx(np.arange(0, 256, 2), abs=1e-12)
+
+
+def test_coupling_of_ca_plate_to_c6_against_the_hand_formula():
+    # D(0) = 0: C_A's plate floats between TOP and C6's plate, V = VREF (a + k D(6) / (1 + k)) / (129 - 1 / (1 + k))
+    array = ProposedArray(8)
+    k = 0.05
+    levels = from_reset(array, {"P_CA_C6": k})[0]
+    for code in range(0, 256, 2):
+        a, d6 = code >> 1, (code >> 6) & 1
+        assert levels[code] == pytest.approx((a + k * d6 / (1 + k)) / (129 - 1 / (1 + k)), abs=1e-12)
+    assert levels[1::2] == pytest.approx(from_reset(array, {"P_V1_C6": k})[0][1::2], abs=1e-12)
+
+
+def test_coupling_of_ca_plate_to_ct_plate_loads_a_only_while_sd_is_open():
+    array = ProposedArray(8)
+    levels = from_reset(array, {"P_CA_CT": 0.3})[0]
+    assert levels[0::2] == pytest.approx(from_reset(array, {"P_A": 0.3})[0][0::2], abs=1e-12)
+    assert levels[1::2] * 256 == pytest.approx(np.arange(1, 256, 2), abs=1e-12)
+
+
+def test_coupling_of_v1_to_cb_plate_is_c_b_itself():
+    # both join V1 and C_B's plate in every state, so the bench counts the coupling in C_B
+    array = ProposedArray(8)
+    split = {"CB": 0.9, "P_V1_CB": 0.15}
+    for order in (from_reset, sar_order):
+        assert order(array, split)[0] == pytest.approx(order(array, {"CB": 1.05})[0], abs=1e-12)

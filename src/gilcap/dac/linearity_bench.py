@@ -31,6 +31,14 @@ WEIGHTS = "weights.csv"
 SETTLED_LSB = 0.002
 
 FREQUENCY = 1e6
+# AC runs by name: D(0) and the nets driven together. With D(0) = 1, V1 and the plates of C_A and
+# C_T are one net, so they are driven together. C_T's plate alone is driven with D(0) = 0, where
+# its NMOS holds it on VSS, to tell its couplings from V1's.
+AC_RUNS = {"top": (0, ["TOP"]), "a": (0, ["A"]), "ct": (0, ["BOT_CT"]), "v1": (1, ["V1", "A", "BOT_CT"])}
+# A coupling below zero by less than this many C0 is read as zero, and one further below fails the
+# run. The BSIM transcapacitances are not reciprocal, so Sd open reads -0.0006 fF between A and V1
+# on the schematic at ss_hot.
+COUPLING_FLOOR_C0 = 1e-4
 HOLD_OHM = 1e-3
 OPEN_OHM = 1e15
 # Gear integration, because the trapezoidal rule put code 2^N - 1 1.2 LSB away from a run at
@@ -167,11 +175,8 @@ def render(header, netlist, ports, n_bits, vdd, vref, all_runs, timing=TIMING, l
     if missing:
         raise BenchError(f"{CELL} lacks the port(s) {', '.join(missing)}")
 
-    ac_runs = [
-        {"name": "top", "d0": 0.0, "ct_bias": 0.0, "driven": ["TOP"]},
-        {"name": "a", "d0": 0.0, "ct_bias": 0.0, "driven": ["A"]},
-        {"name": "v1", "d0": vdd, "ct_bias": vref / 2, "driven": ["V1", "A", "BOT_CT"]},
-    ]
+    ac_runs = [{"name": name, "d0": vdd * d0, "ct_bias": vref / 2 * d0, "driven": driven}
+               for name, (d0, driven) in AC_RUNS.items()]
     waves, measures, stop = schedule(all_runs, n_bits, vdd, timing)
     deck = _templates.get_template("linearity_bench.spice.j2").render(
         cell=CELL, header=header, netlist=netlist, options=OPTIONS, vdd=vdd, vref=vref,
@@ -207,7 +212,7 @@ def parse(text, n_bits, measure_names):
         found[name] = number
 
     # ngspice prints vector names in lower case
-    expected = [f"ac_{run}_{net}".lower() for run in ("top", "a", "v1") for net in ["TOP"] + inner_nets(n_bits)]
+    expected = [f"ac_{run}_{net}".lower() for run in AC_RUNS for net in ["TOP"] + inner_nets(n_bits)]
     expected += [name.lower() for name in measure_names]
     absent = [name for name in expected if name not in found]
     if absent:
@@ -232,15 +237,33 @@ def capacitances(found, n_bits):
     def total(run, driven):
         return -sum(coupled(run, net) for net in driven)
 
-    binary = {f"C{bit}": coupled("top", f"BOT_C{bit}") for bit in range(1, n_bits)}
-    ct, ca = coupled("top", "BOT_CT"), coupled("top", "A")
-    p_top = total("top", ["TOP"]) - sum(binary.values()) - ct - ca
-    p_a = total("a", ["A"]) - coupled("a", "TOP")
-    cb = coupled("v1", "BOT_CB")
-    # V1, C_A's plate and C_T's plate form one net when D(0) is 1
-    on_v1 = total("v1", ["V1", "A", "BOT_CT"]) - coupled("v1", "TOP") - cb - p_a
+    binary = [f"C{bit}" for bit in range(1, n_bits)]
+    plates = {name: f"BOT_{name}" for name in binary + ["CT", "CB"]}
 
-    femtofarads = {**binary, "CT": ct, "CA": ca, "CB": cb}
+    # TOP
+    femtofarads = {name: coupled("top", plates[name]) for name in binary + ["CT"]}
+    femtofarads["CA"] = coupled("top", "A")
+    couplings = {"P_TOP_V1": coupled("top", "V1"), "P_TOP_CB": coupled("top", "BOT_CB")}
+    p_top = total("top", ["TOP"]) - sum(femtofarads.values()) - sum(couplings.values())
+
+    # C_A's plate and C_T's plate, each alone with D(0) = 0
+    from_a = {"P_CA_V1": coupled("a", "V1"), "P_CA_CT": coupled("a", "BOT_CT"), "P_CA_CB": coupled("a", "BOT_CB")}
+    from_a.update({f"P_CA_{name}": coupled("a", plates[name]) for name in binary})
+    p_a = total("a", ["A"]) - coupled("a", "TOP") - sum(from_a.values())
+    couplings.update(from_a)
+    couplings.update({f"P_CT_{name}": coupled("ct", plates[name]) for name in binary})
+
+    # V1, C_A's plate and C_T's plate form one net when D(0) is 1. V1's coupling to C_B's plate acts
+    # as C_B in every state, and C_T's plate's does whenever that plate is not on VSS, so both are
+    # counted in C_B.
+    group = ["V1", "A", "BOT_CT"]
+    couplings.update({f"P_V1_{name}": coupled("v1", plates[name]) - couplings[f"P_CA_{name}"]
+                      - couplings[f"P_CT_{name}"] for name in binary})
+    couplings["P_V1_CB"] = 0.0
+    femtofarads["CB"] = coupled("v1", "BOT_CB") - couplings["P_CA_CB"]
+    moving = sum(coupled("v1", plates[name]) for name in binary + ["CB"])
+    on_v1 = total("v1", group) - coupled("v1", "TOP") - moving - p_a
+
     if any(value <= 0 for value in femtofarads.values()):
         bad = next(name for name, value in femtofarads.items() if value <= 0)
         raise BenchError(f"capacitor {bad} measured {femtofarads[bad]:.4g} fF, not a positive value")
@@ -255,6 +278,12 @@ def capacitances(found, n_bits):
     for name in ("P_TOP", "P_V1", "P_A", "CC"):
         if values[name] < 0:
             raise BenchError(f"{name} measured {values[name] * c0:.4g} fF, a negative capacitance")
+
+    # couplings
+    for name, value in couplings.items():
+        if value < -COUPLING_FLOOR_C0 * c0:
+            raise BenchError(f"coupling {name} measured {value:.4g} fF, a negative capacitance")
+        values[name] = max(value, 0.0) / c0
     return values, c0
 
 
@@ -294,8 +323,14 @@ def figures(array, values, vref, terms, held_misfit):
         "sar_inl_max_lsb": abs(float(searched.inl_worst)),
         "heldout_misfit_lsb": float(held_misfit),
         "fit_residual_lsb": float(terms.residual_lsb),
-        "v1_parasitic_c0": float(values["P_V1"] + values["P_A"] + values["CC"] - 1.0),
+        "v1_parasitic_c0": v1_parasitic(array, values),
     }
+
+
+def v1_parasitic(array, values):
+    """Capacitance of V1 with D(0) = 1 to nets other than TOP and C_B's plate, less C_C's unit, in C0."""
+    moving = sum(values[f"P_{net}_C{bit}"] for net in ("V1", "CA", "CT") for bit in array.binary_bits())
+    return float(values["P_V1"] + values["P_A"] + values["CC"] - 1.0 + moving)
 
 
 def verdict(results):

@@ -127,7 +127,12 @@ class Array:
 class ProposedArray(Array):
     """The reduced-capacitance array: an N-1 bit binary array on TOP, C_T and C_A on TOP, and
     C_B and C_C on the second floating net V1. Sd ties C_A's bottom plate to V1 and Sd1 ties
-    C_T's bottom plate to V1, both when D(0) is 1."""
+    C_T's bottom plate to V1, both when D(0) is 1.
+
+    Besides the parasitics to VSS, the wiring couples the floating nets to plates that move with
+    the code. P_X_Y joins X and Y, where a capacitor's name stands for its bottom plate, so P_V1_C3
+    joins V1 and C3's bottom plate and P_CA_CB joins C_A's bottom plate and C_B's (VREF).
+    """
 
     kind = "proposed"
     floating = (TOP, V1, PLATE_A)
@@ -151,6 +156,15 @@ class ProposedArray(Array):
         yield Capacitor("P_TOP", 0, "parasitic")
         yield Capacitor("P_V1", 0, "parasitic")
         yield Capacitor("P_A", 0, "parasitic")
+
+        # couplings, zero unless given
+        for name in self.coupling_names():
+            yield Capacitor(name, 0, "coupling")
+
+    def coupling_names(self):
+        binary = [f"C{bit}" for bit in self.binary_bits()]
+        names = ["P_TOP_V1", "P_TOP_CB", "P_V1_CB", "P_CA_V1", "P_CA_CT", "P_CA_CB"]
+        return names + [f"P_{net}_{plate}" for net in ("V1", "CA", "CT") for plate in binary]
 
     def switches(self, codes):
         """(sd, sd1, ct_vss) closed as 0/1 arrays for a batch of codes."""
@@ -177,6 +191,17 @@ class ProposedArray(Array):
         yield top, vss
         yield v1, vss
         yield ca_bottom, vss
+
+        # couplings in the order of coupling_names
+        yield top, v1
+        yield top, vref
+        yield v1, vref
+        yield ca_bottom, v1
+        yield ca_bottom, ct_bottom
+        yield ca_bottom, vref
+        for bottom in (v1, ca_bottom, ct_bottom):
+            for bit in self.binary_bits():
+                yield bottom, self.driven(codes, bit)
 
 
 class ConventionalArray(Array):
