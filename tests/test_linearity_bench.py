@@ -43,7 +43,7 @@ def circuit_nets(n_bits=N_BITS):
     nets = {f"C{bit}": ("TOP", f"BOT_C{bit}") for bit in range(1, n_bits)}
     nets.update({"CT": ("TOP", "BOT_CT"), "CA": ("TOP", "A"), "CB": ("V1", "BOT_CB"), "CC": ("V1", "0"),
                  "P_TOP": ("TOP", "0"), "P_V1": ("V1", "0"), "P_A": ("A", "0"), "P_TOP_V1": ("TOP", "V1"),
-                 "P_TOP_CB": ("TOP", "BOT_CB"), "P_V1_CB": ("V1", "BOT_CB"), "P_CA_V1": ("A", "V1"),
+                 "P_TOP_CB": ("TOP", "BOT_CB"), "P_CA_V1": ("A", "V1"),
                  "P_CA_CT": ("A", "BOT_CT"), "P_CA_CB": ("A", "BOT_CB")})
     for name, net in (("V1", "V1"), ("CA", "A"), ("CT", "BOT_CT")):
         nets.update({f"P_{name}_C{bit}": (net, f"BOT_C{bit}") for bit in range(1, n_bits)})
@@ -525,3 +525,26 @@ def test_carries_output_is_read_back_and_a_missing_level_fails():
     text = "\n".join(line for line in printed(found).splitlines() if not line.startswith(f"level_{len(fitted) + 8}_1 "))
     with pytest.raises(BenchError, match="missing"):
         bench.parse(text, N_BITS, names)
+
+
+@pytest.mark.parametrize("mode", [[], ["--carries"]])
+def test_the_load_on_top_reaches_the_simulation_in_both_modes(monkeypatch, tmp_path, mode):
+    seen = {}
+
+    def recording(*args, **kwargs):
+        seen.update(kwargs)
+        raise BenchError("stopped after the call")
+
+    monkeypatch.setattr(bench, "simulate", recording)
+    argv = ["--header", "h.spice", "--netlist", "n.spice", "--folder", str(tmp_path), "--vdd", "1.8", "--load-ff", "20"]
+    assert bench.main(argv + mode) == 1
+    assert seen["load_ff"] == 20.0
+
+
+def test_the_deck_holds_the_load_only_when_given():
+    fitted, held = bench.runs(N_BITS)
+    ports = bench.cell_ports(N_BITS) + bench.inner_nets(N_BITS)
+    loaded, _ = bench.render("header.spice", "dut.spice", ports, N_BITS, 1.8, 1.8, fitted + held, load_ff=20.0)
+    bare, _ = bench.render("header.spice", "dut.spice", ports, N_BITS, 1.8, 1.8, fitted + held)
+    assert "CLOAD TOP 0 20f" in loaded.splitlines()
+    assert not any(line.startswith("CLOAD") for line in bare.splitlines())

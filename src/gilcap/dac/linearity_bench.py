@@ -253,13 +253,12 @@ def capacitances(found, n_bits):
     couplings.update(from_a)
     couplings.update({f"P_CT_{name}": coupled("ct", plates[name]) for name in binary})
 
-    # V1, C_A's plate and C_T's plate form one net when D(0) is 1. V1's coupling to C_B's plate acts
-    # as C_B in every state, and C_T's plate's does whenever that plate is not on VSS, so both are
-    # counted in C_B.
+    # V1, C_A's plate and C_T's plate form one net when D(0) is 1. V1's coupling to C_B's plate joins
+    # the nets of C_B in every state, so no run tells it from C_B, and C_T's plate's acts as C_B
+    # whenever that plate is not on VSS, so both are counted in C_B.
     group = ["V1", "A", "BOT_CT"]
     couplings.update({f"P_V1_{name}": coupled("v1", plates[name]) - couplings[f"P_CA_{name}"]
                       - couplings[f"P_CT_{name}"] for name in binary})
-    couplings["P_V1_CB"] = 0.0
     femtofarads["CB"] = coupled("v1", "BOT_CB") - couplings["P_CA_CB"]
     moving = sum(coupled("v1", plates[name]) for name in binary + ["CB"])
     on_v1 = total("v1", group) - coupled("v1", "TOP") - moving - p_a
@@ -446,7 +445,7 @@ def main(argv=None):
         return 0
 
     try:
-        found, fitted, held = simulate(args.header, args.netlist, args.folder, args.vdd, vref)
+        found, fitted, held = simulate(args.header, args.netlist, args.folder, args.vdd, vref, load_ff=args.load_ff)
         results, values, c0, terms = evaluate(found, fitted, held, vref)
     except (BenchError, FitError, LinearityError, TopologyError) as error:
         print(f"linearity: {error}", file=sys.stderr)
