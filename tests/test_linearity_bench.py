@@ -44,7 +44,8 @@ def circuit_nets(n_bits=N_BITS):
     nets.update({"CT": ("TOP", "BOT_CT"), "CA": ("TOP", "A"), "CB": ("V1", "BOT_CB"), "CC": ("V1", "0"),
                  "P_TOP": ("TOP", "0"), "P_V1": ("V1", "0"), "P_A": ("A", "0"), "P_TOP_V1": ("TOP", "V1"),
                  "P_TOP_CB": ("TOP", "BOT_CB"), "P_CA_V1": ("A", "V1"),
-                 "P_CA_CT": ("A", "BOT_CT"), "P_CA_CB": ("A", "BOT_CB")})
+                 "P_CA_CT": ("A", "BOT_CT"), "P_CA_CB": ("A", "BOT_CB"),
+                 "P_CT_V1": ("BOT_CT", "V1")})
     for name, net in (("V1", "V1"), ("CA", "A"), ("CT", "BOT_CT")):
         nets.update({f"P_{name}_C{bit}": (net, f"BOT_C{bit}") for bit in range(1, n_bits)})
     return nets
@@ -449,24 +450,39 @@ def test_render_connects_ports_by_name():
         bench.render("header.spice", "dut.spice", ports + ["EXTRA"], N_BITS, 1.8, 1.8, fitted + held)
 
 
-def test_switch_charge_is_zero_when_sd1_never_closes(monkeypatch):
-    # the circuit of the sd1_tied_vss fault: Sd1's pair on VSS, so no state closes Sd1 and the switch
-    # charge moves no level; the other two terms keep their spare states
-    monkeypatch.setitem(topology.CONTROLS, "pair", "VSS")
+def planted_fit():
+    """The fitted runs' levels of the planted sample and charges, in the model's present topology,
+    and the terms fitted to them."""
     array = ProposedArray(N_BITS)
     values = planted_values()
     fitted, _ = bench.runs(N_BITS)
-    planted = Terms(q_top=PLANTED.q_top, q_v1=PLANTED.q_v1, q_switch=0.0, residual_lsb=0.0)
-    measured = planted.levels(array, values, VREF, fitted)
+    measured = PLANTED.levels(array, values, VREF, fitted)
     terms = fit_terms(array, values, VREF, fitted, [measured[index, :len(run)] for index, run in enumerate(fitted)])
-    assert terms.q_switch == 0.0
-    assert terms.q_top == pytest.approx(PLANTED.q_top, abs=1e-9)
-    assert terms.q_v1 == pytest.approx(PLANTED.q_v1, abs=1e-9)
+    return array, values, fitted, terms
+
+
+def test_switch_charge_under_the_sd1_fault_is_sds_alone(monkeypatch):
+    # the circuit of the sd1_tied_vss fault: Sd1's pair on VSS, so only Sd closes after the release,
+    # and the switch charge is its own
+    monkeypatch.setitem(topology.CONTROLS, "pair", "VSS")
+    array, values, fitted, terms = planted_fit()
+    for name in ("q_top", "q_v1", "q_switch"):
+        assert getattr(terms, name) == pytest.approx(getattr(PLANTED, name), abs=1e-9), name
 
     # one state of D(0) = 1 from reset fewer leaves q_v1 without a spare state
     kept = [run for run in fitted if run != [1]]
     with pytest.raises(FitError, match="q_v1 has 1 state"):
-        fit_terms(array, values, VREF, kept, [planted.levels(array, values, VREF, [run])[0] for run in kept])
+        fit_terms(array, values, VREF, kept, [PLANTED.levels(array, values, VREF, [run])[0] for run in kept])
+
+
+def test_terms_that_move_no_level_are_zero(monkeypatch):
+    # with Sd and Sd1 both held open, V1 never reaches TOP: its charge and the switch charge move no
+    # level and are zero, and TOP's charge keeps its spare states
+    monkeypatch.setitem(topology.CONTROLS, "pair", "VSS")
+    monkeypatch.setitem(topology.CONTROLS, "sd", "VSS")
+    terms = planted_fit()[3]
+    assert (terms.q_v1, terms.q_switch) == (0.0, 0.0)
+    assert terms.q_top == pytest.approx(PLANTED.q_top, abs=1e-9)
 
 
 # carries
@@ -548,3 +564,15 @@ def test_the_deck_holds_the_load_only_when_given():
     bare, _ = bench.render("header.spice", "dut.spice", ports, N_BITS, 1.8, 1.8, fitted + held)
     assert "CLOAD TOP 0 20f" in loaded.splitlines()
     assert not any(line.startswith("CLOAD") for line in bare.splitlines())
+
+
+def test_ct_plate_to_v1_coupling_under_the_sd1_fault(monkeypatch):
+    # with Sd1's pair on VSS, C_T's plate stays on VSS and its coupling to V1 loads V1 at odd codes:
+    # measured, the held-out codes meet the model; left out of the AC output, the fit stops
+    monkeypatch.setitem(topology.CONTROLS, "pair", "VSS")
+    values = planted_values()
+    found, fitted, held = synthetic_found({**values, "P_CT_V1": 0.3})
+    assert bench.evaluate(found, fitted, held, VREF)[0]["heldout_misfit_lsb"] < 1e-6
+    found, fitted, held = synthetic_found({**values, "P_CT_V1": 0.3}, measured_values=values)
+    with pytest.raises(FitError, match="fit residual"):
+        bench.evaluate(found, fitted, held, VREF)

@@ -157,7 +157,7 @@ def test_each_coupling_joins_the_nets_of_its_name():
     names = {array.index(net): net for net in array.floating + ("VSS", "VREF")}
     expected = {
         "P_TOP_V1": [("TOP", "V1"), ("TOP", "V1")], "P_TOP_CB": [("TOP", "VREF"), ("TOP", "VREF")],
-        "P_V1_CB": [("V1", "VREF"), ("V1", "VREF")], "P_CA_V1": [("A", "V1"), ("V1", "V1")],
+        "P_CA_V1": [("A", "V1"), ("V1", "V1")], "P_CT_V1": [("VSS", "V1"), ("V1", "V1")],
         "P_CA_CT": [("A", "VSS"), ("V1", "V1")], "P_CA_CB": [("A", "VREF"), ("V1", "VREF")],
         "P_V1_C1": [("V1", "VREF"), ("V1", "VREF")], "P_V1_C7": [("V1", "VSS"), ("V1", "VSS")],
         "P_CA_C1": [("A", "VREF"), ("V1", "VREF")], "P_CA_C7": [("A", "VSS"), ("V1", "VSS")],
@@ -200,11 +200,3 @@ def test_coupling_of_ca_plate_to_ct_plate_loads_a_only_while_sd_is_open():
     levels = from_reset(array, {"P_CA_CT": 0.3})[0]
     assert levels[0::2] == pytest.approx(from_reset(array, {"P_A": 0.3})[0][0::2], abs=1e-12)
     assert levels[1::2] * 256 == pytest.approx(np.arange(1, 256, 2), abs=1e-12)
-
-
-def test_coupling_of_v1_to_cb_plate_is_c_b_itself():
-    # both join V1 and C_B's plate in every state, so the bench counts the coupling in C_B
-    array = ProposedArray(8)
-    split = {"CB": 0.9, "P_V1_CB": 0.15}
-    for order in (from_reset, sar_order):
-        assert order(array, split)[0] == pytest.approx(order(array, {"CB": 1.05})[0], abs=1e-12)

@@ -76,7 +76,7 @@ def runs(n_bits):
     """Fitted runs and held-out runs of codes, each run after one reset.
 
     The fitted runs pin the charge left on TOP (two codes with D(0) = 0), on V1 (codes 1 and
-    2^N - 3) and by Sd1 closing after the release (two codes reached from the code below).
+    2^N - 3) and by Sd and Sd1 closing after the release (two codes reached from the code below).
     The held-out runs are 2^N - 1, 2^N - 2, 2^(N-1) + 1 and 2^(N-1) - 1 from reset, and the
     fitted code 2^N - 3 after 2^N - 2, which is the last step of its SAR search.
     """
@@ -252,6 +252,8 @@ def capacitances(found, n_bits):
     p_a = total("a", ["A"]) - coupled("a", "TOP") - sum(from_a.values())
     couplings.update(from_a)
     couplings.update({f"P_CT_{name}": coupled("ct", plates[name]) for name in binary})
+    # C_T's plate to V1, which holds it when Sd1 is open and nothing when it is closed
+    couplings["P_CT_V1"] = coupled("ct", "V1")
 
     # V1, C_A's plate and C_T's plate form one net when D(0) is 1. V1's coupling to C_B's plate joins
     # the nets of C_B in every state, so no run tells it from C_B, and C_T's plate's acts as C_B

@@ -20,23 +20,25 @@ TERMS = ("q_top", "q_v1", "q_switch")
 INERT = 1e-9
 
 # the states that pin each term, by the kind of state
-PINNED = {"q_top": "reset, D(0) = 0", "q_v1": "reset, D(0) = 1", "q_switch": "Sd1 closing after the release"}
+PINNED = {"q_top": "reset, D(0) = 0", "q_v1": "reset, D(0) = 1", "q_switch": "Sd and Sd1 closing after the release"}
 
 
 class SwitchedSolver(Solver):
-    """The charge solver with a charge put on V1 whenever Sd1 closes in a state that follows a
-    released state, not a reset."""
+    """The charge solver with a charge put on V1 whenever Sd or Sd1 closes in a state that follows a
+    released state, not a reset. Both close together, so one charge stands for both, and for Sd's
+    alone where Sd1 stays open."""
 
     def __init__(self, array, values, vref, switch_charge=0.0):
         super().__init__(array, values, vref)
         self.switch_charge = np.broadcast_to(np.asarray(switch_charge, dtype=float), (self.values.shape[0],))
-        self.bottom_ct = array.names.index("CT")
+        self.bottoms = [array.names.index("CT"), array.names.index("CA")]
         self.v1 = array.index(V1)
 
     def carried(self, old, volts, new):
         charge = super().carried(old, volts, new)
         released = ~np.all(old >= self.count, axis=(0, 1))
-        closing = released & (old[self.bottom_ct, 1] != self.v1) & (new[self.bottom_ct, 1] == self.v1)
+        closing = released & np.any([(old[bottom, 1] != self.v1) & (new[bottom, 1] == self.v1)
+                                     for bottom in self.bottoms], axis=0)
         charge[:, closing, self.v1] += self.switch_charge[:, None]
         return charge
 
@@ -64,7 +66,7 @@ def sar_runs(array):
 
 
 def kind(run, step):
-    """What a state of a run pins: a reset state by its D(0), Sd1 closing, or nothing new."""
+    """What a state of a run pins: a reset state by its D(0), Sd and Sd1 closing, or nothing new."""
     code = run[step]
     if step == 0:
         return PINNED["q_v1"] if code & 1 else PINNED["q_top"]

@@ -163,7 +163,7 @@ class ProposedArray(Array):
 
     def coupling_names(self):
         binary = [f"C{bit}" for bit in self.binary_bits()]
-        names = ["P_TOP_V1", "P_TOP_CB", "P_V1_CB", "P_CA_V1", "P_CA_CT", "P_CA_CB"]
+        names = ["P_TOP_V1", "P_TOP_CB", "P_CA_V1", "P_CA_CT", "P_CA_CB", "P_CT_V1"]
         return names + [f"P_{net}_{plate}" for net in ("V1", "CA", "CT") for plate in binary]
 
     def switches(self, codes):
@@ -195,10 +195,10 @@ class ProposedArray(Array):
         # couplings in the order of coupling_names
         yield top, v1
         yield top, vref
-        yield v1, vref
         yield ca_bottom, v1
         yield ca_bottom, ct_bottom
         yield ca_bottom, vref
+        yield ct_bottom, v1
         for bottom in (v1, ca_bottom, ct_bottom):
             for bit in self.binary_bits():
                 yield bottom, self.driven(codes, bit)
