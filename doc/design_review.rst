@@ -36,8 +36,8 @@ the case. The review's own text is the document "Design review of the gilcap pla
      - ``tests/test_model.py::test_review_r2_sar_order_error_at_full_scale``,
        ``tests/test_ideal_spice.py``, and the carries bench of ``signoff run signoff/dac8_sky130.toml``,
        which holds the transistor-level steps in SAR order to the model of the same run (row
-       sar_carry_model_gap, 0.0098 LSB at worst on the schematic); the extracted netlist and SG13G2
-       wait on ``gilcap:linearity:carries``.
+       sar_carry_model_gap, 0.018 LSB at worst on the extracted block); SG13G2 waits on
+       ``gilcap:linearity:carries``.
    * - R3. Charge injected at reset is not a weight
      - 0.8 fC injected on V1 by its reset switch, and about 2 fC on TOP, which no capacitor weight
        expresses.
@@ -58,8 +58,8 @@ the case. The review's own text is the document "Design review of the gilcap pla
        INL to 0.4 LSB, p is budgeted at 0.2 C0, and C_T, C_A, C_B and C_C sit at the edge where Sd and
        Sd1 will stand.
      - ``tests/test_placement.py::test_edge_groups_at_the_west_end_of_the_top_row`` for the
-       placement; the sizing and the extracted p wait on ``gilcap:sizing:optuna`` and
-       ``gilcap:study:v1_parasitic``.
+       placement; the sizing waits on ``gilcap:sizing:optuna``, and the extracted p, 0.565 to 0.760 C0
+       on sky130A, is held open in ``dac8_sky130:spec:v1_parasitic``.
    * - R5. The unit sigma had no margin
      - The closed-form DNL constraint alone accepts a unit sigma of 0.73 %, and a sigma from 40 samples
        has a standard error near 11 %.
@@ -68,8 +68,9 @@ the case. The review's own text is the document "Design review of the gilcap pla
      - The sizing holds the unit sigma to 0.4 % under the sign-off model, and the DNL and INL under
        the older libs.ref coefficient of sky130A are printed as a study figure.
      - ``tests/test_mismatch_coefficient.py`` and ``signoff run signoff/primitives_sky130.toml``
-       (unit_mismatch met at 0.13 %); the sizing and the study wait on ``gilcap:sizing:optuna`` and
-       ``gilcap:study:sky130_libs_ref_mismatch``.
+       (unit_mismatch met at 0.13 %), and ``studies/libs_ref_mismatch.py`` prints the study on the
+       extracted weights (``tests/test_libs_ref_mismatch.py``); the sizing waits on
+       ``gilcap:sizing:optuna``.
    * - R6. The CI budget was misquoted
      - The first plan aimed at 30 minutes on 8 cores, about 120 minutes on 2.
      - Twice the 60-minute limit on 2 cores. At 17 s of CPU a linearity sample, one kit alone would take
@@ -101,9 +102,8 @@ the case. The review's own text is the document "Design review of the gilcap pla
      - Sd and Sd1 get their own small size, p is modelled as a function of their width in the sizing,
        and a C_C smaller by the expected p may restore the levels.
      - ``benches/v1_load.sp`` in ``signoff run signoff/dac8_sky130.toml`` measures 0.125 C0 at worst on
-       the schematic (report "gilcap_dac8 on sky130A, schematic"); on the drawn block it reads
-       0.653 C0 at tt, held open in ``dac8_sky130:spec:v1_parasitic`` and
-       ``gilcap:study:v1_parasitic``.
+       the schematic (report "gilcap_dac8 on sky130A"); on the extracted block it reads 0.565 to
+       0.760 C0, missed and held open in ``dac8_sky130:spec:v1_parasitic``.
    * - S2. Break-before-make let the Sd1 fault float C_T
      - C_T's VSS NMOS takes its gate from D(0) upstream of the pair, so tying Sd1's own control net
        leaves the NMOS off at odd codes and C_T floating.
@@ -124,8 +124,8 @@ the case. The review's own text is the document "Design review of the gilcap pla
        the levels, own rows without Monte Carlo, and one extracted sample measured before the benches
        are finished.
      - ``benches/linearity.py`` takes its weights from AC runs; a sample costs 2.1 to 2.7 s of CPU on
-       the schematic (report "gilcap_dac8 on sky130A, schematic"), held open in
-       ``gilcap:ci:time_2_cores``.
+       the schematic and 3.1 to 3.8 s on the extracted block (report "gilcap_dac8 on sky130A"), held
+       open in ``gilcap:ci:time_2_cores``.
    * - S4. The fit residual was zero by construction
      - Each D(0) case has seven weights and one offset, so a fit on eight states has no spare state.
      - A residual of 3.5e-14 LSB while code 255 lay 0.51 LSB below the fitted model, and a fitted worst
@@ -135,7 +135,9 @@ the case. The review's own text is the document "Design review of the gilcap pla
      - ``tests/test_fit.py::test_fit_without_spare_state_fails_and_one_spare_passes``,
        ``tests/test_linearity_bench.py::test_held_out_miss_just_past_the_limit_fails`` and
        ``tests/test_linearity_bench.py::test_exactly_as_many_states_as_unknowns_fails``; on the
-       schematic every held-out code meets its prediction to 0.005 LSB in 120 samples.
+       extracted block every held-out code meets its prediction to 0.0043 LSB in 120 samples, once
+       the model carries the wiring's couplings
+       (``tests/test_linearity_bench.py::test_a_coupling_missing_from_the_ac_output_fails_the_held_out_codes``).
    * - S5. Leakage on TOP at ss_hot read as settling
      - A low-threshold reset switch leaks 235 nA at 125 C with TOP at 255/256 of 1.62 V, which droops
        half an LSB in 74 ns.
@@ -144,8 +146,8 @@ the case. The review's own text is the document "Design review of the gilcap pla
      - TOP, V1 and C_A's plate are reset by standard-threshold NMOS devices, and the settling bench
        prints TOP's drift over the last half of its window with a row of its own.
      - ``benches/settling.sp`` in ``signoff run signoff/dac8_sky130.toml`` (rows top_drift and
-       top_drift_half, at most 1.0e-4 LSB on the schematic); the extracted block waits on
-       ``dac8_sky130:spec:top_drift`` and ``gilcap:cells:dac8``.
+       top_drift_half, at most 1.8e-4 LSB on the extracted block); SG13G2 waits on
+       ``gilcap:cells:dac8``.
    * - Issue 7 case 1. Nothing makes TOP float before the bottom plates move when RST falls
      - RST opens the reset switches and frees the bottom-plate drivers at once, and a bench that applies
        its code after the release never sees it.
@@ -154,9 +156,9 @@ the case. The review's own text is the document "Design review of the gilcap pla
      - The reset switches open on RST, the drivers are freed by a delayed copy of RST, and the linearity
        bench holds each code on D while RST falls.
      - ``benches/reset_release.sp`` in ``signoff run signoff/dac8_sky130.toml`` (rows reset_release,
-       at most 0.041 LSB, and reset_order, at least 3.51 ns, on the schematic), and the linearity
-       bench holds every code while RST falls; the extracted block and SG13G2 wait on
-       ``dac8_sky130:spec:reset_release`` and ``dac8_sg13g2:spec:reset_release``.
+       at most 0.030 LSB, and reset_order, at least 4.41 ns, on the extracted block), and the
+       linearity bench holds every code while RST falls; SG13G2 waits on
+       ``dac8_sg13g2:spec:reset_release``.
    * - Issue 7 case 2. The PMOS-only driver cannot pass a low VREF
      - With VREF = 0.9 V on a 1.62 V sky130A supply, slow and hot, the driver's PMOS has a source-gate
        voltage near its threshold.
@@ -167,6 +169,5 @@ the case. The review's own text is the document "Design review of the gilcap pla
      - ``studies/vref_probe.py`` made the figure. ``benches/driver.sp`` in
        ``signoff run signoff/primitives_sky130.toml`` holds the transmission gate's on-resistance at
        VREF = VDD/2 (row driver_ron_ref_mid), and ``signoff run signoff/dac8_sky130.toml`` holds the
-       schematic's settling and linearity at VDD/2 (rows vref_min, vref_min_dnl, vref_min_inl and
-       vref_min_missing_levels); the extracted block and SG13G2 wait on ``dac8_sky130:spec:vref_min``
-       and ``dac8_sg13g2:spec:vref_min``.
+       extracted block's settling and linearity at VDD/2 (rows vref_min, vref_min_dnl, vref_min_inl
+       and vref_min_missing_levels); SG13G2 waits on ``dac8_sg13g2:spec:vref_min``.

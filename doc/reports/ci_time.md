@@ -17,6 +17,6 @@ With the sizes configurations of both kits and the review table's test, .ci/run 
 
 With gilcap_driver and the schematic of gilcap_dac8 on sky130A and its benches (signoff/dac8_sky130.toml, 40 linearity samples at three corners, the three faults that rerun the linearity bench), .ci/run passed on a clean clone of commit 4ec321a beside the workplace, with an empty HOME and a fresh .venv, under `taskset -c 0,1`, in 1575 s with 966 tests. dac8_sky130 ended in SIGNOFF OPEN, with every open item listed, and the four primitive and sizes configurations in SIGNOFF PASS. Most of the time went to the linearity bench, at about 4 s of CPU a sample, 480 samples with the faults.
 
-With the leakage fixes of the DAC's schematic, the linearity rows at VREF = VDD/2 and the carries bench as a mode of the linearity bench, .ci/run passed on a clean clone of commit fedafae beside the workplace, with an empty HOME and a fresh .venv, under `taskset -c 0,1`, in 1649 s with 972 tests. dac8_sky130 ended in SIGNOFF OPEN, with every open item listed, and the four primitive and sizes configurations in SIGNOFF PASS; the KLayout LVS deck and the rule script passed. signoff printed 399 s for the rows of dac8_sky130 and 859 s for its faults, which rerun 123 linearity runs each; a sample costs 2.1 to 2.7 s of CPU (report "gilcap_dac8 on sky130A, schematic"), against about 4 s at 4ec321a, while the config gained the rows at VDD/2 and the carries.
+With the leakage fixes of the DAC's schematic, the linearity rows at VREF = VDD/2 and the carries bench as a mode of the linearity bench, .ci/run passed on a clean clone of commit fedafae beside the workplace, with an empty HOME and a fresh .venv, under `taskset -c 0,1`, in 1649 s with 972 tests. dac8_sky130 ended in SIGNOFF OPEN, with every open item listed, and the four primitive and sizes configurations in SIGNOFF PASS; the KLayout LVS deck and the rule script passed. signoff printed 399 s for the rows of dac8_sky130 and 859 s for its faults, which rerun 123 linearity runs each; a sample costs 2.1 to 2.7 s of CPU (report "gilcap_dac8 on sky130A"), against about 4 s at 4ec321a, while the config gained the rows at VDD/2 and the carries.
 
 This covers pytest and the sign-off of the primitive library on both kits. The requirement of 60 minutes on two cores is for the whole design, so the pending row gilcap:ci:time_2_cores stays open until gilcap_dac8 and its faults are in CI.

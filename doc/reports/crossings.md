@@ -44,7 +44,7 @@ The pair and the mirror were added to the same runs on the working tree that bec
 
 Every mirror figure meets its row. The pair's gm follows temperature, highest when cold, because at 5 uA a side its devices run near weak inversion.
 
-gilcap_driver joined the same runs, judged against its four rows of at most 2700 ohm (on-resistance from VREF at VDD/2 and at VDD, to VSS, and to VSS with HOLD high), on the extracted cell with wire resistance. The sky130A columns come from a rerun of `make crossings KIT=sky130A` on the working tree that became commit a197edc, whose driver has a standard-threshold PMOS (report "gilcap_dac8 on sky130A, schematic"), the ihp-sg13g2 columns from the working tree that became commit 4418576:
+gilcap_driver joined the same runs, judged against its four rows of at most 2700 ohm (on-resistance from VREF at VDD/2 and at VDD, to VSS, and to VSS with HOLD high), on the extracted cell with wire resistance. The sky130A columns come from a rerun of `make crossings KIT=sky130A` on the working tree that became commit a197edc, whose driver has a standard-threshold PMOS (report "gilcap_dac8 on sky130A"), the ihp-sg13g2 columns from the working tree that became commit 4418576:
 
 | Corner | sky130A ref at VDD/2 | sky130A ref at VDD | sky130A to VSS | ihp-sg13g2 ref at VDD/2 | ihp-sg13g2 ref at VDD | ihp-sg13g2 to VSS |
 |---|---|---|---|---|---|---|

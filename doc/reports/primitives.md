@@ -110,7 +110,7 @@ At the crossing corners without mismatch the pair's offset is 0.000 mV and the m
 
 ## The bottom-plate driver
 
-gilcap_driver drives one bottom plate. With HOLD high OUT sits on VSS whatever D is, and with HOLD low D selects VREF or VSS. A NAND of D and the inverted HOLD feeds a cross-coupled pair of NOR gates, so the transmission gate from VREF and the NMOS to VSS are never on together, and an inverter drives the gate's PMOS. On sky130A the gate has a low-threshold NMOS and a standard-threshold PMOS, and on SG13G2 the switch's devices; the logic uses the kit's core devices. The PMOS's source is on VREF, which may equal VDD, where an off low-threshold PMOS has no gate drive and leaked 67 nA a 2 um finger at ss_hot into the pull-down (report "gilcap_dac8 on sky130A, schematic"); a standard-threshold one leaks 0.04 nA. Both kits draw an NMOS row over a p-tap and a PMOS row under an n-tap, the six logic gates first and the output fingers last, with three bands of met2 tracks between the rows. sky130A is our own geometry and SG13G2 places the kit's PCells.
+gilcap_driver drives one bottom plate. With HOLD high OUT sits on VSS whatever D is, and with HOLD low D selects VREF or VSS. A NAND of D and the inverted HOLD feeds a cross-coupled pair of NOR gates, so the transmission gate from VREF and the NMOS to VSS are never on together, and an inverter drives the gate's PMOS. On sky130A the gate has a low-threshold NMOS and a standard-threshold PMOS, and on SG13G2 the switch's devices; the logic uses the kit's core devices. The PMOS's source is on VREF, which may equal VDD, where an off low-threshold PMOS has no gate drive and leaked 67 nA a 2 um finger at ss_hot into the pull-down (report "gilcap_dac8 on sky130A"); a standard-threshold one leaks 0.04 nA. Both kits draw an NMOS row over a p-tap and a PMOS row under an n-tap, the six logic gates first and the output fingers last, with three bands of met2 tracks between the rows. sky130A is our own geometry and SG13G2 places the kit's PCells.
 
 The default size serves the 64-unit group of an 8-bit array of 4 um units: 64 x 36 fF = 2.3 pF, seen through the rest of the array as 2.3 pF x (1 - 64/131) = 1.18 pF. Keeping half of the 40 ns settling limit for the sizing, ln 512 = 6.2 time constants give R at most 20 ns / (6.2 x 1.18 pF) = 2.7 kOhm at ss_hot, the limit of its four rows.
 
