@@ -124,7 +124,7 @@ the case. The review's own text is the document "Design review of the gilcap pla
        the levels, own rows without Monte Carlo, and one extracted sample measured before the benches
        are finished.
      - ``benches/linearity.py`` takes its weights from AC runs; a sample costs 2.1 to 2.7 s of CPU on
-       the schematic and 3.1 to 3.8 s on the extracted block (report "gilcap_dac8 on sky130A"), held
+       the schematic and 2.7 to 3.1 s on the extracted block (report "gilcap_dac8 on sky130A"), held
        open in ``gilcap:ci:time_2_cores``.
    * - S4. The fit residual was zero by construction
      - Each D(0) case has seven weights and one offset, so a fit on eight states has no spare state.

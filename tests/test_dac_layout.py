@@ -15,7 +15,7 @@ from gilcap.layout.cap_array import gilcap_cap_array
 from gilcap.layout.common import box, layer_index, new_cell
 from gilcap.layout.dac import CELL, extents, gilcap_dac, port_names, unlabelled_ports
 from gilcap.layout.dac_ctrl import PORTS as CONTROL_PORTS
-from gilcap.layout.placement import proposed_groups
+from gilcap.layout.placement import centroid_offsets, place, proposed_groups, worst_offset
 
 from conftest import metal_region, top_labels, written
 
@@ -241,3 +241,16 @@ def test_the_build_of_a_wrong_kit_fails(tmp_path, capsys):
     assert build_main(["nokit", str(tmp_path)]) == 2
     assert "unknown kit 'nokit'" in capsys.readouterr().err
     assert not list(tmp_path.iterdir())
+
+
+def test_the_row_style_builds_for_comparison(sky130, tmp_path):
+    # the same block with the array in row style: every port on metal, within the area row, and the
+    # array's groups off centre where common centroid keeps them within half a pitch
+    row = gilcap_dac(sky130, style="row", name=f"{CELL}_row")
+    layout = written(row.cell, tmp_path / "row.gds")
+    assert unlabelled_ports(layout.top_cell(), sky130, port_names(8)) == []
+    x1, y1, x2, y2 = extents(row)["block"]
+    assert (x2 - x1) * (y2 - y1) <= area_limit()
+    groups = proposed_groups(8)
+    assert worst_offset(centroid_offsets(place(groups, "row")), least_units=2, groups=groups)[1] > 1.0
+    assert worst_offset(centroid_offsets(place(groups, "common_centroid")), least_units=2, groups=groups)[1] <= 0.5

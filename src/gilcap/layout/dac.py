@@ -132,8 +132,10 @@ class Control:
     west: dict
 
 
-def gilcap_dac(kit, n_bits=8, layout=None, name=CELL):
-    """The whole block, with the control cell under the name that the schematic gives it."""
+def gilcap_dac(kit, n_bits=8, layout=None, name=CELL, style="common_centroid"):
+    """The whole block, with the control cell under the name that the schematic gives it. The row
+    style of the array builds too, for comparison; the schematic and the sign-off use common
+    centroid."""
     table = _table(kit)
     groups = proposed_groups(n_bits)
     metals = _metals(kit)
@@ -141,7 +143,7 @@ def gilcap_dac(kit, n_bits=8, layout=None, name=CELL):
     control = control_cell(cell, kit, metals, f"{name}_ctrl")
     width = site_width(control)
 
-    array = place_array(cell, kit, groups, table["unit_side_um"], width)
+    array = place_array(cell, kit, groups, table["unit_side_um"], width, style)
     plates = _plate_nets(groups)
     names, drivers = driver_cells(kit, n_bits)
     levels = channel(kit, metals, array, plates, drivers)
@@ -291,10 +293,10 @@ def _centre(pin):
 
 # array
 
-def place_array(cell, kit, groups, side, site_east):
+def place_array(cell, kit, groups, side, site_east, style):
     """The array with the site west of its north-west corner; the block's origin is the lower-left
     corner of the site's column and of the array."""
-    array = gilcap_cap_array(kit, groups, unit=side, layout=cell.layout(), name=ARRAY)
+    array = gilcap_cap_array(kit, groups, style, unit=side, layout=cell.layout(), name=ARRAY)
     x1, y1, x2, y2 = _um_box(array.bbox())
     dx = snap(site_east + SITE_GAP - x1)
     dy = snap(-y1)

@@ -19,4 +19,6 @@ With gilcap_driver and the schematic of gilcap_dac8 on sky130A and its benches (
 
 With the leakage fixes of the DAC's schematic, the linearity rows at VREF = VDD/2 and the carries bench as a mode of the linearity bench, .ci/run passed on a clean clone of commit fedafae beside the workplace, with an empty HOME and a fresh .venv, under `taskset -c 0,1`, in 1649 s with 972 tests. dac8_sky130 ended in SIGNOFF OPEN, with every open item listed, and the four primitive and sizes configurations in SIGNOFF PASS; the KLayout LVS deck and the rule script passed. signoff printed 399 s for the rows of dac8_sky130 and 859 s for its faults, which rerun 123 linearity runs each; a sample costs 2.1 to 2.7 s of CPU (report "gilcap_dac8 on sky130A"), against about 4 s at 4ec321a, while the config gained the rows at VDD/2 and the carries.
 
-This covers pytest and the sign-off of the primitive library on both kits. The requirement of 60 minutes on two cores is for the whole design, so the pending row gilcap:ci:time_2_cores stays open until gilcap_dac8 and its faults are in CI.
+With gilcap_dac8 on sky130A drawn and run through signoff on its extracted block (drc, lvs, pex, every row with 40 linearity samples at three corners, and the seven locked faults), .ci/run passed on a clean clone of commit dda509d beside the workplace, with an empty HOME and a fresh .venv, under `taskset -c 0,1`, in 1506 s with 1032 tests. dac8_sky130 ended in SIGNOFF OPEN with its one open row listed (v1_parasitic), and the four primitive and sizes configurations in SIGNOFF PASS; the KLayout LVS deck and the rule script passed. signoff printed 388 s for the rows of dac8_sky130 and 749 s for its seven faults, of which the three schematic faults rerun 123 linearity runs each on the extracted block, at 2.7 to 3.1 s of CPU a sample (report "gilcap_dac8 on sky130A"). That leaves about 35 minutes of the 60 for gilcap_dac8 on SG13G2.
+
+This covers pytest and the sign-off of the primitive library on both kits, and gilcap_dac8 on sky130A. The requirement of 60 minutes on two cores is for the whole design, so the pending row gilcap:ci:time_2_cores stays open until gilcap_dac8 on SG13G2 is in CI too.

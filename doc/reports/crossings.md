@@ -79,3 +79,19 @@ On SG13G2 the kit has no low-threshold core device. At ss_cold the PMOS does not
 Narrow fingers conduct less here than their width alone suggests, which is why one 4 um finger beats four of 1 um. Reaching 5 kOhm at ss_cold would take an NMOS of about 15 um in wide fingers. By our estimate of about 20 fF of junction and overlap capacitance a switch (not extracted), two such switches on V1 would approach one unit, against the budget of 0.2 units that the design review set for the parasitic on V1. A plain gate therefore cannot meet the row at this crossing within that budget, and a gate with a boosted drive, which is not built, would be needed.
 
 What it means for the DAC: 17.8 kOhm with about four units of 40 fF gives a time constant of 2.8 ns, and 0.5 LSB at 8 bits is reached in 18 ns, still inside the 40 ns settling limit, but without the margin the row asks for. The case is kept open in the pending row gilcap:study:crossings, and the DAC's settling bench must be run at this corner once the DAC exists.
+
+## gilcap_dac8 on sky130A
+
+The block's shortest bench (settling) and one linearity run a corner, without Monte Carlo, ran on the extracted block at the same crossing corners: `signoff sim studies/crossings_dac8_sky130.toml settling linearity --samples 0` on commit dda509d. The limits are those of signoff/dac8_sky130.toml; every linearity run passed its own checks (held-out misses at most 0.0034 LSB).
+
+| Corner | settling, VREF = VDD, ns | settling at VDD/2, ns | step 127 to 128 at VDD/2, ns | DNL, LSB | INL, LSB | V1 parasitic, C0 |
+|---|---|---|---|---|---|---|
+| tt | 2.90 | 3.04 | 6.92 | 0.201 | 0.212 | 0.69 |
+| ss_cold | 4.41 | 4.51 | 13.3 | 0.182 | 0.188 | 0.57 |
+| ff_hot_low | 2.92 | 3.14 | 7.86 | 0.230 | 0.243 | 0.80 |
+| ss_hot_passives_low | 4.19 | 4.48 | 11.4 | 0.228 | 0.242 | 0.80 |
+| ff_cold_passives_high | 2.13 | 2.20 | 3.11 | 0.179 | 0.186 | 0.60 |
+| sf_cold_low | 3.82 | 4.20 | 8.52 | 0.182 | 0.188 | 0.56 |
+| fs_cold_low | 3.67 | 3.49 | 13.7 | 0.180 | 0.187 | 0.60 |
+
+Every settling time stays under a tenth of the 40 ns row and every DNL and INL under half of the 0.5 LSB rows. TOP's drift over the last half of the window is largest at ff_hot_low, 8.0e-4 LSB at VDD/2, against 0.1. The V1 parasitic misses its 0.2 C0 row at every corner, as at the specification's corners (report "gilcap_dac8 on sky130A").

@@ -156,4 +156,4 @@ The linearity bench (benches/linearity.py, src/gilcap/dac/linearity_bench.py) ru
 
 The locked rows read mean + 3 sigma: DNL at most 0.093 LSB and INL at most 0.086 LSB (ff_cold), no missing level in any sample, against 0.5 LSB and 0. The gain error (a stretch row) is at most 0.106 LSB against 2. The SAR-order rows (stretch) read 1.003 LSB, the error that review R2 describes. At VREF = VDD/2, without Monte Carlo, the DNL is at most 0.051 LSB.
 
-A sample costs 2.1 to 2.7 s of CPU (user and system) on the schematic, measured with /usr/bin/time on the whole command at commit fe58eb8, one sample at each corner, each timed twice on an idle machine; review S3 asks for less than 2 s. ngspice spends 0.8 s reading the netlist (its rusage report at tt) and Python 0.2 s; the AC runs and the transient take the rest. Two changes cut it from 4.0 s at commit 429065a. numpy's BLAS started a thread a core and spun them, 0.7 s of CPU a sample, so the command now runs with OMP_NUM_THREADS=1 and OPENBLAS_NUM_THREADS=1. The transient runs at reltol=3e-3 and trtol=50, which took 1.6 to 2.0 s of ngspice CPU against 4.9 s at reltol=1e-3 on the ss_hot sample. On one sample at each corner (tt sample 16, ss_hot sample 1, ff_cold sample 2) these options put every level within 0.0006 LSB of a run at reltol=1e-5, trtol=1 and a 5 ns largest step, which took 21 to 27 s. A reset of 250 ns and a hold of 150 ns, tried at ss_hot, left TOP 0.012 LSB off VSS at the end of a reset, so the bench keeps 400 ns and 250 ns. On the extracted netlist (816 wiring capacitors) one sample took 3.1 and 3.8 s at ss_hot in two runs with /usr/bin/time at commit 60128a5, before the couplings joined the model; that run stopped at its fit, so it covers the simulation but not the model's levels (about 0.1 s).
+A sample costs 2.1 to 2.7 s of CPU (user and system) on the schematic, measured with /usr/bin/time on the whole command at commit fe58eb8, one sample at each corner, each timed twice on an idle machine; review S3 asks for less than 2 s. ngspice spends 0.8 s reading the netlist (its rusage report at tt) and Python 0.2 s; the AC runs and the transient take the rest. Two changes cut it from 4.0 s at commit 429065a. numpy's BLAS started a thread a core and spun them, 0.7 s of CPU a sample, so the command now runs with OMP_NUM_THREADS=1 and OPENBLAS_NUM_THREADS=1. The transient runs at reltol=3e-3 and trtol=50, which took 1.6 to 2.0 s of ngspice CPU against 4.9 s at reltol=1e-3 on the ss_hot sample. On one sample at each corner (tt sample 16, ss_hot sample 1, ff_cold sample 2) these options put every level within 0.0006 LSB of a run at reltol=1e-5, trtol=1 and a 5 ns largest step, which took 21 to 27 s. A reset of 250 ns and a hold of 150 ns, tried at ss_hot, left TOP 0.012 LSB off VSS at the end of a reset, so the bench keeps 400 ns and 250 ns. On the extracted netlist (816 wiring capacitors) a sample costs 2.7 to 3.1 s of CPU (user and system, the whole command with /usr/bin/time at commit dda509d on one core of a machine whose other cores ran CI, the same three samples each timed twice), against the 2 s of review S3.
