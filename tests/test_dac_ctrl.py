@@ -11,7 +11,7 @@ from gilcap.dac.planted import patched_copy
 from gilcap.dac.schematic import render_ctrl, render_dac
 from gilcap.kits import load_kit
 from gilcap.layout import LayoutError
-from gilcap.layout.dac_ctrl import CELL, PORTS, gilcap_dac_ctrl, main
+from gilcap.layout.dac_ctrl import CELL, PORTS, gilcap_dac_ctrl
 
 from conftest import RowNets, metal_region, top_labels, written
 
@@ -119,12 +119,6 @@ def test_kit_without_a_drawing_fails():
         gilcap_dac_ctrl(load_kit("ihp-sg13g2"))
 
 
-def test_wrong_kit_name_fails_with_a_clear_error(tmp_path, capsys):
-    assert main(["nokit", str(tmp_path)]) == 2
-    assert "unknown kit 'nokit'" in capsys.readouterr().err
-    assert not list(tmp_path.iterdir())
-
-
 def port_gates(layout, kit):
     """Count of the gate fingers on each port's net."""
     return Counter(net for _, net, _ in RowNets(kit, layout).gates if net in PORTS)
@@ -132,10 +126,13 @@ def port_gates(layout, kit):
 
 def test_sd1_fault_ties_the_pair_input_in_the_layout(layout, sky130, tmp_path):
     source = patched_copy(FAULTS / "sd1_tied_vss.patch", tmp_path / "copy")
-    subprocess.run([sys.executable, "-m", "gilcap.layout.dac_ctrl", "sky130A", str(tmp_path / "gds")], check=True,
-                   capture_output=True, env=dict(os.environ, PYTHONPATH=str(source), PYTHONDONTWRITEBYTECODE="1"))
+    path = tmp_path / f"{CELL}.gds"
+    command = [sys.executable, "-c", "import sys; from gilcap.kits import load_kit; from gilcap.layout.dac_ctrl "
+               "import gilcap_dac_ctrl; gilcap_dac_ctrl(load_kit('sky130A')).layout().write(sys.argv[1])", str(path)]
+    subprocess.run(command, check=True, capture_output=True,
+                   env=dict(os.environ, PYTHONPATH=str(source), PYTHONDONTWRITEBYTECODE="1"))
     faulty = db.Layout()
-    faulty.read(str(tmp_path / "gds" / f"{CELL}.gds"))
+    faulty.read(str(path))
 
     # the pair's inverter and the NOR gate of CT_LOW, each an NMOS and a PMOS, move from D0 to VSS
     clean = port_gates(layout, sky130)

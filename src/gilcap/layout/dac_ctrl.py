@@ -1,7 +1,6 @@
 """gilcap_dac8_ctrl: the DAC's reset devices, the RSTD delay, Sd, Sd1 and C_T's VSS NMOS."""
 
 from dataclasses import dataclass
-from pathlib import Path
 
 from ..dac.topology import CONTROLS
 from .common import LayoutError, new_cell
@@ -87,29 +86,3 @@ def gilcap_dac_ctrl(kit, layout=None, name=CELL):
     from .dac_ctrl_sky130 import draw
     draw(cell, kit, devices, switches)
     return cell
-
-
-def main(argv=None):
-    import argparse
-    import sys
-
-    from ..kits import KitError, load_kit
-
-    parser = argparse.ArgumentParser(prog="python -m gilcap.layout.dac_ctrl")
-    parser.add_argument("kit")
-    parser.add_argument("out", type=Path)
-    args = parser.parse_args(argv)
-    try:
-        cell = gilcap_dac_ctrl(load_kit(args.kit))
-    except (KitError, LayoutError) as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 2
-    args.out.mkdir(parents=True, exist_ok=True)
-    path = args.out / f"{CELL}.gds"
-    cell.layout().write(str(path))
-    print(f"wrote {path}")
-    return 0
-
-
-if __name__ == "__main__":
-    raise SystemExit(main())
