@@ -1,3 +1,4 @@
+import dataclasses
 import os
 import re
 import subprocess
@@ -69,9 +70,11 @@ def test_refuses_resolutions_outside_the_range(sky130, n_bits):
         render_dac(sky130, n_bits)
 
 
-def test_kit_without_sizes_is_refused():
-    with pytest.raises(SchematicError, match="no \\[dac8\\] sizes"):
-        render_dac(load_kit("ihp-sg13g2"), 8)
+def test_kit_without_sizes_is_refused(sky130):
+    raw = {key: value for key, value in sky130.raw.items() if key != "dac8"}
+    unsized = dataclasses.replace(sky130, name="nokit", raw=raw)
+    with pytest.raises(SchematicError, match="nokit has no \\[dac8\\] sizes"):
+        render_dac(unsized, 8)
 
 
 def test_eight_bits_holds_every_unit_once(sky130):
