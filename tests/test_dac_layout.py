@@ -13,6 +13,7 @@ from gilcap.kits import load_kit
 from gilcap.layout import LayoutError
 from gilcap.layout.cap_array import gilcap_cap_array
 from gilcap.layout.common import box, layer_index, new_cell
+from gilcap.layout import dac as dac_layout
 from gilcap.layout.dac import CELL, extents, gilcap_dac, port_names, unlabelled_ports
 from gilcap.layout.dac_ctrl import PORTS as CONTROL_PORTS
 from gilcap.layout.placement import centroid_offsets, place, proposed_groups, worst_offset
@@ -207,9 +208,9 @@ def test_the_block_keeps_to_the_area_row(drawn):
     assert (x2 - x1) * (y2 - y1) <= area_limit()
 
 
-def test_a_kit_without_the_block_fails():
-    with pytest.raises(LayoutError, match="sky130A only"):
-        gilcap_dac(load_kit("ihp-sg13g2"))
+def test_a_kit_without_the_block_fails(sky130):
+    with pytest.raises(LayoutError, match="sky130A and ihp-sg13g2 only, not on nokit"):
+        gilcap_dac(dataclasses.replace(sky130, name="nokit", tag="nokit"))
 
 
 # build entry
@@ -254,3 +255,40 @@ def test_the_row_style_builds_for_comparison(sky130, tmp_path):
     groups = proposed_groups(8)
     assert worst_offset(centroid_offsets(place(groups, "row")), least_units=2, groups=groups)[1] > 1.0
     assert worst_offset(centroid_offsets(place(groups, "common_centroid")), least_units=2, groups=groups)[1] <= 0.5
+
+
+# metals of the block
+
+def _with_roles(kit, **roles):
+    raw = dict(kit.raw, dac=dict(kit.raw["dac"], **roles))
+    return dataclasses.replace(kit, name="nokit", raw=raw)
+
+
+def test_the_metals_come_from_the_kit():
+    metals = dac_layout._metals(load_kit("ihp-sg13g2"))
+    assert (metals.rail, metals.bus, metals.link, metals.overhead, metals.top) == (
+        "Metal1", "Metal2", "Metal3", "Metal4", "TopMetal2")
+    assert (metals.rail_via, metals.link_via, metals.overhead_via) == ("Via1", "Via2", "Via3")
+
+
+def test_a_missing_metal_role_fails(sky130):
+    raw = dict(sky130.raw, dac={key: value for key, value in sky130.raw["dac"].items() if key != "link"})
+    with pytest.raises(LayoutError, match="nokit has no 'link'"):
+        dac_layout._metals(dataclasses.replace(sky130, name="nokit", raw=raw))
+
+
+def test_metals_that_skip_a_level_fail(sky130):
+    with pytest.raises(LayoutError, match="overhead metal is not the one over its link metal"):
+        dac_layout._metals(_with_roles(sky130, overhead="met5"))
+
+
+def test_rails_off_the_ring_metal_fail(sky130):
+    with pytest.raises(LayoutError, match="not on the block's rail metal"):
+        dac_layout._metals(_with_roles(sky130, rail="met2", bus="met3", link="met4", overhead="met5"))
+
+
+def test_the_wiring_keeps_the_wide_space_where_the_kit_gives_one(sky130):
+    sg13g2 = load_kit("ihp-sg13g2")
+    assert dac_layout._space(sg13g2, "Metal2") == 0.24
+    assert dac_layout._space(sg13g2, "TopMetal2") == 2.0
+    assert dac_layout._space(sky130, "met2") == 0.14

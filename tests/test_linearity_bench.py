@@ -576,3 +576,22 @@ def test_ct_plate_to_v1_coupling_under_the_sd1_fault(monkeypatch):
     found, fitted, held = synthetic_found({**values, "P_CT_V1": 0.3}, measured_values=values)
     with pytest.raises(FitError, match="fit residual"):
         bench.evaluate(found, fitted, held, VREF)
+
+
+# ngspice start-up lines
+
+def test_the_init_is_signoffs_where_it_gives_one(monkeypatch, tmp_path):
+    (tmp_path / ".spiceinit").write_text("set num_threads=1\nosdi /kit/psp103_nqs.osdi\n")
+    monkeypatch.setenv("SPICE_USERINIT_DIR", str(tmp_path))
+    assert "osdi /kit/psp103_nqs.osdi" in bench.spice_init()
+
+
+def test_an_init_folder_without_its_file_fails(monkeypatch, tmp_path):
+    monkeypatch.setenv("SPICE_USERINIT_DIR", str(tmp_path))
+    with pytest.raises(BenchError, match="holds no .spiceinit"):
+        bench.spice_init()
+
+
+def test_without_signoff_the_init_is_one_thread(monkeypatch):
+    monkeypatch.delenv("SPICE_USERINIT_DIR", raising=False)
+    assert bench.spice_init().splitlines()[0] == "set num_threads=1"

@@ -60,6 +60,10 @@ _line = re.compile(r"^((?:ac|level|early|reset)_\w+) = (\S+)$", re.IGNORECASE)
 _failure = re.compile(r"error|abort|fatal|too small|singular", re.IGNORECASE)
 
 
+# one ngspice thread, and sky130A's models as the kit's own decks read them
+DEFAULT_INIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset ngbehavior=hsa\n"
+
+
 class BenchError(RuntimeError):
     pass
 
@@ -352,6 +356,18 @@ def write_weights(path, values, c0, terms):
 
 # run
 
+def spice_init():
+    """The start-up lines of the bench's ngspice: signoff's, where it gives them, since they load the
+    kit's compiled device models (SG13G2's PSP), else those that sky130A needs."""
+    given = os.environ.get("SPICE_USERINIT_DIR")
+    if given:
+        path = Path(given) / ".spiceinit"
+        if not path.is_file():
+            raise BenchError(f"SPICE_USERINIT_DIR names {given}, which holds no .spiceinit")
+        return path.read_text()
+    return DEFAULT_INIT
+
+
 def simulate(header, netlist, folder, vdd, vref, n_bits=N_BITS, timing=TIMING, held=None, load_ff=0.0):
     """The parsed results of one ngspice run of the bench in its folder, with the runs of `held`
     in place of the held-out codes when it is given, and a load on TOP."""
@@ -370,7 +386,7 @@ def simulate(header, netlist, folder, vdd, vref, n_bits=N_BITS, timing=TIMING, h
     all_runs = fitted + held
     deck, names = render(Path(header).resolve(), NETLIST, ports, n_bits, vdd, vref, all_runs, timing, load_ff)
     (folder / DECK).write_text(deck)
-    (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset ngbehavior=hsa\n")
+    (folder / ".spiceinit").write_text(spice_init())
     environment = dict(os.environ, OMP_NUM_THREADS="1")
     done = subprocess.run(["ngspice", "-b", DECK], cwd=folder, env=environment, capture_output=True, text=True)
     (folder / LOG).write_text(done.stdout + done.stderr)

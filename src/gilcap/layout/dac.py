@@ -1,5 +1,5 @@
-"""gilcap_dac8 on sky130A: the capacitor array, its drivers in a row to the north, and the control cell
-west of the array."""
+"""gilcap_dac8: the capacitor array, its drivers in a row to the north, and the control cell west of the
+array."""
 
 from dataclasses import dataclass
 
@@ -87,11 +87,10 @@ class DacLayout:
 
 @dataclass(frozen=True)
 class Metals:
-    """Routing layers by use, taken from the array's roles: rails and channel tracks on the ring's
-    metal, buses and drops on the tab metal, links over the drivers on the plate metal, the rails
-    over the drivers on the top-plate metal, and the top-plate stubs on the strap metal. The control
-    cell's tracks are on the tab metal, its nets rise on the top-plate metal and cross the band over
-    it on the plate metal."""
+    """Routing layers by use, from the kit's [dac] table: rails and channel tracks on the ring's
+    metal, buses and drops on the drivers' pin metal, links over the drivers, the rails over them,
+    and the top-plate stubs. The control cell's tracks are on the bus metal, its nets rise on the
+    overhead metal and cross the band over it on the link metal."""
 
     rail: str
     bus: str
@@ -143,13 +142,13 @@ def gilcap_dac(kit, n_bits=8, layout=None, name=CELL, style="common_centroid"):
     control = control_cell(cell, kit, metals, f"{name}_ctrl")
     width = site_width(control)
 
-    array = place_array(cell, kit, groups, table["unit_side_um"], width, style)
+    array = place_array(cell, kit, metals, groups, table["unit_side_um"], width, style)
     plates = _plate_nets(groups)
     names, drivers = driver_cells(kit, n_bits)
     levels = channel(kit, metals, array, plates, drivers)
-    placed = place_drivers(cell, kit, table, names, drivers, array, levels["y"]["row"])
+    placed = place_drivers(cell, kit, metals, table, names, drivers, array, levels["y"]["row"])
     rails = supply_rails(cell, kit, metals, placed)
-    landings = land(cell, kit, metals, placed)
+    landings = land(cell, kit, metals, placed, array, levels)
 
     route_outputs(cell, kit, metals, array, placed, landings, levels)
     overhead = overhead_rails(cell, kit, metals, placed, landings, rails)
@@ -210,7 +209,7 @@ def unlabelled_ports(cell, kit, names):
 
 def _table(kit):
     if kit.tag not in DRAWN:
-        raise LayoutError(f"gilcap_dac is drawn on sky130A only, not on {kit.name}")
+        raise LayoutError(f"gilcap_dac is drawn on sky130A and ihp-sg13g2 only, not on {kit.name}")
     try:
         return sizes(kit)
     except SchematicError as error:
@@ -218,12 +217,22 @@ def _table(kit):
 
 
 def _metals(kit):
-    roles = kit.raw["cap_array"]
-    if kit.raw["guard_ring"]["metal"] != roles["track"]:
-        raise LayoutError(f"{kit.name}'s guard ring is not on the array's track metal")
-    return Metals(rail=roles["track"], bus=roles["tab"], link=roles["plate"], overhead=roles["top"],
-                  top=roles["strap"], rail_via=roles["track_via"], link_via=roles["tab_via"],
-                  overhead_via=roles["tie_via"])
+    try:
+        roles = kit.raw["dac"]
+        names = {key: roles[key] for key in ("rail", "bus", "link", "overhead", "top")}
+    except KeyError as error:
+        raise LayoutError(f"{kit.name} has no {error} in its [dac] metals") from None
+    if kit.raw["guard_ring"]["metal"] != names["rail"]:
+        raise LayoutError(f"{kit.name}'s guard ring is not on the block's rail metal")
+    layers = kit.raw["stack"]["layers"]
+    vias = {}
+    for lower, upper, key in (("rail", "bus", "rail_via"), ("bus", "link", "link_via"),
+                              ("link", "overhead", "overhead_via")):
+        index = layers.index(names[lower])
+        if layers[index + 2:index + 3] != [names[upper]]:
+            raise LayoutError(f"{kit.name}'s [dac] {upper} metal is not the one over its {lower} metal")
+        vias[key] = layers[index + 1]
+    return Metals(**names, **vias)
 
 
 def _plate_nets(groups):
@@ -245,8 +254,15 @@ def _half(kit, metal, *vias):
     return snap_up(half)
 
 
+def _space(kit, metal):
+    """The space that the block's wiring keeps on a metal: the one beside wide lines, where the kit
+    gives it."""
+    rules = kit.raw["metals"][metal]
+    return rules.get("wide_space", rules["space"])
+
+
 def _pitch(kit, metal, half):
-    return snap(2 * half + kit.raw["metals"][metal]["space"])
+    return snap(2 * half + _space(kit, metal))
 
 
 def _cut(cell, kit, name, x, y):
@@ -293,7 +309,7 @@ def _centre(pin):
 
 # array
 
-def place_array(cell, kit, groups, side, site_east, style):
+def place_array(cell, kit, metals, groups, side, site_east, style):
     """The array with the site west of its north-west corner; the block's origin is the lower-left
     corner of the site's column and of the array."""
     array = gilcap_cap_array(kit, groups, style, unit=side, layout=cell.layout(), name=ARRAY)
@@ -303,10 +319,29 @@ def place_array(cell, kit, groups, side, site_east, style):
     cell.insert(db.CellInstArray(array.cell_index(), db.Trans(dbu(dx), dbu(dy))))
 
     ring = ring_box(array)
+    pins = _pins(array, kit, dx, dy)
+    band = ring_band_um(kit, "p")
+    for net, (metal, exit_box) in pins.items():
+        if net.startswith("BOT_") and metal != metals.bus:
+            pins[net] = step_down(cell, kit, metal, metals.bus, exit_box, snap(ring[3] + dy - band))
     return {"bbox": (snap(x1 + dx), snap(y1 + dy), snap(x2 + dx), snap(y2 + dy)),
-            "pins": _pins(array, kit, dx, dy),
+            "pins": pins,
             "ring": (snap(ring[0] + dx), snap(ring[1] + dy), snap(ring[2] + dx), snap(ring[3] + dy)),
             "band": ring_band_um(kit, "p")}
+
+
+def step_down(cell, kit, metal, bus, exit_box, band_bottom):
+    """Vias from a plate's exit down to the bus metal. Each metal under the exit covers it and the
+    ring's band below it, so that it keeps its least area and encloses a tie to the ring. Returns
+    the exit on the bus metal."""
+    x, y = _centre(exit_box)
+    pad = (exit_box[0], min(exit_box[1], band_bottom), exit_box[2], exit_box[3])
+    for layer, corners in _stack_shapes(kit, x, y, bus, metal):
+        if layer in kit.raw["metals"] and layer != metal:
+            corners = (min(corners[0], pad[0]), min(corners[1], pad[1]), max(corners[2], pad[2]),
+                       max(corners[3], pad[3]))
+        box(cell, kit, layer, *corners)
+    return bus, exit_box
 
 
 def channel(kit, metals, array, plates, drivers):
@@ -326,7 +361,7 @@ def channel(kit, metals, array, plates, drivers):
     top_nets = sorted((net for net in pins if net not in plates and net != "VSS"), key=lambda net: pins[net][1][0])
 
     levels = {}
-    y = snap(top + kit.raw["metals"][metals.rail]["space"] + rail_half)
+    y = snap(top + _space(kit, metals.rail) + rail_half)
     for net in site_plates:
         levels[net] = y
         y = snap(y + rail_pitch)
@@ -342,7 +377,7 @@ def channel(kit, metals, array, plates, drivers):
     for net in driven:
         levels[net] = y
         y = snap(y + rail_pitch)
-    levels["row"] = snap(y - rail_pitch + rail_half + kit.raw["metals"][metals.rail]["space"] + RAIL_EXTRA)
+    levels["row"] = snap(y - rail_pitch + rail_half + _space(kit, metals.rail) + RAIL_EXTRA)
     return {"y": levels, "site_plates": site_plates, "top_nets": top_nets, "shields": shields}
 
 
@@ -350,9 +385,13 @@ def _array_port(net):
     return "BOT_CA" if net == "A" else net
 
 
+def _array_net(port_name):
+    return "A" if port_name == "BOT_CA" else port_name
+
+
 # drivers
 
-def place_drivers(cell, kit, table, names, drivers, array, row):
+def place_drivers(cell, kit, metals, table, names, drivers, array, row):
     """One driver a group, west to east in the order of their buses, spread over the block's width,
     with at least the n-well spacing between them. Each cell is sized as the schematic sizes it."""
     msb = table["driver"]
@@ -367,11 +406,11 @@ def place_drivers(cell, kit, table, names, drivers, array, row):
     order = sorted(drivers, key=lambda driver: pins[driver.out][1][0])
     widths = [_um_box(cells[driver.cell].bbox())[2] for driver in order]
     west = 0.0
-    least = kit.rule("nwell.2a")
+    least = kit.rule(kit.raw["dac"]["well_space"])
     east = max(array["bbox"][2], snap_up(west + sum(widths) + least * (len(order) - 1)))
     gap = max(least, (east - west - sum(widths)) / (len(order) - 1))
 
-    bus = layout.find_layer(*kit.layer(kit.raw["cap_array"]["tab"]))
+    bus = layout.find_layer(*kit.layer(metals.bus))
     placed = []
     x = west
     for driver, width in zip(order, widths):
@@ -400,36 +439,51 @@ def supply_rails(cell, kit, metals, placed):
     return rails
 
 
-def land(cell, kit, metals, placed):
+def land(cell, kit, metals, placed, array, levels):
     """Where each driver's pins are taken up: OUT by a drop on the bus metal at its east end, and
-    HOLD, VREF and D by a pad for a via up to the link metal. Draws the pads and returns
+    HOLD, VREF and D by a pad for a via up to the link metal. A drop keeps clear of the plates'
+    buses, which rise from the array's exits towards the row. Draws the pads and returns
     [{pin: x}] in the row's order."""
+    top = {net: y + _half(kit, metals.bus, metals.rail_via) for net, y in levels["y"].items()}
+    buses = db.Region()
+    for net, (metal, (x1, y1, x2, _)) in array["pins"].items():
+        if net.startswith("BOT_") and _array_net(net) in top:
+            buses.insert(rect(x1, y1, x2, top[_array_net(net)]))
     space = kit.raw["metals"][metals.bus]["space"]
     drop_half = _half(kit, metals.bus, metals.rail_via)
     pad_half = _half(kit, metals.bus, metals.rail_via, metals.link_via)
     link_half = _half(kit, metals.link, metals.link_via, metals.overhead_via)
-    link_space = kit.raw["metals"][metals.link]["space"]
+    link_space = _space(kit, metals.link)
     found = []
     for entry in placed:
-        blocked = entry.blocked
+        blocked = entry.blocked + buses
         spots = {}
         for name, half, prefer, drop in (("OUT", drop_half, "east", True), ("HOLD", pad_half, "centre", False),
                                          ("D", pad_half, "centre", False), ("VREF", pad_half, "centre", False)):
             metal, pin = entry.pins[name]
             if metal != metals.bus:
                 raise LayoutError(f"{entry.driver.cell}'s {name} pin is not on {metals.bus}")
-            bottom = entry.y if drop else None
+            bottom = snap(top[entry.driver.out] - 2 * drop_half) if drop else None
             others = blocked.not_interacting(db.Region(db.Box(*(dbu(value) for value in pin))))
             x1, x2 = dbu(pin[0]), dbu(pin[2])
             target = (x2 - dbu(half) if prefer == "east" else (x1 + x2) // 2) / 1000
-            x, shapes = _landing(others, pin, half, space, target, bottom, (entry.x, entry.x + entry.width))
+            span = (entry.x, entry.x + entry.width)
+            try:
+                x, shapes = _landing(others, pin, half, space, target, bottom, span)
+            except LayoutError:
+                if not drop:
+                    raise
+                # Over the buses the drop goes down on the link metal, which crosses them, and
+                # joins its own bus at the top.
+                x, shapes = _landing(others, pin, pad_half, space, target, None, span)
+                spots["link"] = True
             for shape in shapes.each():
                 box(cell, kit, metals.bus, *_um_box(shape.bbox()))
             spots[name] = x
             blocked = blocked + shapes
 
-        # the links up from HOLD, D and VREF must clear one another
-        xs = sorted(spots[name] for name in ("HOLD", "D", "VREF"))
+        # the links up from HOLD, D and VREF, and a drop on the link metal, must clear one another
+        xs = sorted(spots[name] for name in ("HOLD", "D", "VREF") + ("OUT",) * ("link" in spots))
         if any(right - left < 2 * link_half + link_space for left, right in zip(xs, xs[1:])):
             raise LayoutError(f"{entry.driver.cell}'s links from HOLD, D and VREF would touch")
         found.append(spots)
@@ -478,13 +532,21 @@ def route_outputs(cell, kit, metals, array, placed, landings, levels):
         y = levels["y"][net]
         _, pin = entry.pins["OUT"]
         out_x = spots["OUT"]
-        box(cell, kit, metals.bus, out_x - drop_half, y - drop_half, out_x + drop_half, pin[3])
-        _cut(cell, kit, metals.rail_via, out_x, y)
 
         # the bus keeps the array's width
         _, exit_box = array["pins"][net]
         bus_x = _centre(exit_box)[0]
         box(cell, kit, metals.bus, exit_box[0], exit_box[1], exit_box[2], y + drop_half)
+        if spots.get("link"):
+            link_half = _half(kit, metals.link, metals.link_via)
+            pin_y = _centre(pin)[1]
+            via(cell, kit, metals.link_via, out_x, pin_y)
+            _wire(cell, kit, metals.link, out_x, pin_y, out_x, y, link_half)
+            _wire(cell, kit, metals.link, out_x, y, bus_x, y, link_half)
+            via(cell, kit, metals.link_via, bus_x, y)
+            continue
+        box(cell, kit, metals.bus, out_x - drop_half, y - drop_half, out_x + drop_half, pin[3])
+        _cut(cell, kit, metals.rail_via, out_x, y)
         _cut(cell, kit, metals.rail_via, bus_x, y)
         _wire(cell, kit, metals.rail, bus_x, y, out_x, y, rail_half)
 
@@ -494,8 +556,8 @@ def overhead_rails(cell, kit, metals, placed, landings, rails):
     link_half = _half(kit, metals.link, metals.link_via, metals.overhead_via)
     hold_half = _half(kit, metals.overhead, metals.overhead_via)
     west, vdd_bottom, east, _ = rails["VDD"]
-    hold_y = snap(vdd_bottom - hold_half - kit.raw["metals"][metals.overhead]["space"])
-    vref_y = snap(hold_y - hold_half - kit.raw["metals"][metals.overhead]["space"] - VREF_WIDTH / 2)
+    hold_y = snap(vdd_bottom - hold_half - _space(kit, metals.overhead))
+    vref_y = snap(hold_y - hold_half - _space(kit, metals.overhead) - VREF_WIDTH / 2)
     overhead = {"VREF": (west, snap(vref_y - VREF_WIDTH / 2), east, snap(vref_y + VREF_WIDTH / 2)),
                 "RSTD": (west, snap(hold_y - hold_half), east, snap(hold_y + hold_half))}
     for rail in overhead.values():
@@ -526,7 +588,8 @@ def data_pins(cell, kit, metals, placed, landings, rails):
             y = _centre(vdd)[1]
             _wire(cell, kit, metals.link, x, pin_y, x, y, link_half)
             _cut(cell, kit, metals.link_via, x, y)
-            pad = _half(kit, metals.bus, metals.rail_via, metals.link_via)
+            pad = max(_half(kit, metals.bus, metals.rail_via, metals.link_via),
+                      snap_up(kit.raw["metals"][metals.bus]["area"] ** 0.5 / 2))
             box(cell, kit, metals.bus, x - pad, y - pad, x + pad, y + pad)
             _cut(cell, kit, metals.rail_via, x, y)
             continue
@@ -543,7 +606,7 @@ def tie_vss(cell, kit, metals, array, placed, rails, plates):
     band_y = snap(y2 - array["band"] / 2)
     rail_y = _centre(rails["VSS"])[1]
     buses = [_centre(box_)[0] for net, (_, box_) in array["pins"].items() if net.startswith("BOT_")]
-    clear = max(buses) + 2 * strap_half + kit.raw["metals"][metals.bus]["space"] + STRAP_MARGIN
+    clear = max(buses) + 2 * strap_half + _space(kit, metals.bus) + STRAP_MARGIN
     straps = []
     for left, right in zip(placed, placed[1:]):
         x = snap((left.x + left.width + right.x) / 2)
@@ -566,21 +629,27 @@ def shield_top_nets(cell, kit, metals, array, levels, stubs, straps):
     """A VSS line between each pair of top-plate stubs where they run side by side, so that TOP and
     V1 do not couple along it, taken down to a VSS strap."""
     half = _half(kit, metals.top)
-    space = kit.raw["metals"][metals.top]["space"]
-    stack = kit.raw["cap_array"]["strap_via"]
+    space = _space(kit, metals.top)
+    layers = kit.raw["stack"]["layers"]
+    stack = layers[layers.index(metals.top) - 1]
     cut = kit.raw["vias"][stack]["size"] / 2
     for y, lower, upper in levels["shields"]:
         west = snap(stub_of(stubs, upper).box[2] + space)
         east = snap(array["pins"][lower][1][2] + TOP_CLEARANCE)
         inside = [x for x in straps if west + cut + half <= x <= east - cut - half]
-        if not inside:
+        beyond = [x for x in straps if x > east - cut - half]
+        if inside:
+            x = inside[0]
+        elif beyond:
+            # the shield runs on east past the lower net's exit to the nearest strap
+            x = beyond[0]
+            east = snap(x + cut + half)
+        else:
             raise LayoutError(f"no VSS strap runs under the shield between {lower} and {upper}")
-        x = inside[0]
         box(cell, kit, metals.top, west, y - half, east, y + half)
-        _cut(cell, kit, stack, x, y)
-        pad = via_pad(kit, stack, metals.overhead)
-        box(cell, kit, metals.overhead, x - pad, y - pad, x + pad, y + pad)
-        via(cell, kit, metals.overhead_via, x, y)
+        for layer, corners in _stack_shapes(kit, x, y, metals.link, metals.top):
+            if layer != metals.top:
+                box(cell, kit, layer, *corners)
         via(cell, kit, metals.link_via, x, y)
 
 
@@ -605,7 +674,7 @@ def control_stubs(cell, kit, metals, array, placed, landings, levels, rails, wid
         _wire(cell, kit, metals.rail, bus_x, y, x, y, rail_half)
         box(cell, kit, metals.rail, x - rail_half, north, x + rail_half, y)
         stubs.append(_stub(net, metals.rail, (x - rail_half, north, x + rail_half, snap(north + 2 * rail_half))))
-        x = snap(x - rail_half - kit.raw["metals"][metals.rail]["space"])
+        x = snap(x - rail_half - _space(kit, metals.rail))
     x = snap(x - TOP_CLEARANCE)
     for net in levels["top_nets"]:
         x = snap(x - top_half)
@@ -615,8 +684,8 @@ def control_stubs(cell, kit, metals, array, placed, landings, levels, rails, wid
         box(cell, kit, metals.top, x - top_half, y - top_half, exit_box[2], y + top_half)
         box(cell, kit, metals.top, x - top_half, north, x + top_half, y)
         stubs.append(_stub(net, metals.top, (x - top_half, north, x + top_half, snap(north + 2 * top_half))))
-        x = snap(x - top_half - kit.raw["metals"][metals.top]["space"])
-    west_most = snap(x + kit.raw["metals"][metals.top]["space"] - TOP_CLEARANCE)
+        x = snap(x - top_half - _space(kit, metals.top))
+    west_most = snap(x + _space(kit, metals.top) - TOP_CLEARANCE)
 
     # RSTD on from the westmost driver's HOLD link, VDD down the first gap of the row
     first, second = placed[0], placed[1]
@@ -822,7 +891,7 @@ def _crossing(kit, metals, riser, stub, y, north):
     # a run shorter than two pads and their space would leave a notch between them, so it takes
     # the pads' height
     pad = via_pad(kit, metals.overhead_via, metals.link)
-    if abs(x - stub_x) < 2 * pad + kit.raw["metals"][metals.link]["space"]:
+    if abs(x - stub_x) < 2 * pad + _space(kit, metals.link):
         half = max(half, pad)
     shapes.append((metals.link, (min(x, stub_x) - half, y - half, max(x, stub_x) + half, y + half)))
 
@@ -896,7 +965,7 @@ def _clear(kit, shapes, blocked):
     for layer, corners in shapes:
         if layer not in blocked:
             continue
-        space = dbu(kit.raw["metals"][layer]["space"])
+        space = dbu(_space(kit, layer))
         probe = db.Region(rect(*corners).enlarged(space - 1, space - 1))
         if not (probe & blocked[layer]).is_empty():
             return False
