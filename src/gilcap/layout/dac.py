@@ -404,7 +404,8 @@ def place_drivers(cell, kit, metals, table, names, drivers, array, row):
 
     pins = array["pins"]
     order = sorted(drivers, key=lambda driver: pins[driver.out][1][0])
-    widths = [_um_box(cells[driver.cell].bbox())[2] for driver in order]
+    boxes = [_um_box(cells[driver.cell].bbox()) for driver in order]
+    widths = [snap(x2 - x1) for x1, _, x2, _ in boxes]
     west = 0.0
     least = kit.rule(kit.raw["dac"]["well_space"])
     east = max(array["bbox"][2], snap_up(west + sum(widths) + least * (len(order) - 1)))
@@ -413,12 +414,14 @@ def place_drivers(cell, kit, metals, table, names, drivers, array, row):
     bus = layout.find_layer(*kit.layer(metals.bus))
     placed = []
     x = west
-    for driver, width in zip(order, widths):
+    for driver, width, extent in zip(order, widths, boxes):
+        # the cell's lower-left corner on (x, row), wherever its own origin lies
         x = snap(x)
+        dx, dy = snap(x - extent[0]), snap(row - extent[1])
         subcell = cells[driver.cell]
-        cell.insert(db.CellInstArray(subcell.cell_index(), db.Trans(dbu(x), dbu(row))))
-        shapes = db.Region(subcell.begin_shapes_rec(bus)).merged().moved(dbu(x), dbu(row))
-        placed.append(Placed(driver, x, row, width, _pins(subcell, kit, x, row), shapes))
+        cell.insert(db.CellInstArray(subcell.cell_index(), db.Trans(dbu(dx), dbu(dy))))
+        shapes = db.Region(subcell.begin_shapes_rec(bus)).merged().moved(dbu(dx), dbu(dy))
+        placed.append(Placed(driver, x, row, width, _pins(subcell, kit, dx, dy), shapes))
         x += width + gap
     return placed
 
