@@ -67,8 +67,9 @@ check-rings:
 	done; \
 	if [ -n "$$failed" ]; then echo "check-rings failed:$$failed"; exit 1; fi
 
-# The kit's KLayout LVS deck on every SG13G2 primitive in build/sg13g2/, one run folder a cell under
-# build/lvs_klayout/. Like check-rings it builds nothing, so run `make views` first. We run this deck
+# The kit's KLayout LVS deck on every SG13G2 primitive in build/sg13g2/, and on gilcap_dac8 once
+# gilcap.layout.dac.DRAWN holds sg13g2, one run folder a cell under build/lvs_klayout/. Like
+# check-rings it builds nothing, so run `make views` first, and `make dac8` for the block. We run this deck
 # on ihp-sg13g2 only: KIT=sky130A fails with a message instead of passing, and an unset KIT means SG13G2.
 lvs-klayout:
 	@kit=$(if $(KIT),$(KIT),ihp-sg13g2); \

@@ -1,10 +1,22 @@
+import importlib.util
+import shutil
+import subprocess
+from pathlib import Path
+
+import klayout.db as db
 import pytest
 
+import lvs_hier_case
 from gilcap.build import primitives
 from gilcap.checks import klayout_lvs
 from gilcap.checks.klayout_lvs import (MATCH, MISMATCH, LvsInputError, deck_netlist, main, read_gds, run_cell,
-                                       verdict_of)
+                                       tap_size, verdict_of)
 from gilcap.kits import load_kit
+from gilcap.layout.common import box
+
+ROOT = Path(__file__).resolve().parent.parent
+FAULTS = ROOT / "tests" / "faults"
+HIER = lvs_hier_case.CELL
 
 
 @pytest.fixture(scope="module")
@@ -56,6 +68,161 @@ def test_array_short_of_one_unit_fails(sg13g2, tmp_path):
     result = run_cell(sg13g2, "gilcap_cap_array", gds, spice, tmp_path / "run")
     assert not result.passed
     assert result.reason == "netlists don't match"
+
+
+# hierarchical case
+
+def in_subcircuit(spice, subcircuit, old, new):
+    """Replace one line of one subcircuit of a netlist file."""
+    text = spice.read_text()
+    start = text.index(f".subckt {subcircuit} ")
+    end = text.index(f".ends {subcircuit}", start)
+    body = text[start:end]
+    assert body.count(old) == 1
+    spice.write_text(text[:start] + body.replace(old, new) + text[end:])
+
+
+def test_hierarchical_case_passes(sg13g2, tmp_path):
+    gds, spice = lvs_hier_case.write(sg13g2, tmp_path / "views")
+    result = run_cell(sg13g2, HIER, gds, spice, tmp_path / "run")
+    assert result.passed, result.reason
+    assert result.layout_devices == result.schematic_devices
+    assert result.layout_devices["ntap1"] == result.layout_devices["ptap1"] == 3
+
+
+def test_subcircuit_without_a_cell_of_its_own_passes(sg13g2, tmp_path):
+    # as gilcap_dac8_pair in the control cell: the deck flattens it, and its PMOS take the switch's n-well
+    gds, spice = lvs_hier_case.write(sg13g2, tmp_path / "views")
+    inverter = ("XNI EN_B EN VSS VSS sg13_lv_nmos w=0.3u l=0.13u\n",
+                "XPI EN_B EN VDD VDD sg13_lv_pmos w=0.6u l=0.13u\n")
+    for line in inverter:
+        in_subcircuit(spice, "gilcap_switch", line, "")
+    in_subcircuit(spice, "gilcap_switch", "XN0 ", "XINV EN EN_B VDD VSS gilcap_inverter\nXN0 ")
+    spice.write_text(spice.read_text() + "\n.subckt gilcap_inverter EN EN_B VDD VSS\n" + "".join(inverter)
+                     + ".ends gilcap_inverter\n")
+    text = deck_netlist(sg13g2, spice.read_text(), read_gds(gds), HIER)
+    assert "XINV EN EN_B VDD VSS SUBSTRATE NWELL gilcap_inverter" in text.splitlines()
+    result = run_cell(sg13g2, HIER, gds, spice, tmp_path / "run")
+    assert result.passed, result.reason
+
+
+def test_hierarchical_pmos_bulk_on_a_wrong_net_fails(sg13g2, tmp_path):
+    gds, spice = lvs_hier_case.write(sg13g2, tmp_path / "views")
+    in_subcircuit(spice, "gilcap_driver_min", "XTP0 VREF EN_REF_B OUT VDD ", "XTP0 VREF EN_REF_B OUT OUT ")
+    result = run_cell(sg13g2, HIER, gds, spice, tmp_path / "run")
+    assert not result.passed
+    assert result.reason == "netlists don't match"
+
+
+def test_hierarchical_crossed_top_nets_fail(sg13g2, tmp_path):
+    gds, spice = lvs_hier_case.write(sg13g2, tmp_path / "views")
+    text = spice.read_text()
+    assert text.count("X1 EN D1 HOLD ") == 1
+    spice.write_text(text.replace("X1 EN D1 HOLD ", "X1 EN HOLD D1 "))
+    result = run_cell(sg13g2, HIER, gds, spice, tmp_path / "run")
+    assert not result.passed
+    assert result.reason == "netlists don't match"
+
+
+def patched_case(tmp_path, fault):
+    """The case's generator with a fault patch applied to a copy, imported under a name of its own."""
+    patch = FAULTS / f"{fault}.patch"
+    assert patch.read_text().splitlines()[0].startswith("Deliberate test bug")
+    (tmp_path / "tests").mkdir(parents=True)
+    shutil.copy(ROOT / "tests" / "lvs_hier_case.py", tmp_path / "tests")
+    applied = subprocess.run(["patch", "-p1", "-d", str(tmp_path), "-i", str(patch)], capture_output=True, text=True)
+    assert applied.returncode == 0, applied.stdout + applied.stderr
+    spec = importlib.util.spec_from_file_location(f"lvs_hier_{fault}", tmp_path / "tests" / "lvs_hier_case.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def test_driver_without_its_ntap_fails(sg13g2, tmp_path):
+    case = patched_case(tmp_path / "copy", "lvs_hier_driver_ntap_removed")
+    gds, spice = case.write(sg13g2, tmp_path / "views")
+    result = run_cell(sg13g2, HIER, gds, spice, tmp_path / "run")
+    assert not result.passed
+    assert result.reason == "gilcap_driver_min has a VDD port but its layout holds 0 um2 of ntap1"
+
+
+def test_hierarchical_form(sg13g2, tmp_path):
+    gds, spice = lvs_hier_case.write(sg13g2, tmp_path)
+    layout = read_gds(gds)
+    text = deck_netlist(sg13g2, spice.read_text(), layout, HIER)
+    lines = text.splitlines()
+    assert f".SUBCKT {HIER} VDD VSS VREF HOLD D0 D1 OUT0 A B" in lines
+    assert "X2 A B EN VDD VSS SUBSTRATE gilcap_switch" in lines
+    assert ".SUBCKT gilcap_switch A B EN VDD VSS SUBSTRATE" in lines
+    assert "MNI EN_B EN VSS SUBSTRATE sg13_lv_nmos w=0.3u l=0.13u" in lines
+    assert "MPI EN_B EN VDD NWELL sg13_lv_pmos w=0.6u l=0.13u" in lines
+    assert not any(line.startswith("R") for line in lines[1:lines.index(f".ENDS {HIER}")])
+
+    # each cell's taps are its own, and together they are all the top's
+    sizes = {}
+    for name in ("gilcap_driver", "gilcap_driver_min", "gilcap_switch"):
+        for kind in ("p", "n"):
+            area, perimeter = tap_size(layout, layout.cell(name), sg13g2, kind)
+            tap = f"{sg13g2.raw['guard_ring']['pcell'][kind]}"
+            line = f"R{tap} {'VSS SUBSTRATE' if kind == 'p' else 'VDD NWELL'} {tap} A={area:.12g}p P={perimeter:.12g}u"
+            body = text[text.index(f".SUBCKT {name} "):text.index(f".ENDS {name}")]
+            assert line in body.splitlines()
+            sizes[(name, kind)] = area
+    assert sizes[("gilcap_driver", "n")] != sizes[("gilcap_driver_min", "n")]
+    whole, _ = tap_size(layout, layout.cell(HIER), sg13g2, "n")
+    assert whole == pytest.approx(sum(area for (_, kind), area in sizes.items() if kind == "n"))
+
+
+def with_well(gds, tmp_path, cell_name, *boxes):
+    """A copy of the case's layout with NWell boxes drawn in one of its cells."""
+    layout = read_gds(gds)
+    kit = load_kit("ihp-sg13g2")
+    for corners in boxes:
+        box(layout.cell(cell_name), kit, "NWell", *corners)
+    return layout
+
+
+def test_well_joined_across_cells_is_refused(sg13g2, tmp_path):
+    gds, spice = lvs_hier_case.write(sg13g2, tmp_path)
+    layout = read_gds(gds)
+    wells = {}
+    for instance in layout.cell(HIER).each_inst():
+        index = layout.find_layer(*sg13g2.layer("NWell"))
+        wells[instance.cell.name] = db.Region(instance.cell.begin_shapes_rec(index)).transformed(
+            instance.cplx_trans).bbox().to_dtype(layout.dbu)
+    west, east = wells["gilcap_driver_min"], wells["gilcap_switch"]
+    bridge = (west.right - 0.1, east.top - 1.0, east.left + 0.1, east.top)
+    layout = with_well(gds, tmp_path, HIER, bridge)
+    with pytest.raises(LvsInputError, match=f"in {HIER} the n-well of {HIER} joins that of gilcap_driver_min"):
+        deck_netlist(sg13g2, spice.read_text(), layout, HIER)
+
+
+def test_second_well_in_a_cell_is_refused(sg13g2, tmp_path):
+    gds, spice = lvs_hier_case.write(sg13g2, tmp_path)
+    layout = with_well(gds, tmp_path, "gilcap_switch", (-5.0, -5.0, -4.0, -4.0))
+    with pytest.raises(LvsInputError, match="gilcap_switch draws 2 n-wells"):
+        deck_netlist(sg13g2, spice.read_text(), layout, HIER)
+
+
+@pytest.mark.parametrize("old, new, says", [
+    ("X2 A B EN VDD VSS gilcap_switch", "X2 A B EN VDD VSS gilcap_nothing", "neither a kit device"),
+    (".subckt gilcap_switch A B EN VDD VSS\n", ".subckt gilcap_switch A B EN VDD VSS\nX9 A B EN VDD VSS "
+     f"{HIER}\n", "calls itself"),
+    (".ends gilcap_switch", "", "has no .ends"),
+])
+def test_garbled_hierarchical_netlist_fails(sg13g2, tmp_path, old, new, says):
+    gds, spice = lvs_hier_case.write(sg13g2, tmp_path / "views")
+    text = spice.read_text()
+    assert text.count(old) == 1
+    spice.write_text(text.replace(old, new))
+    result = run_cell(sg13g2, HIER, gds, spice, tmp_path / "run")
+    assert not result.passed and says in result.reason
+
+
+def test_hierarchical_case_without_its_layout_fails(sg13g2, tmp_path):
+    _, spice = lvs_hier_case.write(sg13g2, tmp_path / "views")
+    result = run_cell(sg13g2, HIER, tmp_path / "none.gds", spice, tmp_path / "run")
+    assert not result.passed and "no such GDS" in result.reason
 
 
 # inputs that cannot be judged
@@ -176,3 +343,29 @@ def test_whole_library_fails_on_missing_views(tmp_path, capsys):
     assert main(["ihp-sg13g2", str(tmp_path), str(tmp_path / "runs")]) == 1
     out = capsys.readouterr().out
     assert out.count("FAIL ") == len(primitives(load_kit("ihp-sg13g2")))
+
+
+def test_named_cells_run_after_the_primitives(sg13g2, tmp_path, capsys):
+    # the views hold the case alone, so every primitive fails and the case passes
+    gds, spice = lvs_hier_case.write(sg13g2, tmp_path / "gds")
+    spice.parent.with_name("spice").mkdir()
+    spice.rename(tmp_path / "spice" / spice.name)
+    assert main(["ihp-sg13g2", str(tmp_path), str(tmp_path / "runs"), "--cells", HIER]) == 1
+    out = capsys.readouterr().out.splitlines()
+    assert len([line for line in out if line.startswith("FAIL ")]) == len(primitives(sg13g2))
+    assert out[-2].startswith(f"PASS {HIER}: netlists match")
+    assert out[-1] == f"klayout lvs failed: {' '.join(cell for cell, _, _ in primitives(sg13g2))}"
+
+
+def test_drawn_block_runs_on_its_kit(tmp_path, capsys, monkeypatch):
+    from gilcap.layout import dac
+
+    monkeypatch.setattr(dac, "DRAWN", ("sky130", "sg13g2"))
+    assert main(["ihp-sg13g2", str(tmp_path), str(tmp_path / "runs")]) == 1
+    assert f"FAIL {dac.CELL}: " in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("name", ["../gilcap_switch", "gilcap switch", ""])
+def test_unreadable_cell_name_is_refused(tmp_path, capsys, name):
+    assert main(["ihp-sg13g2", str(tmp_path), str(tmp_path / "runs"), "--cells", name]) == 2
+    assert "is not a cell name" in capsys.readouterr().err

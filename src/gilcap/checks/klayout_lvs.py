@@ -1,6 +1,7 @@
-"""The kit's KLayout LVS deck on every primitive of a kit, with its verdict read from its own log.
+"""The kit's KLayout LVS deck on every primitive of a kit and on its drawn blocks, with its verdict
+read from its own log.
 
-    python -m gilcap.checks.klayout_lvs KIT VIEWS RUN_ROOT
+    python -m gilcap.checks.klayout_lvs KIT VIEWS RUN_ROOT [--cells CELL ...]
 """
 
 import argparse
@@ -121,20 +122,85 @@ def parse_spice(text):
     return circuits
 
 
-def tap_size(layout, cell, kit, kind):
-    """(area in um2, perimeter in um) of the Activ that the kit's tap PCells of one kind draw in the
-    cell, merged across the PCells as the deck merges it."""
-    pcell = kit.raw["guard_ring"]["pcell"][kind]
-    index = layout.find_layer(*kit.layer("Activ"))
+def drawn_region(cell, index, stop=(), pcell=None):
+    """Merged shapes of one layer under a cell, leaving out the cells named in `stop` and everything
+    under them; with `pcell`, only the shapes that PCells of that name draw."""
     region = db.Region()
-    if index is not None:
-        shapes = cell.begin_shapes_rec(index)
-        while not shapes.at_end():
-            if shapes.cell().basic_name() == pcell:
-                region.insert(shapes.shape().polygon.transformed(shapes.trans()))
-            shapes.next()
-    region.merge()
+    if index is None:
+        return region
+    shapes = cell.begin_shapes_rec(index)
+    stopped = [other.cell_index() for other in cell.layout().each_cell()
+               if other.name in stop and other.cell_index() != cell.cell_index()]
+    if stopped:
+        shapes.unselect_cells(stopped)
+    while not shapes.at_end():
+        shape = shapes.shape()
+        if not shape.is_text() and (pcell is None or shapes.cell().basic_name() == pcell):
+            region.insert(shape.polygon.transformed(shapes.trans()))
+        shapes.next()
+    return region.merged()
+
+
+def tap_size(layout, cell, kit, kind, stop=()):
+    """(area in um2, perimeter in um) of the Activ that the kit's tap PCells of one kind draw in the
+    cell, merged across the PCells as the deck merges it. Taps under the cells named in `stop` are
+    theirs and are left out."""
+    pcell = kit.raw["guard_ring"]["pcell"][kind]
+    region = drawn_region(cell, layout.find_layer(*kit.layer("Activ")), stop, pcell)
     return region.area() * layout.dbu ** 2, region.perimeter() * layout.dbu
+
+
+def placements(cell, kept, trans=None):
+    """(cell, transformation) of every instance of a kept cell under `cell`, reached through cells
+    that are not kept."""
+    trans = trans or db.ICplxTrans()
+    for instance in cell.each_inst():
+        child = instance.cell
+        for member in instance.cell_inst.each_cplx_trans():
+            placed = trans * member
+            if child.name in kept:
+                yield child, placed
+            else:
+                yield from placements(child, kept, placed)
+
+
+def check_wells_apart(layout, kit, kept):
+    """Refuse an n-well that joins one of another kept cell, where the deck would pass the well
+    through the hierarchy as a net of its own."""
+    index = layout.find_layer(*kit.layer(kit.raw["guard_ring"]["well"]))
+    if index is None:
+        return
+    for name, cell in kept.items():
+        parts = [(name, drawn_region(cell, index, kept))]
+        parts += [(child.name, drawn_region(child, index).transformed(trans))
+                  for child, trans in placements(cell, kept)]
+        parts = [(owner, region) for owner, region in parts if not region.is_empty()]
+        for first, (owner, region) in enumerate(parts):
+            for other, other_region in parts[first + 1:]:
+                if not region.interacting(other_region).is_empty():
+                    raise LvsInputError(f"in {name} the n-well of {owner} joins that of {other}; the deck's "
+                                        "form keeps each cell's n-well a net of its own")
+
+
+def reachable(circuits, top):
+    """Circuits that the top calls, itself included, each after the ones it calls."""
+    order = []
+    path = []
+
+    def visit(name):
+        if name in order:
+            return
+        if name in path:
+            raise LvsInputError(f"{name} calls itself through {' '.join(path)}")
+        path.append(name)
+        for line in circuits[name][1]:
+            if line.model in circuits:
+                visit(line.model)
+        path.pop()
+        order.append(name)
+
+    visit(top)
+    return order
 
 
 def deck_netlist(kit, spice_text, layout, cell_name):
@@ -142,57 +208,102 @@ def deck_netlist(kit, spice_text, layout, cell_name):
 
     The deck reads kit devices as M and C elements and extracts each tap PCell as a ptap1 or ntap1
     device between its tie and its well, which our templates leave out because signoff's LVS sees
-    a tap as a wire. So kit subcircuit calls become elements, and the top cell gets one tap of each
-    kind on its VSS or VDD port with the MOS bulks on that port moved to the tap's well. The
-    schematic cannot know how large a drawn tap is, so the tap's area and perimeter, which the deck
-    compares, are measured from the layout.
+    a tap as a wire. So kit subcircuit calls become elements, and each cell that draws taps gets one
+    tap of each kind on its VSS or VDD port. The schematic cannot know how large a drawn tap is, so
+    the tap's area and perimeter, which the deck compares, are measured from the cell's own layout.
+
+    The deck keeps the n-well and the substrate as nets of their own. An n-well stays inside its cell,
+    so a cell with an ntap takes the bulks of its PMOS on VDD to a net NWELL of its own. The substrate
+    is one net of the whole layout, which the deck passes down through a pin of every cell with a
+    device on it, so where any cell has a ptap, NMOS bulks on VSS go to SUBSTRATE, which is a port of
+    every cell below the top that uses it and a net of the top.
     """
     circuits = parse_spice(spice_text)
     if cell_name not in circuits:
         raise LvsInputError(f"the netlist has no subcircuit {cell_name}")
-    cells = [cell for cell in layout.each_cell() if cell.name == cell_name]
-    if not cells:
+    if layout.cell(cell_name) is None:
         raise LvsInputError(f"the layout has no cell {cell_name}")
 
     nmos = {kit.devices["nmos"], kit.switch["nmos"], kit.driver["nmos"]}
     pmos = {kit.devices["pmos"], kit.switch["pmos"], kit.driver["pmos"]}
-    ports = circuits[cell_name][0]
+    used = reachable(circuits, cell_name)
+    # the deck flattens the layout's cells that the netlist does not name
+    kept = {name: layout.cell(name) for name in used if layout.cell(name) is not None}
+    well_index = layout.find_layer(*kit.layer(kit.raw["guard_ring"]["well"]))
+
+    # Circuits that the layout does not draw as cells of their own are flattened into their callers
+    # by the deck, so their PMOS take the caller's n-well through a port.
+    welled = set()
+    for name in used:
+        if name not in kept and any((line.model in pmos and line.nodes[3:4] == [SUPPLIES["n"]])
+                                    or line.model in welled for line in circuits[name][1]):
+            welled.add(name)
+
+    # taps of each cell
     taps = {}
-    for kind, supply in SUPPLIES.items():
-        area, perimeter = tap_size(layout, cells[0], kit, kind)
-        pcell = kit.raw["guard_ring"]["pcell"][kind]
-        if (supply in ports) != (area > 0):
-            where = "has a" if supply in ports else "has no"
-            raise LvsInputError(f"{cell_name} {where} {supply} port but its layout holds "
-                                f"{area:g} um2 of {pcell}")
-        if area > 0:
-            taps[kind] = (pcell, area, perimeter)
+    for name in used:
+        ports, lines = circuits[name]
+        has_pmos = any(line.model in pmos or line.model in welled for line in lines)
+        calls = any(line.model in circuits for line in lines)
+        taps[name] = {}
+        if name not in kept:
+            continue
+        for kind, supply in SUPPLIES.items():
+            area, perimeter = tap_size(layout, kept[name], kit, kind, kept)
+            pcell = kit.raw["guard_ring"]["pcell"][kind]
+            # a cell that calls others may pass a supply down to their taps
+            if (area > 0 and supply not in ports) or (area == 0 and supply in ports and not calls):
+                where = "has a" if supply in ports else "has no"
+                raise LvsInputError(f"{name} {where} {supply} port but its layout holds {area:g} um2 of {pcell}")
+            if area > 0:
+                taps[name][kind] = (pcell, area, perimeter)
+        if "n" in taps[name] or has_pmos:
+            wells = drawn_region(kept[name], well_index, kept).count() if well_index is not None else 0
+            if wells > 1:
+                raise LvsInputError(f"{name} draws {wells} n-wells; the deck's form gives a cell one n-well")
+    check_wells_apart(layout, kit, kept)
+
+    # cells on the substrate, each after the cells it calls
+    substrate = any("p" in found for found in taps.values())
+    grounded = set()
+    for name in used:
+        if substrate and ("p" in taps[name] or any(
+                (line.model in nmos and line.nodes[3:4] == [SUPPLIES["p"]]) or line.model in grounded
+                for line in circuits[name][1])):
+            grounded.add(name)
+    extra = {name: [WELLS["p"]] * (name in grounded and name != cell_name) + [WELLS["n"]] * (name in welled)
+             for name in used}
 
     lines = []
     for name, (circuit_ports, instances) in circuits.items():
         nets = set(circuit_ports) | {node for line in instances for node in line.nodes}
-        lines.append(f".SUBCKT {name} {' '.join(circuit_ports)}")
+        moves = {}
+        if name in grounded:
+            moves["p"] = WELLS["p"]
+        if "n" in taps.get(name, {}) or name in welled:
+            moves["n"] = WELLS["n"]
+        for well in moves.values():
+            if well in nets:
+                raise LvsInputError(f"{name} already has a net {well}")
+        lines.append(f".SUBCKT {name} {' '.join(circuit_ports + extra.get(name, []))}")
         for line in instances:
-            lines.append(_element(kit, line, circuits, nmos, pmos, taps if name == cell_name else {}))
-        if name == cell_name:
-            for kind, (pcell, area, perimeter) in taps.items():
-                if WELLS[kind] in nets:
-                    raise LvsInputError(f"{cell_name} already has a net {WELLS[kind]}")
-                lines.append(f"R{pcell} {SUPPLIES[kind]} {WELLS[kind]} {pcell} A={area:.12g}p P={perimeter:.12g}u")
+            lines.append(_element(kit, line, circuits, nmos, pmos, moves, extra))
+        for kind, (pcell, area, perimeter) in taps.get(name, {}).items():
+            lines.append(f"R{pcell} {SUPPLIES[kind]} {WELLS[kind]} {pcell} A={area:.12g}p P={perimeter:.12g}u")
         lines.append(f".ENDS {name}")
         lines.append("")
     header = f"* {cell_name}: the KLayout LVS deck's form, written by gilcap.checks.klayout_lvs"
     return header + "\n" + "\n".join(lines)
 
 
-def _element(kit, line, circuits, nmos, pmos, taps):
+def _element(kit, line, circuits, nmos, pmos, moves, extra):
     if line.model in nmos | pmos:
         if len(line.nodes) != 4:
             raise LvsInputError(f"{line.model} {line.name} has {len(line.nodes)} nodes, not 4")
         nodes = list(line.nodes)
         kind = "p" if line.model in nmos else "n"
-        if kind in taps and nodes[3] == SUPPLIES[kind]:
-            nodes[3] = WELLS[kind]
+        if kind in moves and nodes[3] == SUPPLIES[kind]:
+            nodes[3] = moves[kind]
         return f"M{line.name} {' '.join(nodes)} {line.model} {' '.join(line.params)}"
     if line.model == kit.devices["mim"]:
         if len(line.nodes) != 2:
@@ -201,7 +312,9 @@ def _element(kit, line, circuits, nmos, pmos, taps):
     if line.model in circuits:
         if line.params:
             raise LvsInputError(f"parameters on a call of our own subcircuit: X{line.name}")
-        return f"X{line.name} {' '.join(line.nodes)} {line.model}"
+        # a cell with no n-well of its own passes VDD, where the deck will find the well floating
+        added = [moves.get("n", SUPPLIES["n"]) if port == WELLS["n"] else port for port in extra.get(line.model, [])]
+        return f"X{line.name} {' '.join(line.nodes + added)} {line.model}"
     raise LvsInputError(f"X{line.name} calls {line.model}, which is neither a kit device nor a subcircuit")
 
 
@@ -291,21 +404,34 @@ def describe(counts):
     return ", ".join(f"{number} {name}" for name, number in sorted(counts.items())) or "no device"
 
 
+def blocks(kit):
+    """The blocks that the kit has a drawing of, which the deck runs on after the primitives."""
+    from ..layout import dac
+
+    return [dac.CELL] if kit.tag in dac.DRAWN else []
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m gilcap.checks.klayout_lvs")
     parser.add_argument("kit")
-    parser.add_argument("views", type=Path, help="folder with gds/ and spice/ of the kit's primitives")
+    parser.add_argument("views", type=Path, help="folder with gds/ and spice/ of the kit's cells")
     parser.add_argument("out", type=Path, help="run folders, one a cell")
+    parser.add_argument("--cells", nargs="+", default=[], metavar="CELL",
+                        help="further cells in VIEWS, run after the primitives and the kit's drawn blocks")
     args = parser.parse_args(argv)
     try:
         kit = load_kit(args.kit)
         deck_runner(kit)
+        for cell in args.cells:
+            if not re.fullmatch(r"\w+", cell):
+                raise LvsInputError(f"{cell!r} is not a cell name")
     except (KitError, LvsInputError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 2
 
+    names = [cell for cell, _, _ in primitives(kit)] + blocks(kit) + args.cells
     failed = []
-    for cell, _, _ in primitives(kit):
+    for cell in dict.fromkeys(names):
         try:
             result = run_cell(kit, cell, args.views / "gds" / f"{cell}.gds",
                               args.views / "spice" / f"{cell}.spice", args.out / cell)

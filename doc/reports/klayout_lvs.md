@@ -47,10 +47,25 @@ The driver therefore converts the netlist that `make spice` rendered into build/
 
 - calls of sg13_lv_nmos and sg13_lv_pmos become M elements and calls of cap_cmim become C elements, with their w and l kept;
 - calls of our own subcircuits, such as gilcap_mim_unit in the array, stay as they are;
-- the top cell gets one ptap1 from VSS to a net SUBSTRATE when it has a VSS port, and one ntap1 from VDD to a net NWELL when it has a VDD port, and every MOS bulk on that port moves to the well net;
-- a cell with a VSS or VDD port whose layout holds no tap of that kind, or a tap without the port, is refused.
+- each cell that draws tap PCells gets one ptap1 from VSS to a net SUBSTRATE and one ntap1 from VDD to a net NWELL, with the A and P of its own taps, and the PMOS bulks on VDD move to NWELL;
+- where any cell has a ptap1, the NMOS bulks on VSS move to SUBSTRATE, which the top holds as a net and every cell below it that uses the substrate takes as a port;
+- a cell that calls no other cell and has a VSS or VDD port whose layout holds no tap of that kind, or any cell with a tap but without the port, is refused.
+
+In a flat primitive this is one tap of each kind in the top cell, as before.
 
 The schematic has no size for a drawn tap, so the tap's A and P are measured from the layout, as the merged Activ of the kit's tap PCells. The deck thus checks that the taps are there, which nets they tie and that all of their Activ counts as tap, but it does not check their size against an independent figure. For the guard ring we compared the measurement with a hand calculation. A 12 by 8 um ring of 0.78 um bars has A = 96 - 10.44 x 6.44 = 28.7664 um2 and P = 40 + 33.76 = 73.76 um, which is what the driver writes and the deck extracts. Separate taps of one kind between the same two nets are combined by the deck with A and P summed, so they match the single tap we write.
+
+## Hierarchical cells
+
+gilcap_dac8 keeps its wells and taps in subcells, so we tried the deck on a small case of the same kind before the block is drawn on SG13G2. tests/lvs_hier_case.py draws gilcap_lvs_hier, a row of gilcap_driver at its default size, gilcap_driver_min and gilcap_switch, each with its own n-well, ntap1 and ptap1, wired in the top cell on Metal3 and Metal4 with labelled ports, and writes its netlist with one X call a subcircuit. In deep mode the deck keeps the three cells as subcircuits and compares them one by one. From its extracted netlist:
+
+- each tap is a device of the cell that draws it, with that cell's own A and P;
+- the substrate is one net of the whole layout, a pin of each subcircuit that has an NMOS or a ptap1, and an unnamed net of the top;
+- each n-well is a net inside its cell, with no pin.
+
+The converter writes the same form, so the case matches with 24 sg13_lv_nmos, 22 sg13_lv_pmos, 3 ptap1 and 3 ntap1 on both sides, in about 4 s. The deck flattens a subcircuit that the layout does not draw as a cell, such as gilcap_dac8_pair in the control cell, and the converter then passes SUBSTRATE and the caller's NWELL to it through ports. The tests run the case as drawn, with the inverter of the switch moved into such a subcircuit, with a PMOS bulk of gilcap_driver_min on its output, and with two top nets crossed. The last two don't match. The case without the ntap1 of gilcap_driver_min (a patch in tests/faults/) is refused before the deck runs.
+
+We also ran the deck by hand on the case with an NWell box in the top cell joining the wells of gilcap_driver_min and gilcap_switch. The deck then moved both cells' ntap1 up into the top as one device with the summed A, and passed the joined well to both subcells as a pin. The converter does not write that form. It refuses a cell whose n-well touches one in its parent or in a neighbouring cell, and a cell that draws more than one n-well, because the schematic does not say which PMOS sits in which well. The control cell on sky130A joins its switches' wells in this way, so a control cell drawn the same way on SG13G2 will be refused until the converter learns the form above.
 
 ## Guard rings and cells without devices
 
@@ -59,7 +74,7 @@ The rings are not empty to this deck. Each ring is extracted as one ptap1 or nta
 ## Limits
 
 - Tap sizes come from the layout, as described above.
-- The bulk rule of the converter suits cells with one substrate and one n-well on VDD. A cell with an n-well on another net, or with NMOS bulks on a port other than VSS, fails until the converter is taught that form.
+- The bulk rule of the converter suits cells with one substrate and at most one n-well a cell on VDD, none of which joins another cell's. A cell with an n-well on another net, or with NMOS bulks on a port other than VSS, fails until the converter is taught that form.
 - gilcap_diffpair and gilcap_mirror are not in the library at 2ec00d0 and were not run. They are picked up from `gilcap.build.primitives` once added, and a cell with a VSS or VDD port must then hold the matching tap PCell.
 - The target runs on the views already in build/, so views older than the sources are not noticed.
 - The sky130A kit on this machine does ship a KLayout LVS deck, which we did not run.
