@@ -1,6 +1,7 @@
 """gilcap_dac8_ctrl: the DAC's reset devices, the RSTD delay, Sd, Sd1 and C_T's VSS NMOS."""
 
 from dataclasses import dataclass
+from importlib import import_module
 
 from ..dac.topology import CONTROLS
 from .common import LayoutError, new_cell
@@ -71,9 +72,13 @@ def plan(kit):
     return Plan(tuple(stages), tuple(loads), switches)
 
 
+# the drawing of each kit, by tag
+DRAWINGS = {"sky130": "dac_ctrl_sky130", "sg13g2": "dac_ctrl_sg13g2"}
+
+
 def gilcap_dac_ctrl(kit, layout=None, name=CELL):
-    if kit.tag != "sky130":
-        raise LayoutError(f"{name} is drawn on sky130A only, not on {kit.name}")
+    if kit.tag not in DRAWINGS:
+        raise LayoutError(f"{name} has no drawing on {kit.name} (kit tag {kit.tag!r})")
     devices = plan(kit)
     cell = new_cell(kit, name, layout)
 
@@ -83,6 +88,6 @@ def gilcap_dac_ctrl(kit, layout=None, name=CELL):
         switches[key] = gilcap_switch(kit, size["wn"], size["wp"], size["l"], size["fingers"],
                                       layout=cell.layout(), name=cell_name)
 
-    from .dac_ctrl_sky130 import draw
-    draw(cell, kit, devices, switches)
+    drawing = import_module(f".{DRAWINGS[kit.tag]}", __package__)
+    drawing.draw(cell, kit, devices, switches)
     return cell

@@ -9,7 +9,7 @@ from .common import LayoutError, PCellDevice, box, port, snap, snap_up
 PCELLS = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos"}
 
 
-def _pcell_name(model):
+def pcell_name(model):
     try:
         return PCELLS[model]
     except KeyError:
@@ -17,7 +17,7 @@ def _pcell_name(model):
         raise LayoutError(f"gilcap_switch has no PCell for {model!r}; it places {known}") from None
 
 
-def _um(value):
+def um(value):
     return f"{value:g}u"
 
 
@@ -25,7 +25,7 @@ def _down(value):
     return -snap_up(-value)
 
 
-def _pcell_limit(kit, *keys):
+def pcell_limit(kit, *keys):
     """The greatest of some PCell limits in the kit's technology file, in um."""
     path = kit.root / "libs.tech" / "klayout" / "python" / "sg13g2_pycell_lib" / "sg13g2_tech.json"
     params = json.loads(path.read_text())["techParams"]
@@ -148,12 +148,12 @@ def draw(cell, kit, wn, wp, l, fingers):
     strap_half = rule("V1.a") / 2 + rule("V1.c")
     via_span = rule("V1.a") + 2 * max(rule("Mn.c1"), rule("V1.c1"))
 
-    nmos = PCellDevice(cell, kit, _pcell_name(switch["nmos"]), w=_um(wn), l=_um(l), ng=fingers)
-    pmos = PCellDevice(cell, kit, _pcell_name(switch["pmos"]), w=_um(wp), l=_um(l), ng=fingers)
-    inverter_n = PCellDevice(cell, kit, _pcell_name(kit.devices["nmos"]), w=_um(switch["inverter_wn"]),
-                             l=_um(switch["inverter_l"]), ng=1)
-    inverter_p = PCellDevice(cell, kit, _pcell_name(kit.devices["pmos"]), w=_um(switch["inverter_wp"]),
-                             l=_um(switch["inverter_l"]), ng=1)
+    nmos = PCellDevice(cell, kit, pcell_name(switch["nmos"]), w=um(wn), l=um(l), ng=fingers)
+    pmos = PCellDevice(cell, kit, pcell_name(switch["pmos"]), w=um(wp), l=um(l), ng=fingers)
+    inverter_n = PCellDevice(cell, kit, pcell_name(kit.devices["nmos"]), w=um(switch["inverter_wn"]),
+                             l=um(switch["inverter_l"]), ng=1)
+    inverter_p = PCellDevice(cell, kit, pcell_name(kit.devices["pmos"]), w=um(switch["inverter_wp"]),
+                             l=um(switch["inverter_l"]), ng=1)
 
     # gate poly beyond Activ, as the PCells draw it
     def reach_up(device):
@@ -245,10 +245,10 @@ def draw(cell, kit, wn, wp, l, fingers):
     # taps across the cell, ptap1 under the NMOS row and ntap1 over the PMOS row
     left = 0
     right = snap_up(max(en_pad[2], inverter_n.bbox("Activ")[2], inverter_p.bbox("Activ")[2]))
-    tap_height = snap_up(max(_pcell_limit(kit, "ptap1_minLW", "ntap1_minLW"), rule("NBL.a") - 2 * rule("NW.e")))
+    tap_height = snap_up(max(pcell_limit(kit, "ptap1_minLW", "ntap1_minLW"), rule("NBL.a") - 2 * rule("NW.e")))
     n_bottom = min(nmos.bbox("Activ")[1], inverter_n.bbox("Activ")[1])
     n_gate_bottom = min(g[1] for g in nmos.gates() + inverter_n.gates())
-    ptap = PCellDevice(cell, kit, "ptap1", w=_um(right - left), l=_um(tap_height))
+    ptap = PCellDevice(cell, kit, "ptap1", w=um(right - left), l=um(tap_height))
     ptap_select = ptap.origin[1] - ptap.bbox("pSD")[1]
     metal = cell.dbbox(cell.layout().find_layer(*kit.layer("Metal1")))
     ptap_metal = ptap.origin[3] - ptap.bbox("Metal1")[3]
@@ -259,7 +259,7 @@ def draw(cell, kit, wn, wp, l, fingers):
     p_top = max(pmos.bbox("Activ")[3], inverter_p.bbox("Activ")[3])
     p_gate_top = max(g[3] for g in pmos.gates() + inverter_p.gates())
     select_top = max(s[3] for s in select)
-    ntap = PCellDevice(cell, kit, "ntap1", w=_um(right - left), l=_um(tap_height))
+    ntap = PCellDevice(cell, kit, "ntap1", w=um(right - left), l=um(tap_height))
     ntap_metal = ntap.bbox("Metal1")[1] - ntap.origin[1]
     ntap_bottom = snap_up(max(select_top + rule("pSD.d1"), p_gate_top + rule("Gat.d"), p_top + rule("Act.b"),
                           metal.top + rule("M1.b") - ntap_metal))

@@ -29,6 +29,8 @@ The units sit on a grid inside a ring of dummy units. Each row of units has a ch
 
 gilcap_dac draws gilcap_dac8 on sky130A. The array sits in the south-east with its drivers in a row north of it, one a group, and the control cell gilcap_dac8_ctrl sits west of the array's north-west corner. The control cell is mirrored, so that the tracks of V1, A, BOT_CT, TOP and RSTD lie next to its north edge. Each of these nets leaves its track through a via stack to a short riser on met4, crosses the band over the cell on met3 at a level of its own, and meets the stub that comes down from the array or the driver row on that stub's metal. VDD comes down the same way onto the cell's VDD rail, and VSS runs from the guard ring along the cell's VSS rail. RST (met2) and D0 (met3) have their pins on the block's west edge. The ports are drawn in the schematic's order.
 
+gilcap_dac8_ctrl is drawn on ihp-sg13g2 too, from the kit's SG13_dev PCells, with the floorplan of the sky130A cell: the two 8 x 8 um loads of the RSTD delay west, the logic on a channel of Metal2 tracks between its NMOS and PMOS rows, and Sd and Sd1 east. Each switch has a lane of Metal1 risers beside it, where its nets come up from their tracks to its pins. The switches stand with their VDD rails in line with the logic's, high enough that the tracks to the lanes pass under them, and a ptap1 under each joins its substrate tie to the one along the cell's VSS rail. The tracks keep Mn.e apart, the space that the block keeps from them. The logic's helpers, shared with gilcap_driver, are in src/gilcap/layout/channel_sg13g2.py.
+
 `make check-rings KIT=...` runs src/gilcap/checks/rings.py over every array and DAC in build/<tag>/gds/. It reads the GDS, extracts the nets of the kit's layer stack with klayout.db, and fails with "dummy ring" when an outer site holds no unit or a unit whose plates are not on VSS, and with "guard ring" when no closed p-tap ring encloses every unit.
 
 ## Getting started
