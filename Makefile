@@ -51,7 +51,7 @@ dac8:
 	done
 
 # kits whose gilcap_dac8 has sizes, and so a configuration
-DAC8_KITS := sky130A
+DAC8_KITS := sky130A ihp-sg13g2
 
 # Dummy ring and guard ring of the arrays already in build/. It builds nothing and installs nothing,
 # because the faults build their GDS in a step of their own first.

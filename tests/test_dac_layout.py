@@ -225,10 +225,10 @@ def test_the_build_writes_both_views_on_sky130(tmp_path):
     assert {f"{CELL}_ctrl", "gilcap_switch_sd", "gilcap_switch_sd1", "gilcap_cap_array"} <= names
 
 
-def test_the_build_writes_the_netlist_of_sg13g2(tmp_path, capsys):
+def test_the_build_writes_both_views_on_sg13g2(tmp_path):
     assert build_main(["ihp-sg13g2", str(tmp_path)]) == 0
-    assert "no layout on this kit yet" in capsys.readouterr().out
-    assert [path.relative_to(tmp_path).as_posix() for path in tmp_path.rglob("*.*")] == [f"spice/{CELL}.spice"]
+    assert sorted(path.relative_to(tmp_path).as_posix() for path in tmp_path.rglob("*.*")) == [
+        f"gds/{CELL}.gds", f"spice/{CELL}.spice"]
 
 
 def test_the_build_skips_the_gds_of_a_kit_where_the_block_is_not_drawn(sky130, tmp_path):

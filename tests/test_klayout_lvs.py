@@ -342,19 +342,21 @@ def test_other_kits_are_refused(kit, tmp_path, capsys):
 def test_whole_library_fails_on_missing_views(tmp_path, capsys):
     assert main(["ihp-sg13g2", str(tmp_path), str(tmp_path / "runs")]) == 1
     out = capsys.readouterr().out
-    assert out.count("FAIL ") == len(primitives(load_kit("ihp-sg13g2")))
+    assert out.count("FAIL ") == len(primitives(load_kit("ihp-sg13g2"))) + 1
+    assert "FAIL gilcap_dac8:" in out
 
 
 def test_named_cells_run_after_the_primitives(sg13g2, tmp_path, capsys):
-    # the views hold the case alone, so every primitive fails and the case passes
+    # the views hold the case alone, so every primitive and the block fail and the case passes
     gds, spice = lvs_hier_case.write(sg13g2, tmp_path / "gds")
     spice.parent.with_name("spice").mkdir()
     spice.rename(tmp_path / "spice" / spice.name)
     assert main(["ihp-sg13g2", str(tmp_path), str(tmp_path / "runs"), "--cells", HIER]) == 1
     out = capsys.readouterr().out.splitlines()
-    assert len([line for line in out if line.startswith("FAIL ")]) == len(primitives(sg13g2))
+    missing = [cell for cell, _, _ in primitives(sg13g2)] + ["gilcap_dac8"]
+    assert len([line for line in out if line.startswith("FAIL ")]) == len(missing)
     assert out[-2].startswith(f"PASS {HIER}: netlists match")
-    assert out[-1] == f"klayout lvs failed: {' '.join(cell for cell, _, _ in primitives(sg13g2))}"
+    assert out[-1] == f"klayout lvs failed: {' '.join(missing)}"
 
 
 def test_drawn_block_runs_on_its_kit(tmp_path, capsys, monkeypatch):

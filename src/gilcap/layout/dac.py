@@ -16,7 +16,7 @@ from .placement import proposed_groups
 CELL = "gilcap_dac8"
 ARRAY = "gilcap_cap_array"
 # kits with a drawing of the block, by tag
-DRAWN = ("sky130",)
+DRAWN = ("sky130", "sg13g2")
 
 # space between the control site and the array's guard ring
 SITE_GAP = 1.0
