@@ -33,9 +33,14 @@ def sky130():
     return load_kit("sky130A")
 
 
+@pytest.fixture(scope="module", params=["sky130A", "ihp-sg13g2"])
+def kit(request):
+    return load_kit(request.param)
+
+
 @pytest.fixture(scope="module")
-def drawn(sky130):
-    return gilcap_dac(sky130)
+def drawn(kit):
+    return gilcap_dac(kit)
 
 
 @pytest.fixture(scope="module")
@@ -44,8 +49,8 @@ def read_back(drawn, tmp_path_factory):
 
 
 @pytest.fixture(scope="module")
-def nets(sky130, read_back):
-    return Nets(sky130, read_back)
+def nets(kit, read_back):
+    return Nets(kit, read_back)
 
 
 class Nets:
@@ -55,9 +60,13 @@ class Nets:
     def __init__(self, kit, layout):
         stack = kit.raw["stack"]["layers"]
         mim = kit.mim
-        self.regions = {name: metal_region(layout, kit, name) for name in stack + [mim["cap"]]}
+        self.regions = {name: metal_region(layout, kit, name) for name in stack + [mim["cap"], mim["via"]]}
         plate_cuts = self.regions[mim["via"]] & self.regions[mim["cap"]]
         self.regions[mim["via"]] -= self.regions[mim["cap"]]
+        # SG13G2's tie layer is the transistors' diffusion too, so their channels are cut out
+        for poly in ("poly", "GatPoly"):
+            if poly in kit.layers:
+                self.regions[stack[0]] -= metal_region(layout, kit, poly)
         self.extractor = db.LayoutToNetlist(layout.top_cell().name, layout.dbu)
         for name, region in list(self.regions.items()) + [("plate_cuts", plate_cuts)]:
             self.extractor.register(region, name)
@@ -66,7 +75,7 @@ class Nets:
             self.extractor.connect(self.regions[lower], self.regions[cut])
             self.extractor.connect(self.regions[cut], self.regions[upper])
         self.extractor.connect(self.regions[mim["cap"]], plate_cuts)
-        self.extractor.connect(plate_cuts, self.regions[stack[stack.index(mim["via"]) + 1]])
+        self.extractor.connect(plate_cuts, self.regions[mim["top"]])
         self.extractor.extract_netlist()
         self.labels = {}
         for text, metal, point, _ in top_labels(layout, kit):
@@ -100,16 +109,16 @@ def instance(layout, name):
     return next(placed for placed in layout.top_cell().each_inst() if placed.cell.name == name)
 
 
-def test_every_output_reaches_its_groups_bus_and_no_other(sky130, read_back, nets):
+def test_every_output_reaches_its_groups_bus_and_no_other(kit, read_back, nets):
     top = read_back.top_cell()
     array = instance(read_back, "gilcap_cap_array")
-    buses = {name: pin for name, pin in instance_pins(read_back, sky130, array).items() if name.startswith("BOT_")}
+    buses = {name: pin for name, pin in instance_pins(read_back, kit, array).items() if name.startswith("BOT_")}
     drivers = [placed for placed in top.each_inst() if placed.cell.name.startswith("gilcap_driver_")]
     assert len(drivers) == 8
 
     reached = []
     for driver in drivers:
-        pins = instance_pins(read_back, sky130, driver)
+        pins = instance_pins(read_back, kit, driver)
         data = nets.names(*pins["D"])
         assert len(data) == 1, f"a driver's D is on {data}"
         group = {"VDD": "BOT_CB"}.get(*data, "BOT_C" + next(iter(data))[1:])
@@ -121,11 +130,11 @@ def test_every_output_reaches_its_groups_bus_and_no_other(sky130, read_back, net
     assert sorted(reached) == sorted(["BOT_CB"] + [f"BOT_C{bit}" for bit in range(1, 8)])
 
 
-def test_every_control_port_reaches_its_own_net_and_no_other(sky130, read_back, nets):
-    control = instance_pins(read_back, sky130, instance(read_back, f"{CELL}_ctrl"))
-    array = instance_pins(read_back, sky130, instance(read_back, "gilcap_cap_array"))
+def test_every_control_port_reaches_its_own_net_and_no_other(kit, read_back, nets):
+    control = instance_pins(read_back, kit, instance(read_back, f"{CELL}_ctrl"))
+    array = instance_pins(read_back, kit, instance(read_back, "gilcap_cap_array"))
     drivers = (placed for placed in read_back.top_cell().each_inst() if placed.cell.name.startswith("gilcap_driver_"))
-    driver = instance_pins(read_back, sky130, next(drivers))
+    driver = instance_pins(read_back, kit, next(drivers))
     assert sorted(control) == sorted(CONTROL_PORTS)
 
     # the block's ports by their labels, the rest by the pins that they must join
@@ -143,20 +152,21 @@ def test_every_control_port_reaches_its_own_net_and_no_other(sky130, read_back, 
     assert len(set(found.values())) == len(CONTROL_PORTS)
 
 
-def test_every_port_is_a_label_on_metal_in_the_schematics_order(sky130, read_back):
-    order = schematic_ports(render_dac(sky130), CELL)
+def test_every_port_is_a_label_on_metal_in_the_schematics_order(kit, read_back):
+    order = schematic_ports(render_dac(kit), CELL)
     assert port_names(8) == order
-    assert unlabelled_ports(read_back.top_cell(), sky130, order) == []
-    assert [label[0] for label in top_labels(read_back, sky130)] == order
+    assert unlabelled_ports(read_back.top_cell(), kit, order) == []
+    assert [label[0] for label in top_labels(read_back, kit)] == order
 
 
-def test_one_missing_label_fails(sky130, drawn, tmp_path):
+def test_one_missing_label_fails(kit, drawn, tmp_path):
     layout = written(drawn.cell, tmp_path / "copy.gds")
     top = layout.top_cell()
-    index = layer_index(layout, sky130.labels["met3"])
+    metal = next(label[1] for label in top_labels(layout, kit) if label[0] == "D0")
+    index = layer_index(layout, kit.labels[metal])
     victim = next(shape for shape in top.shapes(index).each() if shape.is_text() and shape.text.string == "D0")
     top.shapes(index).erase(victim)
-    assert unlabelled_ports(top, sky130, port_names(8)) == ["D0"]
+    assert unlabelled_ports(top, kit, port_names(8)) == ["D0"]
 
 
 def test_a_cell_without_labels_misses_every_port(sky130):
@@ -180,20 +190,20 @@ def _move_label(layout, kit, name, point):
 
 # the TOP label on the east edge of its metal, then one database unit past it
 @pytest.mark.parametrize("offset, missing", [(0, []), (1, ["TOP"])])
-def test_a_label_just_off_its_metal_fails(sky130, drawn, tmp_path, offset, missing):
+def test_a_label_just_off_its_metal_fails(kit, drawn, tmp_path, offset, missing):
     layout = written(drawn.cell, tmp_path / "copy.gds")
-    top_metal = metal_region(layout, sky130, "met5")
+    top_metal = metal_region(layout, kit, kit.raw["dac"]["top"])
     east = top_metal.bbox().right
-    label = next(label for label in top_labels(layout, sky130) if label[0] == "TOP")
-    _move_label(layout, sky130, "TOP", db.Point(east + offset, label[2].y))
-    assert unlabelled_ports(layout.top_cell(), sky130, ["VDD", "TOP"]) == missing
+    label = next(label for label in top_labels(layout, kit) if label[0] == "TOP")
+    _move_label(layout, kit, "TOP", db.Point(east + offset, label[2].y))
+    assert unlabelled_ports(layout.top_cell(), kit, ["VDD", "TOP"]) == missing
 
 
-def test_the_control_cell_sits_in_its_site_west_of_the_array(sky130, drawn, read_back):
+def test_the_control_cell_sits_in_its_site_west_of_the_array(kit, drawn, read_back):
     sizes = extents(drawn)
     block, array, site, control = sizes["block"], sizes["array"], sizes["site"], sizes["control"]
     assert block[:2] == (0.0, 0.0)
-    alone = gilcap_cap_array(sky130, proposed_groups(8), unit=5.0).dbbox()
+    alone = gilcap_cap_array(kit, proposed_groups(8), unit=kit.raw["dac8"]["unit_side_um"]).dbbox()
     assert array[2] - array[0] == pytest.approx(alone.width())
     assert array[3] - array[1] == pytest.approx(alone.height())
     for outer, inner in ((block, array), (block, site), (site, control)):
