@@ -77,22 +77,38 @@ def stack(cell, kit, metal, x, y):
         box(cell, kit, upper, x - pad, y - pad, x + pad, y + pad)
 
 
-def gilcap_lvs_hier(kit):
+def well_box(cell, kit, trans):
+    """The bounding box of a placed cell's n-well, in the top's um."""
+    layout = cell.layout()
+    index = layout.find_layer(*kit.layer("NWell"))
+    return db.Region(cell.begin_shapes_rec(index)).transformed(trans).bbox().to_dtype(layout.dbu)
+
+
+def gilcap_lvs_hier(kit, joined=False):
+    """With `joined`, an NWell bridge in the top cell joins the n-wells of the smaller driver and the
+    switch into one, as the control cell of the DAC joins its switches' wells to its own."""
     layout = new_layout(kit)
     top = new_cell(kit, CELL, layout)
 
     # the row, each cell's bottom on y = 0
     placed = []
+    wells = {}
     x = 0.0
     for name, draw, _, nets in subcells(kit):
         cell = draw(layout)
         bbox = cell.dbbox()
         dx, dy = snap(x - bbox.left), snap(-bbox.bottom)
-        top.insert(db.CellInstArray(cell.cell_index(), db.Trans(round(dx * 1000), round(dy * 1000))))
+        instance = top.insert(db.CellInstArray(cell.cell_index(), db.Trans(round(dx * 1000), round(dy * 1000))))
+        wells[name] = well_box(cell, kit, instance.cplx_trans)
         for pin, (metal, px, py) in pins(cell, kit).items():
             placed.append((nets[pin], metal, snap(px + dx), snap(py + dy)))
         x = snap(x + bbox.width() + CELL_GAP)
     row = top.dbbox()
+
+    # bridge across the gap, 1 um high under the top of the switch's well
+    if joined:
+        west, east = wells["gilcap_driver_min"], wells["gilcap_switch"]
+        box(top, kit, "NWell", west.right - 0.1, east.top - 1.0, east.left + 0.1, east.top)
 
     # buses, one a net on each side that it needs
     north = [net for net in dict.fromkeys(net for net, *_ in placed) if net not in SOUTH]
@@ -143,12 +159,12 @@ def netlist(kit):
     return text + "\n".join(bodies)
 
 
-def write(kit, folder):
+def write(kit, folder, joined=False):
     """GDS and SPICE of the case in `folder`."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     gds = folder / f"{CELL}.gds"
     spice = folder / f"{CELL}.spice"
-    gilcap_lvs_hier(kit).layout().write(str(gds))
+    gilcap_lvs_hier(kit, joined).layout().write(str(gds))
     spice.write_text(netlist(kit))
     return gds, spice

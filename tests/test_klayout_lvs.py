@@ -182,25 +182,122 @@ def with_well(gds, tmp_path, cell_name, *boxes):
     return layout
 
 
-def test_well_joined_across_cells_is_refused(sg13g2, tmp_path):
-    gds, spice = lvs_hier_case.write(sg13g2, tmp_path)
+# joined n-wells
+
+def test_joined_wells_pass(sg13g2, tmp_path):
+    gds, spice = lvs_hier_case.write(sg13g2, tmp_path / "views", joined=True)
+    result = run_cell(sg13g2, HIER, gds, spice, tmp_path / "run")
+    assert result.passed, result.reason
+    assert result.layout_devices == result.schematic_devices
+    assert result.layout_devices["ntap1"] == 2 and result.layout_devices["ptap1"] == 3
+
+
+def test_joined_wells_form(sg13g2, tmp_path):
+    # the bridge in the top makes one well of the smaller driver's and the switch's, with both ntap1 in the top
+    gds, spice = lvs_hier_case.write(sg13g2, tmp_path, joined=True)
     layout = read_gds(gds)
-    wells = {}
-    for instance in layout.cell(HIER).each_inst():
-        index = layout.find_layer(*sg13g2.layer("NWell"))
-        wells[instance.cell.name] = db.Region(instance.cell.begin_shapes_rec(index)).transformed(
-            instance.cplx_trans).bbox().to_dtype(layout.dbu)
-    west, east = wells["gilcap_driver_min"], wells["gilcap_switch"]
-    bridge = (west.right - 0.1, east.top - 1.0, east.left + 0.1, east.top)
-    layout = with_well(gds, tmp_path, HIER, bridge)
-    with pytest.raises(LvsInputError, match=f"in {HIER} the n-well of {HIER} joins that of gilcap_driver_min"):
+    lines = deck_netlist(sg13g2, spice.read_text(), layout, HIER).splitlines()
+    area = sum(tap_size(layout, layout.cell(name), sg13g2, "n")[0] for name in ("gilcap_driver_min", "gilcap_switch"))
+    top = lines[:lines.index(f".ENDS {HIER}")]
+    assert [line for line in top if line.startswith("R")] == [
+        f"Rntap1 VDD NWELL ntap1 A={area:.12g}p P=40.73u"]
+    assert "X1 EN D1 HOLD VREF VDD VSS SUBSTRATE NWELL gilcap_driver_min" in top
+    assert "X2 A B EN VDD VSS SUBSTRATE NWELL gilcap_switch" in top
+    assert "X0 OUT0 D0 HOLD VREF VDD VSS SUBSTRATE gilcap_driver" in top
+    body = lines[lines.index(".SUBCKT gilcap_switch A B EN VDD VSS SUBSTRATE NWELL"):]
+    body = body[:body.index(".ENDS gilcap_switch")]
+    assert "MPI EN_B EN VDD NWELL sg13_lv_pmos w=0.6u l=0.13u" in body
+    assert [line.split()[0] for line in body if line.startswith("R")] == ["Rptap1"]
+
+
+def control_cell(kit, folder):
+    from gilcap.dac.schematic import render_ctrl
+    from gilcap.layout.dac_ctrl import CELL, gilcap_dac_ctrl
+
+    folder.mkdir(parents=True, exist_ok=True)
+    gds = folder / f"{CELL}.gds"
+    spice = folder / f"{CELL}.spice"
+    gilcap_dac_ctrl(kit).layout().write(str(gds))
+    spice.write_text(render_ctrl(kit))
+    return CELL, gds, spice
+
+
+def test_control_cell_passes(sg13g2, tmp_path):
+    # its own two pieces of n-well join through the wells of Sd and Sd1, and Sd's and Sd1's ptap1
+    # abut the cell's own, so the deck puts all taps in the control cell
+    cell, gds, spice = control_cell(sg13g2, tmp_path / "views")
+    lines = deck_netlist(sg13g2, spice.read_text(), read_gds(gds), cell).splitlines()
+    for switch in ("gilcap_switch_sd", "gilcap_switch_sd1"):
+        assert f".SUBCKT {switch} A B EN VDD VSS SUBSTRATE NWELL" in lines
+    assert [line.split()[0] for line in lines if line.startswith("R")] == ["Rntap1", "Rptap1"]
+    result = run_cell(sg13g2, cell, gds, spice, tmp_path / "run")
+    assert result.passed, result.reason
+    assert result.layout_devices == result.schematic_devices
+    assert result.layout_devices["ntap1"] == result.layout_devices["ptap1"] == 1
+
+
+def test_pmos_bulk_off_a_joined_well_fails(sg13g2, tmp_path):
+    case = patched_case(tmp_path / "copy", "lvs_hier_joined_pmos_bulk_off_well")
+    gds, spice = case.write(sg13g2, tmp_path / "views", joined=True)
+    text = deck_netlist(sg13g2, spice.read_text(), read_gds(gds), HIER)
+    assert "MPI EN_B EN VDD EN_B sg13_lv_pmos w=0.6u l=0.13u" in text.splitlines()
+    result = run_cell(sg13g2, HIER, gds, spice, tmp_path / "run")
+    assert not result.passed
+    assert result.reason == "netlists don't match"
+
+
+def test_well_of_a_cell_joined_in_one_placement_only_is_refused(sg13g2, tmp_path):
+    gds, spice = lvs_hier_case.write(sg13g2, tmp_path, joined=True)
+    layout = read_gds(gds)
+    switch = layout.cell("gilcap_switch")
+    layout.cell(HIER).insert(db.CellInstArray(switch.cell_index(), db.Trans(0, -100000)))
+    with pytest.raises(LvsInputError, match="gilcap_switch is placed more than once"):
         deck_netlist(sg13g2, spice.read_text(), layout, HIER)
+
+
+def test_cell_with_parts_of_two_wells_is_refused(sg13g2, tmp_path):
+    # the top holds the bridge's well and an island of its own
+    gds, spice = lvs_hier_case.write(sg13g2, tmp_path, joined=True)
+    layout = with_well(gds, tmp_path, HIER, (-5.0, -5.0, -4.0, -4.0))
+    with pytest.raises(LvsInputError, match=f"{HIER} holds parts of 2 separate n-wells"):
+        deck_netlist(sg13g2, spice.read_text(), layout, HIER)
+
+
+def test_moved_tap_off_its_supply_is_refused(sg13g2, tmp_path):
+    gds, spice = lvs_hier_case.write(sg13g2, tmp_path, joined=True)
+    text = spice.read_text()
+    old = "X2 A B EN VDD VSS gilcap_switch"
+    assert text.count(old) == 1
+    text = text.replace(old, "X2 A B EN HOLD VSS gilcap_switch")
+    with pytest.raises(LvsInputError, match="X2 in gilcap_lvs_hier does not tie its VDD to VDD"):
+        deck_netlist(sg13g2, text, read_gds(gds), HIER)
+
+
+def test_moved_tap_in_a_cell_without_its_supply_is_refused(sg13g2, tmp_path):
+    gds, spice = lvs_hier_case.write(sg13g2, tmp_path, joined=True)
+    lines = spice.read_text().splitlines(keepends=True)
+    top = slice(lines.index(f".subckt {HIER} {' '.join(lvs_hier_case.PORTS)}\n"), lines.index(f".ends {HIER}\n"))
+    lines[top] = [line.replace(" VDD ", " AVDD ") for line in lines[top]]
+    with pytest.raises(LvsInputError, match=f"the deck puts a ntap1 in {HIER}, which has no net VDD"):
+        deck_netlist(sg13g2, "".join(lines), read_gds(gds), HIER)
+
+
+def test_lowest_common_placement():
+    root = klayout_lvs.Node("top", db.ICplxTrans())
+    left = klayout_lvs.Node("left", db.ICplxTrans(), root)
+    inner = klayout_lvs.Node("inner", db.ICplxTrans(), left)
+    right = klayout_lvs.Node("right", db.ICplxTrans(), root)
+    assert klayout_lvs.lowest_common([inner, right]) is root
+    assert klayout_lvs.lowest_common([right, inner]) is root
+    assert klayout_lvs.lowest_common([inner, left]) is left
+    assert klayout_lvs.lowest_common([left, inner]) is left
+    assert klayout_lvs.lowest_common([inner]) is inner
 
 
 def test_second_well_in_a_cell_is_refused(sg13g2, tmp_path):
     gds, spice = lvs_hier_case.write(sg13g2, tmp_path)
     layout = with_well(gds, tmp_path, "gilcap_switch", (-5.0, -5.0, -4.0, -4.0))
-    with pytest.raises(LvsInputError, match="gilcap_switch draws 2 n-wells"):
+    with pytest.raises(LvsInputError, match="gilcap_switch holds parts of 2 separate n-wells"):
         deck_netlist(sg13g2, spice.read_text(), layout, HIER)
 
 

@@ -164,22 +164,138 @@ def placements(cell, kept, trans=None):
                 yield from placements(child, kept, placed)
 
 
-def check_wells_apart(layout, kit, kept):
-    """Refuse an n-well that joins one of another kept cell, where the deck would pass the well
-    through the hierarchy as a net of its own."""
-    index = layout.find_layer(*kit.layer(kit.raw["guard_ring"]["well"]))
-    if index is None:
-        return
-    for name, cell in kept.items():
-        parts = [(name, drawn_region(cell, index, kept))]
-        parts += [(child.name, drawn_region(child, index).transformed(trans))
-                  for child, trans in placements(cell, kept)]
-        parts = [(owner, region) for owner, region in parts if not region.is_empty()]
-        for first, (owner, region) in enumerate(parts):
-            for other, other_region in parts[first + 1:]:
-                if not region.interacting(other_region).is_empty():
-                    raise LvsInputError(f"in {name} the n-well of {owner} joins that of {other}; the deck's "
-                                        "form keeps each cell's n-well a net of its own")
+@dataclass(eq=False)
+class Node:
+    """One placement of a kept cell under the top, in the top's coordinates."""
+
+    name: str
+    trans: db.ICplxTrans
+    parent: "Node | None" = None
+
+    def path(self):
+        node, nodes = self, []
+        while node is not None:
+            nodes.append(node)
+            node = node.parent
+        return nodes
+
+
+def placement_tree(top, kept):
+    """Every placement of a kept cell under the top, the top first and each parent before its children."""
+    nodes = [Node(top.name, db.ICplxTrans())]
+    for node in nodes:
+        for child, trans in placements(top.layout().cell(node.name), kept):
+            nodes.append(Node(child.name, node.trans * trans, node))
+    return nodes
+
+
+def lowest_common(nodes):
+    """The lowest placement that holds all of `nodes`."""
+    paths = [list(reversed(node.path())) for node in nodes]
+    common = None
+    for level in zip(*paths):
+        if any(node is not level[0] for node in level):
+            break
+        common = level[0]
+    return common
+
+
+def joined(nodes, regions):
+    """(merged region, [placement]) for each region that the placements' own shapes form together."""
+    whole = db.Region()
+    for region in regions:
+        whole += region
+    found = []
+    for polygon in whole.merged().each():
+        piece = db.Region(polygon)
+        found.append((piece, [node for node, region in zip(nodes, regions)
+                              if not region.interacting(piece).is_empty()]))
+    return found
+
+
+@dataclass(frozen=True)
+class Site:
+    """A cell's part in the deck's form: its n-well as a net of its own ("net"), a pin from above
+    ("pin") or neither (""), and the (kind, area, perimeter) of each tap device that the deck puts in it."""
+
+    well: str = ""
+    taps: tuple = ()
+
+
+def sites(layout, kit, kept, top, pmos_cells):
+    """The Site of each kept cell, from the wells and tap Activ merged over the whole hierarchy.
+
+    In deep mode the deck merges a layer across cells, and in the runs we read it kept each merged
+    shape in the lowest cell that holds all of its parts. An n-well drawn in pieces by a cell and its
+    subcells, or by neighbouring subcells, is thus one net of that lowest cell, and each subcell with
+    a PMOS in it takes the well through a pin. Every ntap1 in such a well is extracted there as one
+    device, and so is a ptap1 whose Activ abuts that of a tap in another cell. `pmos_cells` names the kept cells with a
+    PMOS of their own on VDD, directly or through a subcircuit that the deck flattens into them."""
+    nodes = placement_tree(top, kept)
+    dbu = layout.dbu
+    well_index = layout.find_layer(*kit.layer(kit.raw["guard_ring"]["well"]))
+    activ_index = layout.find_layer(*kit.layer("Activ"))
+    pcells = kit.raw["guard_ring"]["pcell"]
+
+    def own(index, pcell=None):
+        return [drawn_region(layout.cell(node.name), index, kept, pcell).transformed(node.trans) for node in nodes]
+
+    wells = joined(nodes, own(well_index))
+    ntaps = db.Region()
+    for region in own(activ_index, pcells["n"]):
+        ntaps += region
+    ntaps.merge()
+
+    # wells each placement sees: those of its own, and those of a cell above that its shapes reach into
+    owners = [lowest_common(parts) for _, parts in wells]
+    seen = {node: [] for node in nodes}
+    for number, (_, parts) in enumerate(wells):
+        for part in parts:
+            for node in part.path():
+                if number not in seen[node]:
+                    seen[node].append(number)
+                if node is owners[number]:
+                    break
+    for node, numbers in seen.items():
+        if len(numbers) > 1:
+            raise LvsInputError(f"{node.name} holds parts of {len(numbers)} separate n-wells; the schematic "
+                                "does not say which PMOS sits in which")
+
+    # a pin where a PMOS of the cell or of a subcell sits in a well from above, each child before its parent
+    taps = {node: [] for node in nodes}
+    wired = {node: "" for node in nodes}
+    for node in reversed(nodes):
+        if not seen[node]:
+            continue
+        number = seen[node][0]
+        piece, _ = wells[number]
+        if owners[number] is node:
+            tie = ntaps & piece
+            if not tie.is_empty():
+                wired[node] = "net"
+                taps[node].append(("n", tie.area() * dbu ** 2, tie.perimeter() * dbu))
+        elif node.name in pmos_cells or any(wired[child] == "pin" for child in nodes if child.parent is node):
+            wired[node] = "pin"
+
+    # ptap1 in the lowest cell that holds all of its abutting Activ, all of a cell's summed as the deck
+    # combines them
+    substrate = {}
+    for piece, parts in joined(nodes, own(activ_index, pcells["p"])):
+        owner = lowest_common(parts)
+        area, perimeter = substrate.get(owner, (0, 0))
+        substrate[owner] = (area + piece.area() * dbu ** 2, perimeter + piece.perimeter() * dbu)
+    for node, (area, perimeter) in substrate.items():
+        taps[node].append(("p", area, perimeter))
+
+    # the deck's form has one subcircuit a cell, so its placements must agree
+    found = {}
+    for node in nodes:
+        site = Site(wired[node], tuple(sorted((kind, round(area, 6), round(perimeter, 6))
+                                              for kind, area, perimeter in taps[node])))
+        if found.setdefault(node.name, site) != site:
+            raise LvsInputError(f"{node.name} is placed more than once, and its n-well or taps join other "
+                                "cells' in some placements only")
+    return found
 
 
 def reachable(circuits, top):
@@ -208,15 +324,18 @@ def deck_netlist(kit, spice_text, layout, cell_name):
 
     The deck reads kit devices as M and C elements and extracts each tap PCell as a ptap1 or ntap1
     device between its tie and its well, which our templates leave out because signoff's LVS sees
-    a tap as a wire. So kit subcircuit calls become elements, and each cell that draws taps gets one
-    tap of each kind on its VSS or VDD port. The schematic cannot know how large a drawn tap is, so
-    the tap's area and perimeter, which the deck compares, are measured from the cell's own layout.
+    a tap as a wire. So kit subcircuit calls become elements, and each cell where the deck puts taps
+    gets one tap of each kind on its VSS or VDD port. The schematic cannot know how large a drawn tap
+    is, so the tap's area and perimeter, which the deck compares, are measured from the layout.
 
-    The deck keeps the n-well and the substrate as nets of their own. An n-well stays inside its cell,
-    so a cell with an ntap takes the bulks of its PMOS on VDD to a net NWELL of its own. The substrate
-    is one net of the whole layout, which the deck passes down through a pin of every cell with a
-    device on it, so where any cell has a ptap, NMOS bulks on VSS go to SUBSTRATE, which is a port of
-    every cell below the top that uses it and a net of the top.
+    The deck keeps each n-well and the substrate as nets of their own. An n-well is a net of the lowest
+    cell that holds all of its pieces, merged over the hierarchy as the deck merges them (see sites),
+    and that cell takes the bulks of its PMOS on VDD to a net NWELL. Each cell below it with a PMOS in
+    the well takes NWELL as a port. The ntap1 devices in a well are one device of the well's cell, and
+    ptap1 devices move up in the same way where their Activ abuts across cells. The substrate is one
+    net of the whole layout, which the deck passes down through a pin of every cell with a device on
+    it, so where any cell has a ptap, NMOS bulks on VSS go to SUBSTRATE, which is a port of every cell
+    below the top that uses it and a net of the top.
     """
     circuits = parse_spice(spice_text)
     if cell_name not in circuits:
@@ -229,7 +348,6 @@ def deck_netlist(kit, spice_text, layout, cell_name):
     used = reachable(circuits, cell_name)
     # the deck flattens the layout's cells that the netlist does not name
     kept = {name: layout.cell(name) for name in used if layout.cell(name) is not None}
-    well_index = layout.find_layer(*kit.layer(kit.raw["guard_ring"]["well"]))
 
     # Circuits that the layout does not draw as cells of their own are flattened into their callers
     # by the deck, so their PMOS take the caller's n-well through a port.
@@ -239,29 +357,45 @@ def deck_netlist(kit, spice_text, layout, cell_name):
                                     or line.model in welled for line in circuits[name][1]):
             welled.add(name)
 
-    # taps of each cell
-    taps = {}
-    for name in used:
+    # taps that each cell draws, each with its supply port
+    pcells = kit.raw["guard_ring"]["pcell"]
+    drawn = {}
+    for name in kept:
         ports, lines = circuits[name]
-        has_pmos = any(line.model in pmos or line.model in welled for line in lines)
         calls = any(line.model in circuits for line in lines)
-        taps[name] = {}
-        if name not in kept:
-            continue
+        drawn[name] = set()
         for kind, supply in SUPPLIES.items():
-            area, perimeter = tap_size(layout, kept[name], kit, kind, kept)
-            pcell = kit.raw["guard_ring"]["pcell"][kind]
+            area, _ = tap_size(layout, kept[name], kit, kind, kept)
             # a cell that calls others may pass a supply down to their taps
             if (area > 0 and supply not in ports) or (area == 0 and supply in ports and not calls):
                 where = "has a" if supply in ports else "has no"
-                raise LvsInputError(f"{name} {where} {supply} port but its layout holds {area:g} um2 of {pcell}")
+                raise LvsInputError(f"{name} {where} {supply} port but its layout holds {area:g} um2 of {pcells[kind]}")
             if area > 0:
-                taps[name][kind] = (pcell, area, perimeter)
-        if "n" in taps[name] or has_pmos:
-            wells = drawn_region(kept[name], well_index, kept).count() if well_index is not None else 0
-            if wells > 1:
-                raise LvsInputError(f"{name} draws {wells} n-wells; the deck's form gives a cell one n-well")
-    check_wells_apart(layout, kit, kept)
+                drawn[name].add(kind)
+
+    # wells and taps where the deck puts them
+    pmos_cells = {name for name in kept if any((line.model in pmos and line.nodes[3:4] == [SUPPLIES["n"]])
+                                               or line.model in welled for line in circuits[name][1])}
+    placed = sites(layout, kit, kept, layout.cell(cell_name), pmos_cells)
+    taps = {name: {} for name in used}
+    for name, site in placed.items():
+        for kind, area, perimeter in site.taps:
+            taps[name][kind] = (pcells[kind], area, perimeter)
+    for name, site in placed.items():
+        nets = set(circuits[name][0]) | {node for line in circuits[name][1] for node in line.nodes}
+        for kind in taps[name]:
+            if SUPPLIES[kind] not in nets:
+                raise LvsInputError(f"the deck puts a {pcells[kind]} in {name}, which has no net {SUPPLIES[kind]}")
+        # a tap that the deck moves up keeps its tie on the supply of the same name
+        for kind in drawn[name] - set(taps[name]):
+            index = circuits[name][0].index(SUPPLIES[kind])
+            for caller, (_, lines) in circuits.items():
+                for line in lines:
+                    if line.model == name and line.nodes[index:index + 1] != [SUPPLIES[kind]]:
+                        raise LvsInputError(f"the deck moves the {pcells[kind]} of {name} up, but X{line.name} in "
+                                            f"{caller} does not tie its {SUPPLIES[kind]} to {SUPPLIES[kind]}")
+    welled |= {name for name, site in placed.items() if site.well == "pin"}
+    wells = {name for name, site in placed.items() if site.well == "net"}
 
     # cells on the substrate, each after the cells it calls
     substrate = any("p" in found for found in taps.values())
@@ -280,7 +414,7 @@ def deck_netlist(kit, spice_text, layout, cell_name):
         moves = {}
         if name in grounded:
             moves["p"] = WELLS["p"]
-        if "n" in taps.get(name, {}) or name in welled:
+        if name in wells or name in welled:
             moves["n"] = WELLS["n"]
         for well in moves.values():
             if well in nets:

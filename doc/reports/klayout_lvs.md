@@ -47,7 +47,7 @@ The driver therefore converts the netlist that `make spice` rendered into build/
 
 - calls of sg13_lv_nmos and sg13_lv_pmos become M elements and calls of cap_cmim become C elements, with their w and l kept;
 - calls of our own subcircuits, such as gilcap_mim_unit in the array, stay as they are;
-- each cell that draws tap PCells gets one ptap1 from VSS to a net SUBSTRATE and one ntap1 from VDD to a net NWELL, with the A and P of its own taps, and the PMOS bulks on VDD move to NWELL;
+- each cell that draws tap PCells gets one ptap1 from VSS to a net SUBSTRATE and one ntap1 from VDD to a net NWELL, with the A and P of its own taps, and the PMOS bulks on VDD move to NWELL (taps that the deck moves up into another cell are described under Joined n-wells);
 - where any cell has a ptap1, the NMOS bulks on VSS move to SUBSTRATE, which the top holds as a net and every cell below it that uses the substrate takes as a port;
 - a cell that calls no other cell and has a VSS or VDD port whose layout holds no tap of that kind, or any cell with a tap but without the port, is refused.
 
@@ -65,7 +65,26 @@ gilcap_dac8 keeps its wells and taps in subcells, so we tried the deck on a smal
 
 The converter writes the same form, so the case matches with 24 sg13_lv_nmos, 22 sg13_lv_pmos, 3 ptap1 and 3 ntap1 on both sides, in about 4 s. The deck flattens a subcircuit that the layout does not draw as a cell, such as gilcap_dac8_pair in the control cell, and the converter then passes SUBSTRATE and the caller's NWELL to it through ports. The tests run the case as drawn, with the inverter of the switch moved into such a subcircuit, with a PMOS bulk of gilcap_driver_min on its output, and with two top nets crossed. The last two don't match. The case without the ntap1 of gilcap_driver_min (a patch in tests/faults/) is refused before the deck runs.
 
-We also ran the deck by hand on the case with an NWell box in the top cell joining the wells of gilcap_driver_min and gilcap_switch. The deck then moved both cells' ntap1 up into the top as one device with the summed A, and passed the joined well to both subcells as a pin. The converter does not write that form. It refuses a cell whose n-well touches one in its parent or in a neighbouring cell, and a cell that draws more than one n-well, because the schematic does not say which PMOS sits in which well. The control cell on sky130A joins its switches' wells in this way, so a control cell drawn the same way on SG13G2 will be refused until the converter learns the form above.
+### Joined n-wells
+
+The control cell gilcap_dac8_ctrl on SG13G2 joins n-wells across cells. The logic's NWell with its ntap1, a short NWell strip of its own and the NWells of gilcap_switch_sd and gilcap_switch_sd1, each with its own ntap1, form one merged well, and the strip touches the logic's well only through the switches' wells. We ran the deck on the control cell, on gilcap_lvs_hier with an NWell bridge in the top cell joining the wells of gilcap_driver_min and gilcap_switch, and on the same case with an NWell stub in the top touching the switch's well only, and read the extracted netlists. In all three the deck did the following:
+
+- the merged well is a net of the lowest cell that holds all of its pieces (the control cell, or the top of the case), and a pin of each subcell with a PMOS in it;
+- every ntap1 in the merged well is one device of that cell, between VDD and the well, with the area and perimeter of all of their Activ together (13.8216 um2 and 40.12 um in the control cell, its own ntap1 and both switches');
+- the PMOS stay in their own cells, with their bulks on the well pin;
+- a ptap1 whose Activ abuts a ptap1 of another cell moves up in the same way. In the control cell the ptap1 columns of the cell run up to the ptap1 bars of the switches, so all ptap1 of the control cell and of its switches are one device of the control cell, whose perimeter is that of the merged Activ (96.43 um, not the 103.93 um of the separate taps). The ptap1 of the case's cells, which touch nothing, stayed in their cells.
+
+The converter now writes this form. It merges the NWell of all kept cells over the whole hierarchy and gives each merged well to the lowest placement that holds a piece of it. That cell gets a net NWELL and one ntap1 with the merged Activ of all ntap1 PCells in the well, and every cell below it with a PMOS on VDD, or with a subcell that takes the well, gets NWELL as a port. The ptap1 PCells' Activ is merged in the same way, and each cell gets one ptap1 with the summed area and perimeter of the merged taps that land in it, as the deck combines them. A cell whose own pieces of NWell join only through subcells, as in the control cell, thus has one well. The converter still refuses the following, each with a message that names the cell:
+
+- a cell that holds parts of more than one separate n-well, because the schematic does not say which PMOS sits in which;
+- a cell placed more than once whose well or taps join other cells' in some placements only, because the deck's form has one subcircuit a cell;
+- a tap that moves up into a cell without a net of its supply's name, or out of a cell whose call does not tie its VDD or VSS port to the net of the same name.
+
+We group ptap1 by the tap PCells' Activ only, which is what our cells abut. An NMOS diffusion of one cell butted against a tap of another would presumably also move the tap in the deck, and the converter would then write the wrong cell, which fails as a mismatch and not as a pass.
+
+On the working tree of branch lvs-wells based on 0d85e86 the control cell (its GDS from `gilcap_dac_ctrl` and its netlist from `render_ctrl`) matches with 19 sg13_lv_nmos, 13 sg13_lv_pmos, 1 ntap1 and 1 ptap1 on both sides, in 3.9 s. The case with the bridge matches with 24 sg13_lv_nmos, 22 sg13_lv_pmos, 2 ntap1 and 3 ptap1, and with the stub it matches with 3 ntap1, each in about 4 s. With `DRAWN` set locally to draw the block on SG13G2 (not committed here) and `make dac8 KIT=ihp-sg13g2`, the deck on gilcap_dac8 matches with 196 cap_cmim, 107 sg13_lv_nmos, 93 sg13_lv_pmos, 9 ntap1 and 10 ptap1, in 4.7 s. Its 9 wells are the 8 drivers' and the control cell's, and the five placements of gilcap_driver_8 agree. `make views KIT=ihp-sg13g2` followed by `make lvs-klayout KIT=ihp-sg13g2` passed on all eight primitives and on the block, in 32.8 s of wall time.
+
+The tests run the case with the bridge, check the form that the converter writes for it and for the control cell, and run the deck on the control cell. A patch in tests/faults/ moves the bulk of the switch's inverter PMOS in the joined case onto its drain, and the deck then reports that the netlists don't match. Further tests refuse a second well beside the bridge in the top, a second placement of the switch outside the bridge, and a moved tap whose supply is renamed on the way up.
 
 ## Guard rings and cells without devices
 
@@ -74,7 +93,8 @@ The rings are not empty to this deck. Each ring is extracted as one ptap1 or nta
 ## Limits
 
 - Tap sizes come from the layout, as described above.
-- The bulk rule of the converter suits cells with one substrate and at most one n-well a cell on VDD, none of which joins another cell's. A cell with an n-well on another net, or with NMOS bulks on a port other than VSS, fails until the converter is taught that form.
+- The bulk rule of the converter suits cells with one substrate and at most one n-well on VDD in each cell, counted over the merged hierarchy. A cell with an n-well on another net, or with NMOS bulks on a port other than VSS, fails until the converter is taught that form.
+- Where the deck puts a merged well or tap is taken from the extracted netlists of the runs above, not from KLayout's documentation or source.
 - gilcap_diffpair and gilcap_mirror are not in the library at 2ec00d0 and were not run. They are picked up from `gilcap.build.primitives` once added, and a cell with a VSS or VDD port must then hold the matching tap PCell.
 - The target runs on the views already in build/, so views older than the sources are not noticed.
 - The sky130A kit on this machine does ship a KLayout LVS deck, which we did not run.
