@@ -595,3 +595,54 @@ def test_an_init_folder_without_its_file_fails(monkeypatch, tmp_path):
 def test_without_signoff_the_init_is_one_thread(monkeypatch):
     monkeypatch.delenv("SPICE_USERINIT_DIR", raising=False)
     assert bench.spice_init().splitlines()[0] == "set num_threads=1"
+
+
+# a run that stops on too small a timestep is repeated once
+
+def _fake_ngspice(monkeypatch, results):
+    decks = []
+
+    def run(folder):
+        decks.append((folder / bench.DECK).read_text())
+        status, output = results.pop(0)
+        (folder / bench.LOG).write_text(output)
+        return status, output
+
+    monkeypatch.setattr(bench, "run_ngspice", run)
+    monkeypatch.setattr(bench, "parse", lambda text, n_bits, names: text)
+    return decks
+
+
+@pytest.fixture
+def netlist(tmp_path):
+    from gilcap.dac.schematic import render_dac
+    from gilcap.kits import load_kit
+
+    path = tmp_path / "cells.spice"
+    path.write_text(render_dac(load_kit("sky130A")))
+    (tmp_path / "header.spice").write_text("* header\n")
+    return path
+
+
+def test_a_run_that_stops_on_the_timestep_is_repeated_at_the_tighter_options(monkeypatch, tmp_path, netlist):
+    decks = _fake_ngspice(monkeypatch, [(1, "doAnalyses: TRAN:  Timestep too small; time = 5.3e-06"), (0, "levels")])
+    found, _, _ = bench.simulate(tmp_path / "header.spice", netlist, tmp_path, 1.8, 1.8)
+    assert found == "levels"
+    assert [f".option {bench.OPTIONS}" in deck for deck in decks] == [True, False]
+    assert f".option {bench.RETRY_OPTIONS}" in decks[1]
+    assert "Timestep too small" in (tmp_path / bench.FIRST_LOG).read_text()
+
+
+def test_another_failure_is_not_repeated(monkeypatch, tmp_path, netlist):
+    decks = _fake_ngspice(monkeypatch, [(1, "Error: singular matrix"), (0, "levels")])
+    with pytest.raises(BenchError, match="ngspice exited with 1"):
+        bench.simulate(tmp_path / "header.spice", netlist, tmp_path, 1.8, 1.8)
+    assert len(decks) == 1
+
+
+def test_a_repeat_that_fails_too_fails(monkeypatch, tmp_path, netlist):
+    too_small = "doAnalyses: TRAN:  Timestep too small"
+    decks = _fake_ngspice(monkeypatch, [(1, too_small), (1, too_small)])
+    with pytest.raises(BenchError, match="ngspice exited with 1"):
+        bench.simulate(tmp_path / "header.spice", netlist, tmp_path, 1.8, 1.8)
+    assert len(decks) == 2

@@ -24,6 +24,8 @@ N_BITS = 8
 DECK = "linearity.spice"
 NETLIST = "dut.spice"
 LOG = "linearity.log"
+# the log of a run that stopped on too small a timestep, before its repeat
+FIRST_LOG = "linearity_first.log"
 WEIGHTS = "weights.csv"
 
 # a level must hold to this between two samples of its hold, and TOP must sit this close to VSS
@@ -46,6 +48,9 @@ OPEN_OHM = 1e15
 # truncation error below cost a third of the CPU of reltol=1e-3, and on one sample at each corner
 # they put every level within 0.0006 LSB of a run at reltol=1e-5, trtol=1 and a 5 ns largest step.
 OPTIONS = "reltol=3e-3 method=gear trtol=50"
+# At these tolerances a PSP run on SG13G2 can stop at an edge with "Timestep too small" (one ff_cold
+# sample of forty in the first run); such a run is repeated once at ngspice's own truncation error.
+RETRY_OPTIONS = "reltol=1e-3 method=gear"
 
 # times in ns: the code moves as RST reaches its high level and is held while RST falls. At ss_hot
 # a reset of 200 ns left TOP 0.004 LSB off VSS and a hold of 150 ns still moved by 0.002 LSB.
@@ -57,6 +62,7 @@ _templates = jinja2.Environment(loader=jinja2.FileSystemLoader(str(Path(__file__
                                 undefined=jinja2.StrictUndefined, keep_trailing_newline=True,
                                 trim_blocks=True, lstrip_blocks=True)
 _line = re.compile(r"^((?:ac|level|early|reset)_\w+) = (\S+)$", re.IGNORECASE)
+_too_small = re.compile(r"timestep too small", re.IGNORECASE)
 _failure = re.compile(r"error|abort|fatal|too small|singular", re.IGNORECASE)
 
 
@@ -158,7 +164,7 @@ def schedule(all_runs, n_bits, vdd, timing=TIMING):
 
 # deck
 
-def render(header, netlist, ports, n_bits, vdd, vref, all_runs, timing=TIMING, load_ff=0.0):
+def render(header, netlist, ports, n_bits, vdd, vref, all_runs, timing=TIMING, load_ff=0.0, options=OPTIONS):
     inner = inner_nets(n_bits)
     held = ["TOP"] + inner
     bias = {net: vref / 2 for net in ("TOP", "V1", "A")}
@@ -183,7 +189,7 @@ def render(header, netlist, ports, n_bits, vdd, vref, all_runs, timing=TIMING, l
                for name, (d0, driven) in AC_RUNS.items()]
     waves, measures, stop = schedule(all_runs, n_bits, vdd, timing)
     deck = _templates.get_template("linearity_bench.spice.j2").render(
-        cell=CELL, header=header, netlist=netlist, options=OPTIONS, vdd=vdd, vref=vref,
+        cell=CELL, header=header, netlist=netlist, options=options, vdd=vdd, vref=vref,
         reset=waves["reset"], data=waves["data"], connections=connections,
         held=[(net, bias[net]) for net in held], hold_ohm=HOLD_OHM, open_ohm=OPEN_OHM,
         ac_runs=ac_runs, frequency=f"{FREQUENCY:g}", step=timing["step"], stop=stop,
@@ -384,15 +390,29 @@ def simulate(header, netlist, folder, vdd, vref, n_bits=N_BITS, timing=TIMING, h
     fitted, standard = runs(n_bits)
     held = standard if held is None else held
     all_runs = fitted + held
-    deck, names = render(Path(header).resolve(), NETLIST, ports, n_bits, vdd, vref, all_runs, timing, load_ff)
-    (folder / DECK).write_text(deck)
     (folder / ".spiceinit").write_text(spice_init())
+
+    def attempt(options):
+        deck, names = render(Path(header).resolve(), NETLIST, ports, n_bits, vdd, vref, all_runs, timing, load_ff,
+                             options)
+        (folder / DECK).write_text(deck)
+        return run_ngspice(folder), names
+
+    (status, output), names = attempt(OPTIONS)
+    if status != 0 and _too_small.search(output):
+        (folder / LOG).rename(folder / FIRST_LOG)
+        (status, output), names = attempt(RETRY_OPTIONS)
+    if status != 0:
+        raise BenchError(f"ngspice exited with {status}, see {folder / LOG}")
+    return parse(output, n_bits, names), fitted, held
+
+
+def run_ngspice(folder):
+    """ngspice on the folder's deck, with its output kept in the folder's log: (exit status, output)."""
     environment = dict(os.environ, OMP_NUM_THREADS="1")
     done = subprocess.run(["ngspice", "-b", DECK], cwd=folder, env=environment, capture_output=True, text=True)
-    (folder / LOG).write_text(done.stdout + done.stderr)
-    if done.returncode != 0:
-        raise BenchError(f"ngspice exited with {done.returncode}, see {folder / LOG}")
-    return parse(done.stdout + "\n" + done.stderr, n_bits, names), fitted, held
+    (Path(folder) / LOG).write_text(done.stdout + done.stderr)
+    return done.returncode, done.stdout + "\n" + done.stderr
 
 
 def evaluate(found, fitted, held, vref, n_bits=N_BITS):

@@ -15,7 +15,7 @@ The layouts are drawn with klayout.db, the SPICE views are rendered from Jinja2 
 | gilcap_diffpair | NMOS differential pair, 2-finger units in A B B A order with end dummies, in a p-tap guard ring | signed off on both kits |
 | gilcap_mirror | NMOS current mirror of a whole ratio, input units spread among the output units, end dummies, p-tap guard ring | signed off on both kits |
 | gilcap_driver | bottom-plate driver: a transmission gate from VREF and an NMOS to VSS, break-before-make from a non-overlapping pair, held on VSS by HOLD | signed off on both kits |
-| gilcap_dac8 | the 8-bit DAC (any N from 4 to 10): the array, a driver a group, Sd and Sd1, C_T's pair, reset devices and the delay that frees the drivers | schematic and layout on sky130A, every row of signoff/dac8_sky130.toml read on the extracted block; its V1 parasitic row is missed and SG13G2 not built yet, both listed in signoff/pending |
+| gilcap_dac8 | the 8-bit DAC (any N from 4 to 10): the array, a driver a group, Sd and Sd1, C_T's pair, reset devices and the delay that frees the drivers | schematic and layout on both kits, every row of signoff/dac8_sky130.toml and signoff/dac8_sg13g2.toml read on the extracted block; the rows that are missed are listed in signoff/pending |
 
 The sizes and figures of each cell are in the report "Primitive library figures" under doc/reports/, and the centroid figures of both placement styles in "Placement of the capacitor array".
 
@@ -27,7 +27,7 @@ The units sit on a grid inside a ring of dummy units. Each row of units has a ch
 
 ### The DAC block
 
-gilcap_dac draws gilcap_dac8 on sky130A. The array sits in the south-east with its drivers in a row north of it, one a group, and the control cell gilcap_dac8_ctrl sits west of the array's north-west corner. The control cell is mirrored, so that the tracks of V1, A, BOT_CT, TOP and RSTD lie next to its north edge. Each of these nets leaves its track through a via stack to a short riser on met4, crosses the band over the cell on met3 at a level of its own, and meets the stub that comes down from the array or the driver row on that stub's metal. VDD comes down the same way onto the cell's VDD rail, and VSS runs from the guard ring along the cell's VSS rail. RST (met2) and D0 (met3) have their pins on the block's west edge. The ports are drawn in the schematic's order.
+gilcap_dac draws gilcap_dac8 on both kits from one source, with the metals of each use taken from the kit's [dac] table (met1 to met5 on sky130A, Metal1 to Metal4 and TopMetal2 on SG13G2). The array sits in the south-east with its drivers in a row north of it, one a group, and the control cell gilcap_dac8_ctrl sits west of the array's north-west corner. The control cell is mirrored, so that the tracks of V1, A, BOT_CT, TOP and RSTD lie next to its north edge. Each of these nets leaves its track through a via stack to a short riser on the overhead metal (met4, Metal4), crosses the band over the cell on the link metal (met3, Metal3) at a level of its own, and meets the stub that comes down from the array or the driver row on that stub's metal. VDD comes down the same way onto the cell's VDD rail, and VSS runs from the guard ring along the cell's VSS rail. RST and D0 have their pins on the block's west edge. The ports are drawn in the schematic's order. On SG13G2 the array's plates leave it on Metal4 and step down to the Metal2 buses over the guard ring, and a driver whose output lies over the buses takes it down to its track on Metal3, which crosses them.
 
 gilcap_dac8_ctrl is drawn on ihp-sg13g2 too, from the kit's SG13_dev PCells, with the floorplan of the sky130A cell: the two 8 x 8 um loads of the RSTD delay west, the logic on a channel of Metal2 tracks between its NMOS and PMOS rows, and Sd and Sd1 east. Each switch has a lane of Metal1 risers beside it, where its nets come up from their tracks to its pins. The switches stand with their VDD rails in line with the logic's, high enough that the tracks to the lanes pass under them, and a ptap1 under each joins its substrate tie to the one along the cell's VSS rail. The tracks keep Mn.e apart, the space that the block keeps from them. The logic's helpers, shared with gilcap_driver, are in src/gilcap/layout/channel_sg13g2.py.
 
@@ -42,9 +42,9 @@ make        # builds and signs off every design that exists, on both kits
 make test   # runs the tests, then signoff on every configuration, and prints signoff/pending
 ```
 
-Both create a virtual environment in .venv and install gilcap into it with pip. Add `KIT=sky130A` or `KIT=ihp-sg13g2` to work on one kit. `make dac8 KIT=sky130A` writes the netlist of gilcap_dac8 into build/sky130/spice/ (report "gilcap_dac8 on sky130A") and its GDS, with every sub-cell, into build/sky130/gds/. On ihp-sg13g2, which has no sizes for the block yet, it says so and writes nothing. Other targets are `make gds` (GDS into build/<tag>/gds/), `make spice` (netlists into build/<tag>/spice/), `make signoff`, `make check-rings` (the ring check of the arrays), `make crossings` (the unit, switch and array benches at corners that cross the specification's, reported in "Crossing corners of the primitives") and `make placement` (the centroid offsets of both placement styles).
+Both create a virtual environment in .venv and install gilcap into it with pip. Add `KIT=sky130A` or `KIT=ihp-sg13g2` to work on one kit. `make dac8 KIT=sky130A` writes the netlist of gilcap_dac8 into build/sky130/spice/ (report "gilcap_dac8 on sky130A") and its GDS, with every sub-cell, into build/sky130/gds/, and `make dac8 KIT=ihp-sg13g2` does the same into build/sg13g2/ (report "gilcap_dac8 on ihp-sg13g2"). Other targets are `make gds` (GDS into build/<tag>/gds/), `make spice` (netlists into build/<tag>/spice/), `make signoff`, `make check-rings` (the ring check of the arrays), `make crossings` (the unit, switch and array benches at corners that cross the specification's, reported in "Crossing corners of the primitives") and `make placement` (the centroid offsets of both placement styles).
 
-SG13G2 needs two checks besides signoff, and `make test` runs both after it. `make lvs-klayout KIT=ihp-sg13g2` runs the kit's own KLayout LVS deck (run_lvs.py, deep mode) on every SG13G2 primitive, with the netlist converted to the deck's form, where the tap PCells are devices (report "KLayout LVS of the SG13G2 primitives"). `make ihp-rules` runs src/gilcap/checks/ihp_rules.py, our own KLayout Python script for two SG13G2 rules that the sign-off deck does not hold as written: LU.b (every part of an N+ area outside an n-well within 20 um of a substrate tie) and the space beside wide metal lines (M1.e, M1.f, Mn.e, Mn.f and TM2.bR), with the limits in the kit data. The tags are sky130 and sg13g2.
+SG13G2 needs two checks besides signoff, and `make test` runs both after it. `make lvs-klayout KIT=ihp-sg13g2` runs the kit's own KLayout LVS deck (run_lvs.py, deep mode) on every SG13G2 primitive and on gilcap_dac8, with the netlist converted to the deck's form, where the tap PCells are devices (report "KLayout LVS of the SG13G2 primitives"). `make ihp-rules` runs src/gilcap/checks/ihp_rules.py, our own KLayout Python script for two SG13G2 rules that the sign-off deck does not hold as written: LU.b (every part of an N+ area outside an n-well within 20 um of a substrate tie) and the space beside wide metal lines (M1.e, M1.f, Mn.e, Mn.f and TM2.bR), with the limits in the kit data. The tags are sky130 and sg13g2.
 
 In Python:
 
