@@ -27,7 +27,9 @@ the case. The review's own text is the document "Design review of the gilcap pla
        1.66 LSB of DNL.
      - ``tests/test_model_faults.py::test_review_r1_sd1_tied_to_vss`` in the model, and the fault
        entries sd1_tied_vss_levels and sd1_tied_vss_dnl of ``signoff run signoff/dac8_sky130.toml``
-       on the schematic (73 missing levels, 1.66 LSB); the layout waits on ``gilcap:cells:dac8``.
+       on the schematic (73 missing levels, 1.66 LSB) and on the extracted sky130A block; on the
+       extracted SG13G2 block the bench's fit stops under the fault, held open in
+       ``dac8_sg13g2:faults:sd1_tied_vss_dnl`` and ``dac8_sg13g2:faults:sd1_tied_vss_levels``.
    * - R2. Eq. 1 holds only from reset
      - In a SAR the LSB trial comes last without a reset, and C_T carries -C0 Vx onto V1.
      - The step from 254 to 255 is 0.008 LSB, an error of -0.99 LSB, twice the 0.5 LSB DNL limit.
@@ -36,8 +38,8 @@ the case. The review's own text is the document "Design review of the gilcap pla
      - ``tests/test_model.py::test_review_r2_sar_order_error_at_full_scale``,
        ``tests/test_ideal_spice.py``, and the carries bench of ``signoff run signoff/dac8_sky130.toml``,
        which holds the transistor-level steps in SAR order to the model of the same run (row
-       sar_carry_model_gap, 0.018 LSB at worst on the extracted block); SG13G2 waits on
-       ``gilcap:linearity:carries``.
+       sar_carry_model_gap, 0.018 LSB at worst on the extracted block), and the same bench of
+       ``signoff run signoff/dac8_sg13g2.toml`` (0.0031 LSB at worst on the extracted block).
    * - R3. Charge injected at reset is not a weight
      - 0.8 fC injected on V1 by its reset switch, and about 2 fC on TOP, which no capacitor weight
        expresses.
@@ -49,7 +51,7 @@ the case. The review's own text is the document "Design review of the gilcap pla
        ``tests/test_linearity.py::test_gain_error_counts_the_span_not_the_offset`` and
        ``tests/test_model.py::test_top_parasitic_gain_error_against_the_hand_formula``, and
        ``benches/linearity.py`` in ``signoff run signoff/dac8_sky130.toml`` fits both offsets on the
-       schematic; SG13G2 waits on ``dac8_sg13g2:*``.
+       schematic and on the extracted block, as does ``signoff run signoff/dac8_sg13g2.toml``.
    * - R4. The sizing ignored the parasitic on V1
      - The least-area pick drives C0 to its minimum while the junctions and wiring on V1 stay fixed.
      - A DNL of 0.50 LSB at p = 0.8 C0 before any mismatch, the whole limit, and 0.27 LSB at
@@ -103,7 +105,9 @@ the case. The review's own text is the document "Design review of the gilcap pla
        and a C_C smaller by the expected p may restore the levels.
      - ``benches/v1_load.sp`` in ``signoff run signoff/dac8_sky130.toml`` measures 0.125 C0 at worst on
        the schematic (report "gilcap_dac8 on sky130A"); on the extracted block it reads 0.565 to
-       0.760 C0, missed and held open in ``dac8_sky130:spec:v1_parasitic``.
+       0.760 C0, missed and held open in ``dac8_sky130:spec:v1_parasitic``. On SG13G2 the schematic
+       gives 0.085 to 0.103 C0 and the extracted block 0.998 to 1.204 C0, held open in
+       ``dac8_sg13g2:spec:v1_parasitic``.
    * - S2. Break-before-make let the Sd1 fault float C_T
      - C_T's VSS NMOS takes its gate from D(0) upstream of the pair, so tying Sd1's own control net
        leaves the NMOS off at odd codes and C_T floating.
@@ -124,8 +128,9 @@ the case. The review's own text is the document "Design review of the gilcap pla
        the levels, own rows without Monte Carlo, and one extracted sample measured before the benches
        are finished.
      - ``benches/linearity.py`` takes its weights from AC runs; a sample costs 2.1 to 2.7 s of CPU on
-       the schematic and 2.7 to 3.1 s on the extracted block (report "gilcap_dac8 on sky130A"), held
-       open in ``gilcap:ci:time_2_cores``.
+       the schematic and 2.7 to 3.1 s on the extracted block (report "gilcap_dac8 on sky130A"), and
+       4.2 to 4.3 s on the extracted SG13G2 block (report "gilcap_dac8 on ihp-sg13g2"), held open in
+       ``gilcap:ci:time_2_cores``.
    * - S4. The fit residual was zero by construction
      - Each D(0) case has seven weights and one offset, so a fit on eight states has no spare state.
      - A residual of 3.5e-14 LSB while code 255 lay 0.51 LSB below the fitted model, and a fitted worst
@@ -146,8 +151,8 @@ the case. The review's own text is the document "Design review of the gilcap pla
      - TOP, V1 and C_A's plate are reset by standard-threshold NMOS devices, and the settling bench
        prints TOP's drift over the last half of its window with a row of its own.
      - ``benches/settling.sp`` in ``signoff run signoff/dac8_sky130.toml`` (rows top_drift and
-       top_drift_half, at most 1.8e-4 LSB on the extracted block); SG13G2 waits on
-       ``gilcap:cells:dac8``.
+       top_drift_half, at most 1.8e-4 LSB on the extracted block) and in
+       ``signoff run signoff/dac8_sg13g2.toml`` (at most 1.1e-3 LSB on the extracted block).
    * - Issue 7 case 1. Nothing makes TOP float before the bottom plates move when RST falls
      - RST opens the reset switches and frees the bottom-plate drivers at once, and a bench that applies
        its code after the release never sees it.
@@ -157,8 +162,8 @@ the case. The review's own text is the document "Design review of the gilcap pla
        bench holds each code on D while RST falls.
      - ``benches/reset_release.sp`` in ``signoff run signoff/dac8_sky130.toml`` (rows reset_release,
        at most 0.030 LSB, and reset_order, at least 4.41 ns, on the extracted block), and the
-       linearity bench holds every code while RST falls; SG13G2 waits on
-       ``dac8_sg13g2:spec:reset_release``.
+       linearity bench holds every code while RST falls; on SG13G2 the same rows of
+       ``signoff run signoff/dac8_sg13g2.toml`` read at most 0.017 LSB and at least 5.33 ns.
    * - Issue 7 case 2. The PMOS-only driver cannot pass a low VREF
      - With VREF = 0.9 V on a 1.62 V sky130A supply, slow and hot, the driver's PMOS has a source-gate
        voltage near its threshold.
@@ -170,4 +175,5 @@ the case. The review's own text is the document "Design review of the gilcap pla
        ``signoff run signoff/primitives_sky130.toml`` holds the transmission gate's on-resistance at
        VREF = VDD/2 (row driver_ron_ref_mid), and ``signoff run signoff/dac8_sky130.toml`` holds the
        extracted block's settling and linearity at VDD/2 (rows vref_min, vref_min_dnl, vref_min_inl
-       and vref_min_missing_levels); SG13G2 waits on ``dac8_sg13g2:spec:vref_min``.
+       and vref_min_missing_levels), as does ``signoff run signoff/dac8_sg13g2.toml`` (settling at VDD/2
+       4.73 ns at ss_hot, DNL at most 0.330 LSB).

@@ -95,3 +95,23 @@ The block's shortest bench (settling) and one linearity run a corner, without Mo
 | fs_cold_low | 3.67 | 3.49 | 13.7 | 0.180 | 0.187 | 0.60 |
 
 Every settling time stays under a tenth of the 40 ns row and every DNL and INL under half of the 0.5 LSB rows. TOP's drift over the last half of the window is largest at ff_hot_low, 8.0e-4 LSB at VDD/2, against 0.1. The V1 parasitic misses its 0.2 C0 row at every corner, as at the specification's corners (report "gilcap_dac8 on sky130A").
+
+## gilcap_dac8 on ihp-sg13g2
+
+The same two benches ran on the extracted SG13G2 block: `signoff sim studies/crossings_dac8_sg13g2.toml settling linearity` on commit 503048f. The limits are those of signoff/dac8_sg13g2.toml. Issue 12 asked for the settling bench at ss_cold, where the switch and the driver miss their rows above.
+
+| Corner | settling, VREF = VDD, ns | settling at VDD/2, ns | step 127 to 128 at VDD/2, ns | TOP drift at VDD/2, LSB | DNL, LSB | INL, LSB | V1 parasitic, C0 |
+|---|---|---|---|---|---|---|---|
+| tt | 2.03 | 2.60 | 4.98 | 1.4e-4 | 0.306 | 0.331 | 1.03 |
+| ss_cold | 3.39 | 15.5 | 42.7 (missed) | 7.2e-4 | 0.288 | 0.307 | 0.94 |
+| ff_hot_low | 2.01 | 2.31 | 4.66 | 0.065 | no value | no value | no value |
+| ss_hot_passives_low | 3.34 | 4.53 | 9.11 | 1.3e-3 | 0.327 | 0.359 | 1.14 |
+| ff_cold_passives_high | 1.31 | 1.59 | 2.65 | 1.2e-5 | 0.287 | 0.307 | 0.94 |
+| sf_cold_low | 2.66 | 5.61 | 12.4 | 3.8e-5 | 0.288 | 0.307 | 0.94 |
+| fs_cold_low | 2.57 | 4.23 | 11.4 | 2.9e-5 | 0.288 | 0.307 | 0.94 |
+
+Two cases fail at the crossing corners. Both are kept in the pending row gilcap:study:crossings.
+
+When slow and cold, the step from 127 to 128 at VREF = VDD/2 takes 42.7 ns, past the 40 ns that the settling row binds at ss_hot. The MSB driver's transmission gate carries the current with its NMOS alone there. On the schematic the step took 31.6 ns at this driver size and 61.5 ns at the primitive's (report "gilcap_dac8 on ihp-sg13g2", section "The circuit").
+
+At ff_hot_low, fast at 125 C on 1.08 V, TOP droops 0.050 LSB (VREF = VDD) and 0.065 LSB (VDD/2) over the last 125 ns of the window. That is under the 0.1 LSB of top_drift but far above the 0.002 LSB that the linearity bench allows over the end of a hold, so the bench stopped ("code 170 of run 0 moved 0.00832 LSB over the end of its hold") and gave no linearity figure. The schematic droops as much (0.056 and 0.073 LSB, `signoff sim studies/crossings_dac8_sg13g2.toml settling --schematic` on commit cbb9307 with the primitive's driver size), so the leak lies in the devices, not the wiring. An ngspice operating point of TOP's 1.0/0.13 um reset NMOS alone, drain at 1.0 V and gate at 0 V at this corner, gives 5.9 nA, which droops the roughly 5 pF on TOP by about 0.035 LSB in 125 ns at VREF = VDD. A 0.3/0.13 um device gives 1.75 nA. Two tries on the schematic did not help. A 0.5 um length on the reset devices made it worse (the linearity hold check then saw 0.077 LSB, and the same 1.0/0.5 um device alone leaks 40 nA). A 0.5 um length on Sd left the droop at 0.056 and 0.073 LSB. These were `signoff sim` runs on scratch netlists that were not kept. The reset devices are sized again with the capacitance they discharge in issue 19.
