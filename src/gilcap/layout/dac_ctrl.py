@@ -5,7 +5,7 @@ from importlib import import_module
 
 from ..dac.topology import CONTROLS
 from .common import LayoutError, new_cell
-from .driver import Chain, Stage
+from .driver import Chain, Stage, Tracks, channel_tracks
 from .switch import gilcap_switch
 
 CELL = "gilcap_dac8_ctrl"
@@ -14,6 +14,27 @@ PORTS = ("TOP", "V1", "A", "BOT_CT", "RST", "RSTD", "D0", "VDD", "VSS")
 # pair's input are the model's control nets, so that the drawing follows the model where they change.
 SWITCH_NETS = {"sd": {"A": "A", "B": "V1", "EN": CONTROLS["sd"]},
                "sd1": {"A": "BOT_CT", "B": "V1", "EN": "SD1_EN"}}
+
+
+# Sd and Sd1 west to east, and whether each is mirrored; Sd1 is, so that both B pins (V1) face each
+# other and its EN pin faces east
+ORDER = (("sd", False), ("sd1", True))
+
+
+def control_tracks(plan, contacted):
+    """The driver's tracks of the logic, with a gate track for a gate on VSS and for a switch's net
+    that no device of the logic reaches."""
+    tracks = channel_tracks(plan.stages, contacted)
+    order = list(tracks.order)
+    known = {net for _, net in order}
+    gates = [net for stage in plan.stages for chain in (stage.n, stage.p) if chain for net in chain.gates]
+    for net in gates + [net for key, _ in ORDER for net in SWITCH_NETS[key].values()]:
+        if net == "VDD":
+            raise LayoutError("a gate on VDD has no track in the control cell")
+        if net not in known:
+            order.append(("gate", net))
+            known.add(net)
+    return Tracks(tuple(order))
 
 
 @dataclass(frozen=True)

@@ -7,12 +7,11 @@ import klayout.db as db
 
 from . import channel_sg13g2 as channel
 from .common import LayoutError, PCellDevice, box, dbu, port, snap, snap_up
-from .dac_ctrl import PORTS, SWITCH_NETS
-from .driver import SUPPLIES, Tracks, channel_tracks, risers
+from .dac_ctrl import ORDER, PORTS, SWITCH_NETS, control_tracks
+from .driver import SUPPLIES, risers
 from .switch_sg13g2 import pcell_name, um
 
 # switches west to east; Sd1 is mirrored, so that its EN pin faces Sd's across the lane between them
-ORDER = (("sd", False), ("sd1", True))
 # ports that the block carries on to its west edge, whose tracks keep their level free up to it
 WEST_NETS = ("RST", "D0")
 # metals of the switch pins that a spur from a lane can reach
@@ -93,7 +92,7 @@ class SwitchFrame:
 def draw(cell, kit, plan, switches):
     sizes = _sizes(kit)
     series = _series(plan)
-    tracks = _channel(plan, series)
+    tracks = control_tracks(plan, lambda chain, net: net not in series)
     lifted = risers(tracks)
     devices = [(stage, channel.device(cell, kit, stage.n, True) if stage.n else None,
                 channel.device(cell, kit, stage.p, False) if stage.p else None) for stage in plan.stages]
@@ -160,22 +159,6 @@ def _series(plan):
             gates.update(chain.gates)
     used = set(PORTS) | set(SUPPLIES) | gates | {net for nets in SWITCH_NETS.values() for net in nets.values()}
     return {net for net, number in count.items() if number == 1 and net not in used}
-
-
-def _channel(plan, series):
-    """The driver's tracks, with a gate track for a gate on VSS and for a switch's net that no device
-    of the logic reaches."""
-    tracks = channel_tracks(plan.stages, lambda chain, net: net not in series)
-    order = list(tracks.order)
-    known = {net for _, net in order}
-    gates = [net for stage in plan.stages for chain in (stage.n, stage.p) if chain for net in chain.gates]
-    for net in gates + [net for key, _ in ORDER for net in SWITCH_NETS[key].values()]:
-        if net == "VDD":
-            raise LayoutError("a gate on VDD has no track in the control cell")
-        if net not in known:
-            order.append(("gate", net))
-            known.add(net)
-    return Tracks(tuple(order))
 
 
 def _zone(tracks, net):

@@ -6,14 +6,10 @@ from dataclasses import dataclass
 import klayout.db as db
 
 from .common import LayoutError, box, cuts, dbu, port, snap
-from .dac_ctrl import PORTS, SWITCH_NETS
-from .driver import SUPPLIES, Tracks, channel_tracks, risers
+from .dac_ctrl import ORDER, PORTS, SWITCH_NETS, control_tracks
+from .driver import SUPPLIES, risers
 from .driver_sky130 import _contacted, _contacts, _gates, _place, _rows, _sizes, _straps, _taps, _tracks
 from .switch_sky130 import tap_rail
-
-# switches west to east; Sd1 is mirrored, so that both B pins (V1) face each other and its EN pin
-# faces east
-ORDER = (("sd", False), ("sd1", True))
 
 
 @dataclass(frozen=True)
@@ -41,7 +37,7 @@ class SwitchFrame:
 
 def draw(cell, kit, plan, switches):
     sizes = _sizes(kit)
-    tracks = _channel(plan)
+    tracks = control_tracks(plan, _contacted)
     lifted = risers(tracks)
 
     # x: loads from the west edge, the logic, then the switches
@@ -77,22 +73,6 @@ def draw(cell, kit, plan, switches):
     # lower-left corner of the drawing to the origin
     extent = cell.bbox()
     cell.transform(db.Trans(-extent.left, -extent.bottom))
-
-
-def _channel(plan):
-    """The driver's tracks, with a gate track for a gate on VSS and for a switch's net that no device
-    of the logic reaches."""
-    tracks = channel_tracks(plan.stages, _contacted)
-    order = list(tracks.order)
-    known = {net for _, net in order}
-    gates = [net for stage in plan.stages for chain in (stage.n, stage.p) if chain for net in chain.gates]
-    for net in gates + [net for key, _ in ORDER for net in SWITCH_NETS[key].values()]:
-        if net == "VDD":
-            raise LayoutError("a gate on VDD has no track in the control cell")
-        if net not in known:
-            order.append(("gate", net))
-            known.add(net)
-    return Tracks(tuple(order))
 
 
 def _zone(tracks, net):
