@@ -26,6 +26,9 @@ from gilcap.kits import KitError, load_kit
 N_BITS = 8
 GROUPS = [f"C{bit}" for bit in range(1, N_BITS)] + ["CT", "CA", "CB", "CC"]
 PARASITICS = ("P_TOP", "P_V1", "P_A")
+# Weights written before C_T's plate had a parasitic of its own carry it in P_V1, which gives the same
+# levels from reset, so a file without it reads it as zero.
+OPTIONAL = {"P_CT": 0.0}
 CHARGES = ("q_top", "q_v1", "q_switch")
 
 
@@ -60,6 +63,11 @@ def read_weights(path):
             raise StudyError(f"{path.name}: {name} is in {units[name]}, not {unit}")
     if found["C0"] <= 0:
         raise StudyError(f"{path.name}: C0 must be positive")
+    for name, value in OPTIONAL.items():
+        if name not in found:
+            found[name] = value
+        elif units[name] != "C0":
+            raise StudyError(f"{path.name}: {name} is in {units[name]}, not C0")
     return found
 
 
@@ -69,7 +77,7 @@ def sample_values(weights, sigma_unit, samples, seed):
     drawn = unit_samples(array, sigma_unit, samples, seed)
     units = {cap.name: cap.units for cap in array.capacitors}
     values = {name: weights[name] * drawn[name] / units[name] for name in GROUPS}
-    values.update({name: weights[name] for name in PARASITICS})
+    values.update({name: weights[name] for name in PARASITICS + tuple(OPTIONAL)})
     return values
 
 

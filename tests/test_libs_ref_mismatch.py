@@ -52,3 +52,13 @@ def test_missing_weights_or_a_negative_coefficient_fail(tmp_path, capsys):
         libs_ref.read_weights(tmp_path / "none.csv")
     assert libs_ref.main([str(WEIGHTS), "--coefficient", "-1", "--samples", "3"]) == 1
     assert "coefficient" in capsys.readouterr().err
+
+
+def test_c_t_plates_parasitic_is_read_where_given_and_zero_before(tmp_path):
+    assert libs_ref.read_weights(WEIGHTS)["P_CT"] == 0.0
+    given = tmp_path / "weights.csv"
+    given.write_text(WEIGHTS.read_text() + "P_CT,0.25,C0\n")
+    assert libs_ref.read_weights(given)["P_CT"] == 0.25
+    given.write_text(WEIGHTS.read_text() + "P_CT,0.25,fF\n")
+    with pytest.raises(libs_ref.StudyError, match="P_CT is in fF"):
+        libs_ref.read_weights(given)

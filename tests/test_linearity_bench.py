@@ -15,7 +15,7 @@ VREF = 1.8
 LSB = VREF / 2 ** N_BITS
 C0_FF = 53.0
 UNITS = 2 ** (N_BITS - 1) - 1 + 3
-PARASITICS = {"P_TOP": 0.4, "P_V1": 0.15, "P_A": 0.05}
+PARASITICS = {"P_TOP": 0.4, "P_V1": 0.15, "P_A": 0.05, "P_CT": 0.12}
 
 # couplings in C0, near those of the extracted layout and unequal, so a swap shows. V1's coupling to
 # C_B's plate is counted in C_B, so none is planted.
@@ -42,7 +42,8 @@ def circuit_nets(n_bits=N_BITS):
     """The held nets that each capacitor of the model joins in the circuit, with 0 for VSS."""
     nets = {f"C{bit}": ("TOP", f"BOT_C{bit}") for bit in range(1, n_bits)}
     nets.update({"CT": ("TOP", "BOT_CT"), "CA": ("TOP", "A"), "CB": ("V1", "BOT_CB"), "CC": ("V1", "0"),
-                 "P_TOP": ("TOP", "0"), "P_V1": ("V1", "0"), "P_A": ("A", "0"), "P_TOP_V1": ("TOP", "V1"),
+                 "P_TOP": ("TOP", "0"), "P_V1": ("V1", "0"), "P_A": ("A", "0"), "P_CT": ("BOT_CT", "0"),
+                 "P_TOP_V1": ("TOP", "V1"),
                  "P_TOP_CB": ("TOP", "BOT_CB"), "P_CA_V1": ("A", "V1"),
                  "P_CA_CT": ("A", "BOT_CT"), "P_CA_CB": ("A", "BOT_CB"),
                  "P_CT_V1": ("BOT_CT", "V1")})
@@ -127,7 +128,8 @@ def test_planted_weights_and_charges_are_recovered():
     assert terms.q_v1 == pytest.approx(PLANTED.q_v1, abs=1e-9)
     assert terms.q_switch == pytest.approx(PLANTED.q_switch, abs=1e-9)
     assert results["heldout_misfit_lsb"] < 1e-6
-    assert results["v1_parasitic_c0"] == pytest.approx(PARASITICS["P_V1"] + PARASITICS["P_A"], abs=1e-9)
+    assert results["v1_parasitic_c0"] == pytest.approx(
+        PARASITICS["P_V1"] + PARASITICS["P_A"] + PARASITICS["P_CT"], abs=1e-9)
     assert bench.verdict(results) is None
 
 
@@ -576,6 +578,30 @@ def test_ct_plate_to_v1_coupling_under_the_sd1_fault(monkeypatch):
     found, fitted, held = synthetic_found({**values, "P_CT_V1": 0.3}, measured_values=values)
     with pytest.raises(FitError, match="fit residual"):
         bench.evaluate(found, fitted, held, VREF)
+
+
+def test_ct_plate_to_vss_under_the_sd1_fault(monkeypatch):
+    # With Sd1's pair on VSS, C_T's plate sits on VSS at odd codes too, so its own parasitic loads
+    # nothing. Measured apart, the held-out codes meet the model. Lumped into V1's, as the bench once
+    # measured it, the held-out codes miss (0.022 LSB on the extracted SG13G2 block).
+    monkeypatch.setitem(topology.CONTROLS, "pair", "VSS")
+    values = {**planted_values(), "P_CT": 0.4}
+    found, fitted, held = synthetic_found(values)
+    results, measured, _, _ = bench.evaluate(found, fitted, held, VREF)
+    assert results["heldout_misfit_lsb"] < 1e-6
+    assert measured["P_CT"] == pytest.approx(0.4, abs=1e-9)
+    lumped = {**values, "P_CT": 0.0, "P_V1": values["P_V1"] + 0.4}
+    found, fitted, held = synthetic_found(values, measured_values=lumped)
+    with pytest.raises(FitError, match="fit residual"):
+        bench.evaluate(found, fitted, held, VREF)
+
+
+def test_ct_plate_to_vss_loads_v1_like_its_own_parasitic_at_odd_codes():
+    # without the fault C_T's plate joins V1 whenever D(0) is 1, so the split changes no level from reset
+    array = ProposedArray(N_BITS)
+    apart = from_reset(array, {"P_V1": 0.2, "P_CT": 0.3})[0]
+    lumped = from_reset(array, {"P_V1": 0.5})[0]
+    assert apart[1::2] == pytest.approx(lumped[1::2], abs=1e-12)
 
 
 # ngspice start-up lines

@@ -158,6 +158,7 @@ def test_each_coupling_joins_the_nets_of_its_name():
     expected = {
         "P_TOP_V1": [("TOP", "V1"), ("TOP", "V1")], "P_TOP_CB": [("TOP", "VREF"), ("TOP", "VREF")],
         "P_CA_V1": [("A", "V1"), ("V1", "V1")], "P_CT_V1": [("VSS", "V1"), ("V1", "V1")],
+        "P_CT": [("VSS", "VSS"), ("V1", "VSS")],
         "P_CA_CT": [("A", "VSS"), ("V1", "V1")], "P_CA_CB": [("A", "VREF"), ("V1", "VREF")],
         "P_V1_C1": [("V1", "VREF"), ("V1", "VREF")], "P_V1_C7": [("V1", "VSS"), ("V1", "VSS")],
         "P_CA_C1": [("A", "VREF"), ("V1", "VREF")], "P_CA_C7": [("A", "VSS"), ("V1", "VSS")],

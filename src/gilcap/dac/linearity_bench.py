@@ -264,6 +264,9 @@ def capacitances(found, n_bits):
     couplings.update({f"P_CT_{name}": coupled("ct", plates[name]) for name in binary})
     # C_T's plate to V1, which holds it when Sd1 is open and nothing when it is closed
     couplings["P_CT_V1"] = coupled("ct", "V1")
+    # C_T's plate to VSS, which loads V1 only while Sd1 joins them
+    others = ["TOP"] + [net for net in inner_nets(n_bits) if net != "BOT_CT"]
+    p_ct = total("ct", ["BOT_CT"]) - sum(coupled("ct", net) for net in others)
 
     # V1, C_A's plate and C_T's plate form one net when D(0) is 1. V1's coupling to C_B's plate joins
     # the nets of C_B in every state, so no run tells it from C_B, and C_T's plate's acts as C_B
@@ -273,7 +276,7 @@ def capacitances(found, n_bits):
                       - couplings[f"P_CT_{name}"] for name in binary})
     femtofarads["CB"] = coupled("v1", "BOT_CB") - couplings["P_CA_CB"]
     moving = sum(coupled("v1", plates[name]) for name in binary + ["CB"])
-    on_v1 = total("v1", group) - coupled("v1", "TOP") - moving - p_a
+    on_v1 = total("v1", group) - coupled("v1", "TOP") - moving - p_a - p_ct
 
     if any(value <= 0 for value in femtofarads.values()):
         bad = next(name for name, value in femtofarads.items() if value <= 0)
@@ -285,8 +288,8 @@ def capacitances(found, n_bits):
     # mean unit and V1 the rest, or C_C all of it when that is less than a unit.
     cc = min(1.0, on_v1 / c0)
     values = {name: value / c0 for name, value in femtofarads.items()}
-    values.update({"CC": cc, "P_TOP": p_top / c0, "P_V1": on_v1 / c0 - cc, "P_A": p_a / c0})
-    for name in ("P_TOP", "P_V1", "P_A", "CC"):
+    values.update({"CC": cc, "P_TOP": p_top / c0, "P_V1": on_v1 / c0 - cc, "P_A": p_a / c0, "P_CT": p_ct / c0})
+    for name in ("P_TOP", "P_V1", "P_A", "P_CT", "CC"):
         if values[name] < 0:
             raise BenchError(f"{name} measured {values[name] * c0:.4g} fF, a negative capacitance")
 
@@ -341,7 +344,7 @@ def figures(array, values, vref, terms, held_misfit):
 def v1_parasitic(array, values):
     """Capacitance of V1 with D(0) = 1 to nets other than TOP and C_B's plate, less C_C's unit, in C0."""
     moving = sum(values[f"P_{net}_C{bit}"] for net in ("V1", "CA", "CT") for bit in array.binary_bits())
-    return float(values["P_V1"] + values["P_A"] + values["CC"] - 1.0 + moving)
+    return float(values["P_V1"] + values["P_A"] + values["P_CT"] + values["CC"] - 1.0 + moving)
 
 
 def verdict(results):

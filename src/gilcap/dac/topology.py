@@ -156,6 +156,7 @@ class ProposedArray(Array):
         yield Capacitor("P_TOP", 0, "parasitic")
         yield Capacitor("P_V1", 0, "parasitic")
         yield Capacitor("P_A", 0, "parasitic")
+        yield Capacitor("P_CT", 0, "parasitic")
 
         # couplings, zero unless given
         for name in self.coupling_names():
@@ -191,6 +192,7 @@ class ProposedArray(Array):
         yield top, vss
         yield v1, vss
         yield ca_bottom, vss
+        yield ct_bottom, vss
 
         # couplings in the order of coupling_names
         yield top, v1

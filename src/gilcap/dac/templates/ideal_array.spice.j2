@@ -19,6 +19,7 @@ CC V1 0 {{ farads.CC }}
 CP_TOP TOP 0 {{ farads.P_TOP }}
 CP_V1 V1 0 {{ farads.P_V1 }}
 CP_A A 0 {{ farads.P_A }}
+CP_CT CTB 0 {{ farads.P_CT }}
 
 * Each switch is a conductance that follows its 0-to-1 control linearly. The sw model steps
 * its conductance, and that stopped the transient with "timestep too small" at a reset edge.
