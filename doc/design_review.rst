@@ -27,9 +27,11 @@ the case. The review's own text is the document "Design review of the gilcap pla
        1.66 LSB of DNL.
      - ``tests/test_model_faults.py::test_review_r1_sd1_tied_to_vss`` in the model, and the fault
        entries sd1_tied_vss_levels and sd1_tied_vss_dnl of ``signoff run signoff/dac8_sky130.toml``
-       on the schematic (73 missing levels, 1.66 LSB) and on the extracted sky130A block; on the
-       extracted SG13G2 block the bench's fit stops under the fault, held open in
-       ``dac8_sg13g2:faults:sd1_tied_vss_dnl`` and ``dac8_sg13g2:faults:sd1_tied_vss_levels``.
+       on the schematic (73 missing levels, 1.66 LSB), and the same entries of
+       ``signoff run signoff/dac8_sky130.toml`` and ``signoff run signoff/dac8_sg13g2.toml`` on the
+       extracted blocks (72 and 71 missing levels), once the bench measures C_T's plate's own
+       parasitic apart from V1's
+       (``tests/test_linearity_bench.py::test_ct_plate_to_vss_under_the_sd1_fault``).
    * - R2. Eq. 1 holds only from reset
      - In a SAR the LSB trial comes last without a reset, and C_T carries -C0 Vx onto V1.
      - The step from 254 to 255 is 0.008 LSB, an error of -0.99 LSB, twice the 0.5 LSB DNL limit.

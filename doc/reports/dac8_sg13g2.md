@@ -1,6 +1,6 @@
 # gilcap_dac8 on ihp-sg13g2
 
-This report holds gilcap_dac8 on SG13G2, built from the same source as the sky130A block, and every row of signoff/dac8_sg13g2.toml on the extracted block. Unless a section names another run, its figures come from `signoff run signoff/dac8_sg13g2.toml` on commit 503048f (drc, lvs and pex, 3 corners, 40 Monte Carlo samples for the locked linearity rows, and the seven locked faults). That run ended in SIGNOFF FAIL because two faults were not caught, and both are listed in signoff/pending.
+This report holds gilcap_dac8 on SG13G2, built from the same source as the sky130A block, and every row of signoff/dac8_sg13g2.toml on the extracted block. Unless a section names another run, its figures come from `signoff run signoff/dac8_sg13g2.toml` on commit e6906bb (drc, lvs and pex, 3 corners, 40 Monte Carlo samples for the locked linearity rows, and the seven locked faults). That run caught all seven faults, and its only open row is v1_parasitic. It also named two rows of signoff/pending that no longer fail, and those rows have since been removed. An earlier run on commit 503048f, before C_T's plate had a parasitic of its own in the charge model, gave the same rows to within 0.001 LSB but did not catch the two Sd1 faults (section "Faults").
 
 ## The circuit
 
@@ -38,7 +38,7 @@ The last three rows come from runs on the same layout outside signoff. The KLayo
 | Row | Limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
 | dnl (locked), mean + 3 sigma of 40 samples, LSB | at most 0.5 | 0.326 | 0.308 | 0.348 |
-| inl (locked), mean + 3 sigma, LSB | at most 0.5 | 0.383 | 0.356 | 0.415 |
+| inl (locked), mean + 3 sigma, LSB | at most 0.5 | 0.383 | 0.356 | 0.414 |
 | missing_levels (locked), in every sample | 0 | 0 | 0 | 0 |
 | settling (locked), VREF = VDD, ns | at most 40, at ss_hot | 2.03 | 3.34 | 1.31 |
 | vref_min, settling at VREF = VDD/2, ns | at most 40 | 2.60 | 4.73 | 1.56 |
@@ -49,7 +49,7 @@ The last three rows come from runs on the same layout outside signoff. The KLayo
 | top_drift_half, LSB | at most 0.1 | 1.4e-4 | 1.1e-3 | 1.1e-5 |
 | carry_q1 / carry_mid / carry_q3, LSB | 0.5 to 1.5 | 1.009 / 0.724 / 0.806 | 1.010 / 0.744 / 0.813 | 1.008 / 0.700 / 0.797 |
 | carry_model_gap, LSB | at most 0.1 | 0.0014 | 0.0016 | 0.0013 |
-| sar_carry_model_gap, LSB | at most 0.1 | 0.0025 | 0.0027 | 0.0031 |
+| sar_carry_model_gap, LSB | at most 0.1 | 0.0022 | 0.0012 | 0.0024 |
 | reset_release, LSB | at most 0.1 | 0.017 | 0.016 | 0.017 |
 | reset_order, ns | at least 1 | 8.26 | 13.3 | 5.33 |
 | v1_parasitic, C0 | at most 0.2 | 1.094 | 0.998 | 1.204 (missed) |
@@ -60,11 +60,11 @@ The last three rows come from runs on the same layout outside signoff. The KLayo
 |---|---|---|---|---|---|---|
 | tt | 40 of 40 | 0.307 / 0.338 | 0.329 / 0.368 | 0 | 0.0013 | 0.0003 |
 | ss_hot | 40 of 40 | 0.289 / 0.320 | 0.306 / 0.344 | 0 | 0.0022 | 0.0023 |
-| ff_cold | 40 of 40 | 0.329 / 0.361 | 0.357 / 0.397 | 0 | 0.0016 | 0.0006 |
+| ff_cold | 40 of 40 | 0.328 / 0.361 | 0.357 / 0.396 | 0 | 0.0015 | 0.0006 |
 
 Every row holds on the extracted block but v1_parasitic. As on sky130A, the DNL is mostly systematic. Its spread over the samples is about 0.006 LSB, and the nominal block already reads 0.31 LSB at tt. At tt C(7) measures 63.935 units while C(1) to C(6) measure 0.03 % to 0.41 % above their units, so the midcode step reads 0.72 LSB. The extracted netlist puts 40.0, 21.7, 11.2, 5.95, 3.08, 1.65 and 0.72 fF of wiring between TOP and the plates of C(7) down to C(1), 0.63 fF a unit for C(7) and up to 0.83 fF a unit for C(2). Issue 18 redraws this wiring.
 
-In the first run of this configuration, on the working tree that became commit 6f0f5b3, one ff_cold sample stopped with "Timestep too small" at the bench's loose tolerances. The bench now repeats such a run once at ngspice's own truncation error. In the run above every sample passed, and one ff_cold sample took the repeat.
+In the first run of this configuration, on the working tree that became commit 6f0f5b3, one ff_cold sample stopped with "Timestep too small" at the bench's loose tolerances. The bench now repeats such a run once at ngspice's own truncation error. In the run above every sample passed, and two ff_cold samples took the repeat.
 
 ## The parasitic on V1
 
@@ -80,26 +80,21 @@ The step from 127 to 128 at VREF = VDD/2 at ss_hot moves the most charge through
 
 ## Faults
 
-signoff's fault runs on the extracted block catch five of the seven locked faults.
+signoff's fault runs on the extracted block catch all seven locked faults.
 
-| Fault | Caught by | Result |
-|---|---|---|
-| msb_unit_removed | spec:dnl | DNL mean + 3 sigma up to 2.34 LSB (ff_cold), against 0.5 |
-| sd1_tied_vss_dnl | not caught | the bench's fit stops in 115 of 120 runs, so the row has no value |
-| sd1_tied_vss_levels | not caught | as above |
-| top_bottom_short | lvs | port TOP lacks one cap_cmim top plate, 106 nets in the layout against 107 |
-| finger_spacing | drc | Act.b in 208 places |
-| dummy_ring_removed | make check-rings | "dummy ring: the top plate of the unit at row 0, column 1 ... is on net $7, not VSS" |
-| guard_ring_removed | make check-rings | "guard ring: no p-tap (Activ under pSD, outside NWell) in the cell" |
+| Fault | Caught by | Result | Model |
+|---|---|---|---|
+| msb_unit_removed | spec:dnl | DNL mean + 3 sigma up to 2.34 LSB (ff_cold), against 0.5 | about 2 LSB |
+| sd1_tied_vss_dnl | spec:dnl | DNL 1.25 to 1.30 LSB in every sample | 1.66 LSB |
+| sd1_tied_vss_levels | spec:missing_levels | 71 missing levels in every sample | 73 |
+| top_bottom_short | lvs | port TOP lacks one cap_cmim top plate, 106 nets in the layout against 107 | |
+| finger_spacing | drc | Act.b in 208 places | |
+| dummy_ring_removed | make check-rings | "dummy ring: the top plate of the unit at row 0, column 1 ... is on net $7, not VSS" | |
+| guard_ring_removed | make check-rings | "guard ring: no p-tap (Activ under pSD, outside NWell) in the cell" | |
 
 The finger-spacing patch moves the sky130A driver's fingers. On SG13G2 the kit's PCells set the finger pitch inside a device, so the patch puts each driver's devices 0.25 um closer together than Act.b allows.
 
-Under the Sd1 fault, the linearity bench's weight fit stops at a residual of 0.0218 to 0.0224 LSB against its 0.02 LSB limit (review S4). The block without the fault fits to 0.0023 LSB. The faulted block's odd levels rise about 0.045 LSB more steeply from code 1 to code 253 than the model of its AC-measured capacitances says, so the fit leaves -0.022 LSB at code 1 and +0.022 LSB at code 253. On sky130A the same fault left 0.017 LSB, just inside the limit. We tried three things on tt sample 1 of the fault run, each a single run of the bench's command by hand:
-- A 100 ns hold in place of 250 ns stopped on the bench's own settling check.
-- Holding V1 and A at VREF/5 rather than VREF/2 in the AC runs left 0.0224 LSB.
-- Holding BOT_CT at VSS in the V1 run, as the fault holds it, left 0.0218 LSB.
-
-The cause is not found. Both fault entries stay in signoff/pending.
+The run on commit 503048f did not catch the two Sd1 faults. Under the fault the linearity bench's weight fit stopped at a residual of 0.0218 to 0.0224 LSB against its 0.02 LSB limit (review S4) in 115 of 120 runs, so neither row had a value. The faulted block's odd levels rose about 0.045 LSB more steeply from code 1 to code 253 than the model said. On sky130A the same fault left held-out misses of up to 0.017 LSB, just inside the limit, and the cause had not been traced. Three single runs of the bench's command on tt sample 1 of the fault run ruled out the hold and the AC bias. A 100 ns hold in place of 250 ns stopped on the bench's own settling check. Holding V1 and A at VREF/5 rather than VREF/2 in the AC runs left 0.0224 LSB, and holding BOT_CT at VSS in the V1 run left 0.0218 LSB. Refitting the levels of that run with each capacitor of the model scaled in turn showed that P_V1 at 0.45 of its measured value fits them to 0.0003 LSB, 0.39 C0 less. That is C_T's plate's own capacitance to VSS and to the nets outside the bench, which the bench now measures as 0.378 C0 on the same sample. The bench counted that capacitance in P_V1, which is right whenever Sd1 joins the plate to V1 but wrong under the fault, where the plate stays on VSS at odd codes. The model now carries it as P_CT, measured from the AC run that drives C_T's plate alone. On the block without the fault every level from reset is unchanged, and the rows above moved by at most 0.001 LSB. Under the fault the samples now fit to 0.0013 LSB at worst, with held-out misses of 0.0022 LSB at worst.
 
 ## Crossing corners
 
@@ -107,7 +102,7 @@ The crossing corners of the extracted block are in the report "Crossing corners 
 
 ## Linearity bench CPU
 
-A sample costs 4.2 to 4.3 s of CPU (user and system) on the extracted block. This was measured with /usr/bin/time on the whole command, pinned to one core, for sample 1 at each corner of the run above. On sky130A the figure is 2.7 to 3.1 s, and review S3 asks for 2 s. The PSP model of SG13G2, loaded as OSDI, costs more a device evaluation than BSIM4 does.
+A sample costs 4.2 to 4.3 s of CPU (user and system) on the extracted block. This was measured with /usr/bin/time on the whole command, pinned to one core, for sample 1 at each corner of the run on commit 503048f. On sky130A the figure is 2.7 to 3.1 s, and review S3 asks for 2 s. The PSP model of SG13G2, loaded as OSDI, costs more a device evaluation than BSIM4 does.
 
 ## The two kits side by side
 
@@ -119,12 +114,12 @@ A sample costs 4.2 to 4.3 s of CPU (user and system) on the extracted block. Thi
 | Sd, Sd1 | 0.42 / 0.42 um, l = 0.5 and 0.35 um, low-threshold | 0.3 / 0.3 um, l = 0.13 um |
 | block area, um2 | 19364 | 25334 |
 | area per active unit, um2 | 148 | 193 |
-| DNL / INL mean + 3 sigma, worst corner, LSB | 0.232 / 0.274 | 0.348 / 0.415 |
+| DNL / INL mean + 3 sigma, worst corner, LSB | 0.232 / 0.274 | 0.348 / 0.414 |
 | settling at ss_hot, VDD / VDD/2 / midcode, ns | 4.28 / 5.01 / 14.2 | 3.34 / 4.73 / 10.2 |
 | V1 parasitic, C0 | 0.565 to 0.760 (missed) | 0.998 to 1.204 (missed) |
 | gain error, LSB (stretch) | 4.19 to 5.51 (missed) | 4.41 to 5.30 (missed) |
 | SAR-order DNL, LSB (stretch) | 0.925 (missed) | 0.936 (missed) |
-| faults caught | 7 of 7 | 5 of 7 |
+| faults caught | 7 of 7 | 7 of 7 |
 | linearity sample CPU, s | 2.7 to 3.1 | 4.2 to 4.3 |
 
 The sky130A column is from the report "gilcap_dac8 on sky130A" (the run on the working tree that became commit 8776707).

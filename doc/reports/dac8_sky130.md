@@ -96,7 +96,7 @@ signoff's fault runs on the extracted block catch all seven locked faults. The t
 | dummy_ring_removed | make check-rings | "dummy ring: the top plate of the unit at row 0, column 1 ... is on net $7, not VSS" | |
 | guard_ring_removed | make check-rings | "guard ring: no p-tap (tap under psdm, outside nwell) in the cell" | |
 
-Under the Sd1 fault the bench's own checks pass with held-out misses up to 0.017 LSB at ff_cold, closer to the 0.02 LSB limit than the clean block's 0.0043; the patched model describes the patched circuit, and its remaining misfit, which grows with TOP at the odd codes from reset, has not been traced. The sd1 figures lie under the model's 1.66 LSB and 73 levels because the extracted weights are not ideal units.
+Under the Sd1 fault the bench's own checks passed in that run with held-out misses up to 0.017 LSB at ff_cold, closer to the 0.02 LSB limit than the clean block's 0.0043. The cause was found on SG13G2, where the same misfit crossed the limit (report "gilcap_dac8 on ihp-sg13g2", section "Faults"). The bench counted C_T's plate's own capacitance in the parasitic of V1, and under the fault that plate stays on VSS. With the plate's parasitic as a term of its own, `signoff run signoff/dac8_sky130.toml` on commit e6906bb caught all seven faults again, the Sd1 fault runs fit to 0.0025 LSB with held-out misses of 0.0026 LSB at worst, and every row of the block without the fault moved by at most 0.003 LSB (sar_carry_model_gap now 0.016 LSB at worst). The sd1 figures lie under the model's 1.66 LSB and 73 levels because the extracted weights are not ideal units.
 
 Under the Sd1 patch C_T's plate stays within 0.33 uV of VSS at code 1 and 37 uV at code 255 over 100 ns after the release at tt, against 1 mV, and without the patch it follows V1 (tests/test_dac_schematic.py::test_sd1_fault_keeps_ct_plate_on_vss).
 
