@@ -81,8 +81,9 @@ the case. The review's own text is the document "Design review of the gilcap pla
        68 minutes.
      - The budget is 60 minutes on 2 cores, .ci/run is measured under ``taskset -c 0,1``, a linearity
        sample stays under 2 s of CPU, and the ideal-capacitor check runs every code in one deck.
-     - ``.ci/run``, which prints its wall time, and ``doc/reports/ci_time.md``; the whole design in
-       CI waits on ``gilcap:ci:time_2_cores``.
+     - ``.ci/run``, which prints its wall time, and ``doc/reports/ci_time.md``: with gilcap_dac8 on
+       both kits it passed in 2790 s on two cores. A sample still costs more than 2 s of CPU (row
+       S3), which leaves 13 minutes of the budget.
    * - R7. A met row could be listed again
      - A met row such as settling leaves signoff/pending, and a later 45 ns could be listed again
        under the locked dac8_sky130:* row.
@@ -131,8 +132,8 @@ the case. The review's own text is the document "Design review of the gilcap pla
        are finished.
      - ``benches/linearity.py`` takes its weights from AC runs; a sample costs 2.1 to 2.7 s of CPU on
        the schematic and 2.7 to 3.1 s on the extracted block (report "gilcap_dac8 on sky130A"), and
-       4.2 to 4.3 s on the extracted SG13G2 block (report "gilcap_dac8 on ihp-sg13g2"), held open in
-       ``gilcap:ci:time_2_cores``.
+       4.2 to 4.3 s on the extracted SG13G2 block (report "gilcap_dac8 on ihp-sg13g2"), over the
+       2 s; CI with both blocks still ends in 2790 s on two cores (``doc/reports/ci_time.md``).
    * - S4. The fit residual was zero by construction
      - Each D(0) case has seven weights and one offset, so a fit on eight states has no spare state.
      - A residual of 3.5e-14 LSB while code 255 lay 0.51 LSB below the fitted model, and a fitted worst
