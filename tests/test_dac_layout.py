@@ -223,6 +223,38 @@ def test_a_kit_without_the_block_fails(sky130):
         gilcap_dac(dataclasses.replace(sky130, name="nokit", tag="nokit"))
 
 
+# the ends of the range
+
+@pytest.mark.parametrize("bits", range(4, 11))
+def test_every_resolution_draws_with_its_ports_and_keeps_the_bus_space(kit, bits):
+    # The buses are checked with square corners, as Magic checks them. Before the link drop of N = 10
+    # on sky130A landed over its neighbours' ends, its via pad stood 0.115 um from the next bus.
+    drawn = gilcap_dac(kit, bits, name=f"gilcap_dac{bits}")
+    assert unlabelled_ports(drawn.cell, kit, port_names(bits)) == []
+    metals = dac_layout._metals(kit)
+    layer = drawn.cell.layout().find_layer(*kit.layer(metals.bus))
+    buses = db.Region(drawn.cell.shapes(layer)).merged()
+    space = round(kit.raw["metals"][metals.bus]["space"] * 1000)
+    assert buses.space_check(space, False, db.Metrics.Square).is_empty()
+
+
+@pytest.mark.parametrize("bits", [3, 11])
+def test_a_resolution_past_the_range_fails_naming_it(sky130, bits):
+    with pytest.raises(LayoutError, match=f"gilcap_dac{bits} at N = {bits} on sky130A: resolution {bits} "
+                                          "is not supported: use 4 to 10 bits"):
+        gilcap_dac(sky130, bits, name=f"gilcap_dac{bits}")
+
+
+def test_a_link_drop_without_room_over_its_neighbours_fails(sky130):
+    metals = dac_layout._metals(sky130)
+    array = {"pins": {"BOT_C1": (metals.bus, (0.0, 0.0, 0.32, 0.32)), "BOT_C2": (metals.bus, (0.46, 0.0, 0.78, 0.32))}}
+    levels = {"y": {"BOT_C1": 10.0, "BOT_C2": 10.46, "row": 11.5}}
+    assert dac_layout._above_neighbours(sky130, metals, array, levels, "BOT_C1", 10.0) == 10.945
+    levels["y"]["row"] = 11.0
+    with pytest.raises(LayoutError, match="the link drop to BOT_C1 finds no room over its neighbours' buses"):
+        dac_layout._above_neighbours(sky130, metals, array, levels, "BOT_C1", 10.0)
+
+
 # build entry
 
 def test_the_build_writes_both_views_on_sky130(tmp_path):

@@ -439,8 +439,9 @@ def test_other_kits_are_refused(kit, tmp_path, capsys):
 def test_whole_library_fails_on_missing_views(tmp_path, capsys):
     assert main(["ihp-sg13g2", str(tmp_path), str(tmp_path / "runs")]) == 1
     out = capsys.readouterr().out
-    assert out.count("FAIL ") == len(primitives(load_kit("ihp-sg13g2"))) + 1
-    assert "FAIL gilcap_dac8:" in out
+    assert out.count("FAIL ") == len(primitives(load_kit("ihp-sg13g2"))) + 3
+    for cell in ("gilcap_dac8", "gilcap_dac4", "gilcap_dac10"):
+        assert f"FAIL {cell}:" in out
 
 
 def test_named_cells_run_after_the_primitives(sg13g2, tmp_path, capsys):
@@ -450,7 +451,7 @@ def test_named_cells_run_after_the_primitives(sg13g2, tmp_path, capsys):
     spice.rename(tmp_path / "spice" / spice.name)
     assert main(["ihp-sg13g2", str(tmp_path), str(tmp_path / "runs"), "--cells", HIER]) == 1
     out = capsys.readouterr().out.splitlines()
-    missing = [cell for cell, _, _ in primitives(sg13g2)] + ["gilcap_dac8"]
+    missing = [cell for cell, _, _ in primitives(sg13g2)] + ["gilcap_dac8", "gilcap_dac4", "gilcap_dac10"]
     assert len([line for line in out if line.startswith("FAIL ")]) == len(missing)
     assert out[-2].startswith(f"PASS {HIER}: netlists match")
     assert out[-1] == f"klayout lvs failed: {' '.join(missing)}"

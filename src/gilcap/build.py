@@ -9,14 +9,20 @@ import argparse
 import sys
 from pathlib import Path
 
+from .dac.schematic import SchematicError, render_dac
 from .kits import KitError, load_kit
 from .layout import (LayoutError, gilcap_cap_array, gilcap_diffpair, gilcap_driver, gilcap_guard_ring,
                      gilcap_mim_unit, gilcap_mirror, gilcap_switch)
 from .layout.cap_array import array_minimum_side
+from .layout.dac import gilcap_dac
 from .layout.mim import minimum_side
 from .layout.placement import proposed_groups
 from .netlist import (render_cap_array, render_diffpair, render_driver, render_guard_ring, render_mim_unit,
                       render_mirror, render_switch)
+
+
+# the ends of the block's range, besides gilcap_dac8 in its own configuration
+BLOCK_ENDS = (4, 10)
 
 
 def primitives(kit):
@@ -81,7 +87,13 @@ def sizes(kit):
         named(gilcap_driver, render_driver, driver_large, "gilcap_driver_256"),
         ("gilcap_cap_array_min", lambda: gilcap_cap_array(kit, groups, unit=unit, name="gilcap_cap_array_min"),
          lambda: render_cap_array(kit, groups, "common_centroid", unit, name="gilcap_cap_array_min")),
-    ]
+    ] + [block(kit, bits) for bits in BLOCK_ENDS]
+
+
+def block(kit, bits):
+    """The whole DAC at a resolution of its range, with its sub-cells."""
+    name = f"gilcap_dac{bits}"
+    return name, lambda: gilcap_dac(kit, bits, name=name).cell, lambda: render_dac(kit, bits, name)
 
 
 def cells(kit):
@@ -115,7 +127,7 @@ def main(argv=None):
             write_gds(kit, args.out)
         else:
             write_spice(kit, args.out)
-    except (KitError, LayoutError) as error:
+    except (KitError, LayoutError, SchematicError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 2
     return 0

@@ -539,10 +539,12 @@ def describe(counts):
 
 
 def blocks(kit):
-    """The blocks that the kit has a drawing of, which the deck runs on after the primitives."""
+    """The blocks that the kit has a drawing of, which the deck runs on after the primitives: the
+    block and the ends of its range."""
+    from ..build import BLOCK_ENDS
     from ..layout import dac
 
-    return [dac.CELL] if kit.tag in dac.DRAWN else []
+    return [dac.CELL] + [f"gilcap_dac{bits}" for bits in BLOCK_ENDS] if kit.tag in dac.DRAWN else []
 
 
 def main(argv=None):

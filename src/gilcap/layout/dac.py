@@ -134,7 +134,14 @@ class Control:
 def gilcap_dac(kit, n_bits=8, layout=None, name=CELL, style="common_centroid"):
     """The whole block, with the control cell under the name that the schematic gives it. The row
     style of the array builds too, for comparison; the schematic and the sign-off use common
-    centroid."""
+    centroid. A drawing error names the block, its resolution and the kit."""
+    try:
+        return _draw(kit, n_bits, layout, name, style)
+    except LayoutError as error:
+        raise LayoutError(f"{name} at N = {n_bits!r} on {kit.name}: {error}") from None
+
+
+def _draw(kit, n_bits, layout, name, style):
     table = _table(kit)
     groups = proposed_groups(n_bits)
     metals = _metals(kit)
@@ -539,6 +546,8 @@ def route_outputs(cell, kit, metals, array, placed, landings, levels):
         # the bus keeps the array's width
         _, exit_box = array["pins"][net]
         bus_x = _centre(exit_box)[0]
+        if spots.get("link"):
+            y = _above_neighbours(kit, metals, array, levels, net, y)
         box(cell, kit, metals.bus, exit_box[0], exit_box[1], exit_box[2], y + drop_half)
         if spots.get("link"):
             link_half = _half(kit, metals.link, metals.link_via)
@@ -552,6 +561,25 @@ def route_outputs(cell, kit, metals, array, placed, landings, levels):
         _cut(cell, kit, metals.rail_via, out_x, y)
         _cut(cell, kit, metals.rail_via, bus_x, y)
         _wire(cell, kit, metals.rail, bus_x, y, out_x, y, rail_half)
+
+
+def _above_neighbours(kit, metals, array, levels, net, y):
+    """The height at which a drop on the link metal joins its bus. The via's pad is wider than the
+    bus, so it lands above the ends of the buses beside it rather than between them."""
+    pad = via_pad(kit, metals.link_via, metals.bus)
+    drop_half = _half(kit, metals.bus, metals.rail_via)
+    space = _space(kit, metals.bus)
+    bus_x = _centre(array["pins"][net][1])[0]
+    lowest = y
+    for other, (_, (x1, _, x2, _)) in array["pins"].items():
+        other_net = _array_net(other)
+        if other == net or other_net not in levels["y"] or not other.startswith("BOT_"):
+            continue
+        if x1 < bus_x + pad + space and x2 > bus_x - pad - space:
+            lowest = max(lowest, snap(levels["y"][other_net] + drop_half + space + pad))
+    if lowest + pad + space > levels["y"]["row"]:
+        raise LayoutError(f"the link drop to {net} finds no room over its neighbours' buses")
+    return lowest
 
 
 def overhead_rails(cell, kit, metals, placed, landings, rails):

@@ -15,7 +15,7 @@ The layouts are drawn with klayout.db, the SPICE views are rendered from Jinja2 
 | gilcap_diffpair | NMOS differential pair, 2-finger units in A B B A order with end dummies, in a p-tap guard ring | signed off on both kits |
 | gilcap_mirror | NMOS current mirror of a whole ratio, input units spread among the output units, end dummies, p-tap guard ring | signed off on both kits |
 | gilcap_driver | bottom-plate driver: a transmission gate from VREF and an NMOS to VSS, break-before-make from a non-overlapping pair, held on VSS by HOLD | signed off on both kits |
-| gilcap_dac8 | the 8-bit DAC (any N from 4 to 10): the array, a driver a group, Sd and Sd1, C_T's pair, reset devices and the delay that frees the drivers | schematic and layout on both kits, every row of signoff/dac8_sky130.toml and signoff/dac8_sg13g2.toml read on the extracted block; the rows that are missed are listed in signoff/pending |
+| gilcap_dac8 | the 8-bit DAC (any N from 4 to 10, with N = 4 and N = 10 drawn as gilcap_dac4 and gilcap_dac10 and held to drc, lvs and pex in signoff/sizes_sky130.toml and signoff/sizes_sg13g2.toml): the array, a driver a group, Sd and Sd1, C_T's pair, reset devices and the delay that frees the drivers | schematic and layout on both kits, every row of signoff/dac8_sky130.toml and signoff/dac8_sg13g2.toml read on the extracted block; the rows that are missed are listed in signoff/pending |
 
 The sizes and figures of each cell are in the report "Primitive library figures" under doc/reports/, and the centroid figures of both placement styles in "Placement of the capacitor array".
 
@@ -44,7 +44,7 @@ make test   # runs the tests, then signoff on every configuration, and prints si
 
 Both create a virtual environment in .venv and install gilcap into it with pip. Add `KIT=sky130A` or `KIT=ihp-sg13g2` to work on one kit. `make dac8 KIT=sky130A` writes the netlist of gilcap_dac8 into build/sky130/spice/ (report "gilcap_dac8 on sky130A") and its GDS, with every sub-cell, into build/sky130/gds/, and `make dac8 KIT=ihp-sg13g2` does the same into build/sg13g2/ (report "gilcap_dac8 on ihp-sg13g2"). Other targets are `make gds` (GDS into build/<tag>/gds/), `make spice` (netlists into build/<tag>/spice/), `make signoff`, `make check-rings` (the ring check of the arrays), `make crossings` (the unit, switch and array benches at corners that cross the specification's, reported in "Crossing corners of the primitives") and `make placement` (the centroid offsets of both placement styles).
 
-SG13G2 needs two checks besides signoff, and `make test` runs both after it. `make lvs-klayout KIT=ihp-sg13g2` runs the kit's own KLayout LVS deck (run_lvs.py, deep mode) on every SG13G2 primitive and on gilcap_dac8, with the netlist converted to the deck's form, where the tap PCells are devices (report "KLayout LVS of the SG13G2 primitives"). `make ihp-rules` runs src/gilcap/checks/ihp_rules.py, our own KLayout Python script for two SG13G2 rules that the sign-off deck does not hold as written: LU.b (every part of an N+ area outside an n-well within 20 um of a substrate tie) and the space beside wide metal lines (M1.e, M1.f, Mn.e, Mn.f and TM2.bR), with the limits in the kit data. The tags are sky130 and sg13g2.
+SG13G2 needs two checks besides signoff, and `make test` runs both after it. `make lvs-klayout KIT=ihp-sg13g2` runs the kit's own KLayout LVS deck (run_lvs.py, deep mode) on every SG13G2 primitive, on gilcap_dac8 and on the block at the ends of its range (gilcap_dac4 and gilcap_dac10), with the netlist converted to the deck's form, where the tap PCells are devices (report "KLayout LVS of the SG13G2 primitives"). `make ihp-rules` runs src/gilcap/checks/ihp_rules.py, our own KLayout Python script for two SG13G2 rules that the sign-off deck does not hold as written: LU.b (every part of an N+ area outside an n-well within 20 um of a substrate tie) and the space beside wide metal lines (M1.e, M1.f, Mn.e, Mn.f and TM2.bR), with the limits in the kit data. The tags are sky130 and sg13g2.
 
 In Python:
 
