@@ -170,6 +170,20 @@ def snap_up(value_um):
     return round(math.ceil(round(value_um / GRID_UM, 6)) * GRID_UM, 6)
 
 
+def extent(kit, cell, *layers):
+    """x1, y1, x2, y2 of a cell's shapes on some layers, in its own um."""
+    layout = cell.layout()
+    found = db.Box()
+    for layer in layers:
+        index = layout.find_layer(*kit.layer(layer))
+        if index is not None:
+            found += cell.bbox_per_layer(index)
+    if found.empty():
+        raise LayoutError(f"{cell.name} has nothing on {', '.join(layers)}")
+    scale = layout.dbu
+    return found.left * scale, found.bottom * scale, found.right * scale, found.top * scale
+
+
 class PCellDevice:
     """One PCell variant and its shapes, in the top cell's um once placed."""
 

@@ -6,7 +6,7 @@ from dataclasses import dataclass, replace
 import klayout.db as db
 
 from . import channel_sg13g2 as channel
-from .common import LayoutError, PCellDevice, box, dbu, port, snap, snap_up
+from .common import LayoutError, PCellDevice, box, dbu, extent, port, snap, snap_up
 from .dac_ctrl import ORDER, PORTS, SWITCH_NETS, control_tracks
 from .driver import SUPPLIES, risers
 from .switch_sg13g2 import pcell_name, um
@@ -106,7 +106,7 @@ def draw(cell, kit, plan, switches):
     frames, landings = _switch_columns(kit, sizes, switches, elements, east)
     for landing in landings:
         elements.setdefault((_zone(tracks, landing.net), landing.net), []).append(landing.x)
-    east = max([frame.placed(_extent(kit, frame.cell, "Activ", "Metal1"))[2] for frame in frames]
+    east = max([frame.placed(extent(kit, frame.cell, "Activ", "Metal1"))[2] for frame in frames]
                + [snap(landing.x + sizes.strap) for landing in landings])
 
     # y: NMOS row from 0, the channel's tracks, the PMOS row, the loads and the switches
@@ -128,8 +128,8 @@ def draw(cell, kit, plan, switches):
     _ports(cell, kit, drawn, rails)
 
     # lower-left corner of the drawing to the origin
-    extent = cell.bbox()
-    cell.transform(db.Trans(-extent.left, -extent.bottom))
+    bounds = cell.bbox()
+    cell.transform(db.Trans(-bounds.left, -bounds.bottom))
 
 
 def _sizes(kit):
@@ -324,20 +324,6 @@ def _pins(kit, switch):
     return found
 
 
-def _extent(kit, switch, *layers):
-    """x1, y1, x2, y2 of a cell's shapes on some layers, in its own um."""
-    layout = switch.layout()
-    found = db.Box()
-    for layer in layers:
-        index = layout.find_layer(*kit.layer(layer))
-        if index is not None:
-            found += switch.bbox_per_layer(index)
-    if found.empty():
-        raise LayoutError(f"{switch.name} has nothing on {', '.join(layers)}")
-    scale = layout.dbu
-    return found.left * scale, found.bottom * scale, found.right * scale, found.top * scale
-
-
 def _switch_columns(kit, sizes, switches, elements, east):
     """The switches east of the logic, with a lane of risers before each and after the last. A pin is
     reached from the side of its switch that it lies on. Each lane holds the risers of the switch west
@@ -356,8 +342,8 @@ def _switch_columns(kit, sizes, switches, elements, east):
     for key, mirrored in ORDER:
         cell = switches[key]
         pins = _pins(kit, cell)
-        own = {layer: _extent(kit, cell, layer) for layer in ("Metal1", "Metal2")}
-        own["base"] = _extent(kit, cell, *base)
+        own = {layer: extent(kit, cell, layer) for layer in ("Metal1", "Metal2")}
+        own["base"] = extent(kit, cell, *base)
         middle = (own["Metal1"][0] + own["Metal1"][2]) / 2
         sides = {"west": [], "east": []}
         for pin in ("A", "B", "EN"):
@@ -478,7 +464,7 @@ def _taps(cell, kit, sizes, devices, loads, p_bottom, east, frames, levels, land
     vdd = channel.ntap(cell, kit, pmos, select, p_bottom, left, right, top)
     found = {"VSS": vss.bbox("Metal1"), "VDD": vdd.bbox("Metal1"), "ptap": vss.bbox("Activ")}
     for layer in ("NWell", "nBuLay"):
-        found[layer] = _extent(kit, cell, layer)
+        found[layer] = extent(kit, cell, layer)
     heights = {frame.key: snap(found["VDD"][3] - frame.pins["VDD"][1][3]) for frame in frames}
     return found, heights
 
@@ -513,7 +499,7 @@ def _switch_floors(kit, sizes, frames, levels, landings, tracks, ptap):
     top = max(levels[(_zone(tracks, landing.net), landing.net)] for landing in landings) + sizes.track / 2
     least = snap(top + _track_space(kit))
     floor = snap(ptap[3] + channel.tap_height(kit))
-    return [max(snap(least - _extent(kit, frame.cell, "Metal2")[1]), snap(floor - _tap_activ(kit, frame.cell)[1]))
+    return [max(snap(least - extent(kit, frame.cell, "Metal2")[1]), snap(floor - _tap_activ(kit, frame.cell)[1]))
             for frame in frames]
 
 
@@ -549,7 +535,7 @@ def _switches(cell, kit, frames, heights, rails, east):
         cell.insert(db.CellInstArray(frame.cell.cell_index(), frame.instance(y)))
         placed[frame.key] = {name: (metal, frame.placed(corners, y)) for name, (metal, corners) in frame.pins.items()}
         for layer, found in wells.items():
-            found.append(frame.placed(_extent(kit, frame.cell, layer), y))
+            found.append(frame.placed(extent(kit, frame.cell, layer), y))
 
         # a ptap1 from the logic's up to the switch's, so that the substrate ties are one, and VSS on it
         tap = frame.placed(_tap_activ(kit, frame.cell), y)

@@ -5,7 +5,7 @@ from dataclasses import dataclass
 
 import klayout.db as db
 
-from .common import LayoutError, box, cuts, dbu, port, snap
+from .common import LayoutError, box, cuts, dbu, extent, port, snap
 from .dac_ctrl import ORDER, PORTS, SWITCH_NETS, control_tracks
 from .driver import SUPPLIES, risers
 from .driver_sky130 import _contacted, _contacts, _gates, _place, _rows, _sizes, _straps, _taps, _tracks
@@ -71,8 +71,8 @@ def draw(cell, kit, plan, switches):
     _ports(cell, kit, drawn, rails)
 
     # lower-left corner of the drawing to the origin
-    extent = cell.bbox()
-    cell.transform(db.Trans(-extent.left, -extent.bottom))
+    bounds = cell.bbox()
+    cell.transform(db.Trans(-bounds.left, -bounds.bottom))
 
 
 def _zone(tracks, net):
@@ -175,20 +175,6 @@ def _pins(kit, switch):
     return found
 
 
-def _extent(kit, switch, layers):
-    """x1, y1, x2, y2 of a switch cell's shapes on some layers, in um."""
-    layout = switch.layout()
-    found = db.Box()
-    for name in layers:
-        index = layout.find_layer(*kit.layer(name))
-        if index is not None:
-            found += switch.bbox_per_layer(index)
-    if found.empty():
-        raise LayoutError(f"{switch.name} has nothing on {', '.join(layers)}")
-    scale = layout.dbu
-    return found.left * scale, found.bottom * scale, found.right * scale, found.top * scale
-
-
 def _switch_columns(kit, sizes, switches, pins, metal, diffusion):
     """The switches east of the logic, west to east, with the EN net of an unmirrored switch dropping
     west of it and that of a mirrored one east of it. Neighbours keep the implant space. Returns the
@@ -207,7 +193,7 @@ def _switch_columns(kit, sizes, switches, pins, metal, diffusion):
         width = cell.dbbox().width()
         rail_left = min(pins[key]["VDD"][0], pins[key]["VSS"][0])
         rail_right = max(pins[key]["VDD"][2], pins[key]["VSS"][2])
-        implant_left, _, implant_right, _ = _extent(kit, cell, ("nsdm", "psdm"))
+        implant_left, _, implant_right, _ = extent(kit, cell, "nsdm", "psdm")
         if mirrored:
             rail_left, rail_right = snap(width - rail_right), snap(width - rail_left)
             implant_left, implant_right = snap(width - implant_right), snap(width - implant_left)
@@ -403,7 +389,7 @@ def _switches(cell, kit, switches, frames, pins, rails, p_bottom):
         for name, pin in own.items():
             x1, x2 = _pin_x(frame, pin)
             placed[frame.key][name] = (x1, snap(pin[1] + dy), x2, snap(pin[3] + dy))
-        well = _extent(kit, switches[frame.key], ("nwell",))
+        well = extent(kit, switches[frame.key], "nwell")
         x1, x2 = _pin_x(frame, well)
         wells.append((x1, snap(well[1] + dy), x2, snap(well[3] + dy)))
 
