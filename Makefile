@@ -19,6 +19,10 @@ PYTHON := $(VENV)/bin/python
 RUN := PYTHONPATH=$(CURDIR)/src $(PYTHON)
 export PYTHONDONTWRITEBYTECODE := 1
 
+# dac8, check-rings, lvs-klayout and ihp-rules install nothing, so on a tree without its virtual
+# environment they stop on this line first
+need-venv = @test -x $(PYTHON) || { echo "make $@ needs $(PYTHON): run \`make venv\` (or \`make\`) first"; exit 2; }
+
 .PHONY: all venv gds spice views dac8 check-rings lvs-klayout ihp-rules signoff test pytest crossings study placement clean
 
 all: signoff
@@ -46,6 +50,7 @@ views: gds spice
 # gilcap_dac8 alone, as the locked faults rebuild it in a copy of the project: its netlist in spice/
 # and, on a kit where the block is drawn, its GDS in gds/. Like check-rings it installs nothing.
 dac8:
+	$(need-venv)
 	@set -e; for kit in $(SELECTED); do \
 	  $(RUN) -m gilcap.dac.block $$kit build/$$($(RUN) -m gilcap.kits tag $$kit); \
 	done
@@ -56,6 +61,7 @@ DAC8_KITS := sky130A ihp-sg13g2
 # Dummy ring and guard ring of the arrays already in build/. It builds nothing and installs nothing,
 # because the faults build their GDS in a step of their own first.
 check-rings:
+	$(need-venv)
 	@failed=""; for kit in $(SELECTED); do \
 	  tag=$$($(RUN) -m gilcap.kits tag $$kit) || exit 2; \
 	  files=$$(ls build/$$tag/gds/gilcap_cap_array*.gds build/$$tag/gds/gilcap_dac8*.gds 2>/dev/null); \
@@ -72,6 +78,7 @@ check-rings:
 # check-rings it builds nothing, so run `make views` first, and `make dac8` for the block. We run this deck
 # on ihp-sg13g2 only: KIT=sky130A fails with a message instead of passing, and an unset KIT means SG13G2.
 lvs-klayout:
+	$(need-venv)
 	@kit=$(if $(KIT),$(KIT),ihp-sg13g2); \
 	tag=$$($(RUN) -m gilcap.kits tag $$kit) || exit 2; \
 	$(RUN) -m gilcap.checks.klayout_lvs $$kit build/$$tag build/lvs_klayout
@@ -79,6 +86,7 @@ lvs-klayout:
 # LU.b and the space beside wide metal lines on every SG13G2 GDS already in build/. Like check-rings
 # it builds nothing and installs nothing.
 ihp-rules:
+	$(need-venv)
 	@tag=$$($(RUN) -m gilcap.kits tag ihp-sg13g2) || exit 2; \
 	files=$$(ls build/$$tag/gds/*.gds 2>/dev/null); \
 	if [ -z "$$files" ]; then echo "ihp-rules: no GDS in build/$$tag/gds"; exit 1; fi; \

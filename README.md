@@ -42,7 +42,9 @@ make        # builds and signs off every design that exists, on both kits
 make test   # runs the tests, then signoff on every configuration, and prints signoff/pending
 ```
 
-Both create a virtual environment in .venv and install gilcap into it with pip. Add `KIT=sky130A` or `KIT=ihp-sg13g2` to work on one kit. `make dac8 KIT=sky130A` writes the netlist of gilcap_dac8 into build/sky130/spice/ (report "gilcap_dac8 on sky130A") and its GDS, with every sub-cell, into build/sky130/gds/, and `make dac8 KIT=ihp-sg13g2` does the same into build/sg13g2/ (report "gilcap_dac8 on ihp-sg13g2"). Other targets are `make gds` (GDS into build/<tag>/gds/), `make spice` (netlists into build/<tag>/spice/), `make signoff`, `make check-rings` (the ring check of the arrays), `make crossings` (the unit, switch and array benches at corners that cross the specification's, reported in "Crossing corners of the primitives") and `make placement` (the centroid offsets of both placement styles).
+Both create a virtual environment in .venv and install gilcap into it with pip.
+
+Add `KIT=sky130A` or `KIT=ihp-sg13g2` to work on one kit. `make gds`, `make spice`, `make views`, `make signoff` and the studies install the environment first if it is missing. `make dac8`, `make check-rings`, `make lvs-klayout` and `make ihp-rules` install nothing, because the planted faults run them in a copy of the project, so run `make venv` (or `make`) before them. Without .venv they stop at once with a line that says so. `make dac8 KIT=sky130A` writes the netlist of gilcap_dac8 into build/sky130/spice/ (report "gilcap_dac8 on sky130A") and its GDS, with every sub-cell, into build/sky130/gds/, and `make dac8 KIT=ihp-sg13g2` does the same into build/sg13g2/ (report "gilcap_dac8 on ihp-sg13g2"). Other targets are `make gds` (GDS into build/<tag>/gds/), `make spice` (netlists into build/<tag>/spice/), `make signoff`, `make check-rings` (the ring check of the arrays), `make crossings` (the unit, switch and array benches at corners that cross the specification's, reported in "Crossing corners of the primitives") and `make placement` (the centroid offsets of both placement styles).
 
 SG13G2 needs two checks besides signoff, and `make test` runs both after it. `make lvs-klayout KIT=ihp-sg13g2` runs the kit's own KLayout LVS deck (run_lvs.py, deep mode) on every SG13G2 primitive and on gilcap_dac8, with the netlist converted to the deck's form, where the tap PCells are devices (report "KLayout LVS of the SG13G2 primitives"). `make ihp-rules` runs src/gilcap/checks/ihp_rules.py, our own KLayout Python script for two SG13G2 rules that the sign-off deck does not hold as written: LU.b (every part of an N+ area outside an n-well within 20 um of a substrate tie) and the space beside wide metal lines (M1.e, M1.f, Mn.e, Mn.f and TM2.bR), with the limits in the kit data. The tags are sky130 and sg13g2.
 
