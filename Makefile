@@ -92,19 +92,25 @@ ihp-rules:
 	if [ -z "$$files" ]; then echo "ihp-rules: no GDS in build/$$tag/gds"; exit 1; fi; \
 	$(RUN) -m gilcap.checks.ihp_rules $$files
 
-# Every configuration of the selected kits is run, and the target fails after the last one if any failed.
+# Every configuration of the selected kits is run, and the target ends with the verdict of each,
+# failing after the last run if any failed. Each run's output and exit status go to build/verdicts/.
+VERDICTS := build/verdicts
+
 signoff: views
 	@set -e; for kit in $(filter $(DAC8_KITS),$(SELECTED)); do \
 	  $(MAKE) --no-print-directory dac8 KIT=$$kit; \
 	done
-	@failed=""; for kit in $(SELECTED); do \
-	  tag=$$($(PYTHON) -m gilcap.kits tag $$kit); \
+	@rm -rf $(VERDICTS); mkdir -p $(VERDICTS); configs=""; \
+	for kit in $(SELECTED); do \
+	  tag=$$($(PYTHON) -m gilcap.kits tag $$kit) || exit 2; \
 	  for config in $$(ls signoff/*_$$tag.toml | grep -v '\.limits\.toml$$'); do \
+	    name=$$(basename $$config .toml); \
 	    echo "== signoff run $$config"; \
-	    signoff run $$config || failed="$$failed $$config"; \
+	    { signoff run $$config; echo $$? > $(VERDICTS)/$$name.status; } | tee $(VERDICTS)/$$name.log; \
+	    configs="$$configs $$config"; \
 	  done; \
 	done; \
-	if [ -n "$$failed" ]; then echo "signoff failed:$$failed"; exit 1; fi
+	$(RUN) -m gilcap.verdicts $(VERDICTS) $$configs
 
 # the paper's own study on the behavioural model, with no kit; SAMPLES sets the Monte Carlo size
 SAMPLES ?= 2000
