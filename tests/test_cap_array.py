@@ -3,6 +3,7 @@ import shutil
 import subprocess
 
 import klayout.db as db
+import numpy as np
 import pytest
 
 from gilcap.checks.rings import FlatArray, check_gds
@@ -129,6 +130,14 @@ def test_groups_of_a_plain_array(kit):
     cell = gilcap_cap_array(kit, [Group("A", 2), Group("B", 2)], "row")
     labels = [text for text, *_ in top_labels(cell.layout(), kit)]
     assert labels == ["TOP", "BOT_A", "BOT_B", VSS]
+
+
+def test_numpy_integer_units_draw_the_same_array(kit):
+    plain = [("A", 2), ("B", 1)]
+    numbers = [("A", np.int64(2)), ("B", np.int32(1))]
+    assert render_cap_array(kit, numbers, "row", side(kit)) == render_cap_array(kit, plain, "row", side(kit))
+    drawn = [gilcap_cap_array(kit, groups, "row") for groups in (plain, numbers)]
+    assert db.LayoutDiff().compare(drawn[0].layout(), drawn[1].layout(), db.LayoutDiff.SmartCellMapping)
 
 
 @pytest.mark.parametrize("fault", ARRAY_FAULTS)

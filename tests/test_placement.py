@@ -1,5 +1,6 @@
 import math
 
+import numpy as np
 import pytest
 
 from gilcap.layout import LayoutError
@@ -33,6 +34,35 @@ def test_bad_groups_fail(groups, words):
 
 def test_groups_from_a_dict():
     assert check_groups({"A": 2, "B": 1}) == (Group("A", 2), Group("B", 1))
+
+
+@pytest.mark.parametrize("groups, words", [
+    (None, "groups must be a list of Group objects or \\(name, units\\) pairs, or a \\{name: units\\} dict, got None"),
+    ("C1", "groups must be a list .* got 'C1'"),
+    (b"C1", "groups must be a list .* got b'C1'"),
+    (7, "groups must be a list .* got 7"),
+    (["C1", "C2"], "group 'C1' must be a Group or a \\(name, units\\) pair"),
+    ([("C1", 1), "C2"], "group 'C2' must be a Group"),
+    ([("C1",)], "group \\('C1',\\) must be a Group"),
+    ([None], "group None must be a Group"),
+])
+def test_groups_of_the_wrong_shape_fail_with_the_value(groups, words):
+    with pytest.raises(LayoutError, match=words):
+        check_groups(groups)
+
+
+@pytest.mark.parametrize("units", [np.int64(2), np.int32(2), np.uint8(2), np.int16(2)])
+def test_numpy_integer_units_are_whole_numbers(units):
+    checked = check_groups([("C1", units), Group("C2", np.int64(1))])
+    assert checked == (Group("C1", 2), Group("C2", 1))
+    assert all(type(group.units) is int for group in checked)
+    assert place([("C1", units), ("C2", 1)]) == place([("C1", 2), ("C2", 1)])
+
+
+@pytest.mark.parametrize("units", [np.int64(0), np.int64(-1), np.float64(2.0), np.bool_(True)])
+def test_numpy_values_that_are_not_whole_units_fail(units):
+    with pytest.raises(LayoutError, match="whole number of units of at least 1"):
+        check_groups([("C1", units)])
 
 
 def test_resolution_out_of_range_fails():

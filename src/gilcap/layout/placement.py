@@ -1,7 +1,9 @@
 """Where each unit of a capacitor array sits: groups, placement styles and centroid figures."""
 
 import math
-from dataclasses import dataclass
+from collections.abc import Iterable
+from dataclasses import dataclass, replace
+from numbers import Integral
 
 from .common import LayoutError
 
@@ -51,19 +53,10 @@ def check_groups(groups):
     """Groups as a tuple of Group, from Group objects, (name, units[, top]) tuples or a {name: units} dict."""
     if isinstance(groups, dict):
         groups = list(groups.items())
-    checked = []
-    for entry in groups:
-        group = entry if isinstance(entry, Group) else Group(*entry)
-        if not isinstance(group.name, str) or not group.name.isidentifier():
-            raise LayoutError(f"group name {group.name!r} must be a plain identifier")
-        if isinstance(group.units, bool) or not isinstance(group.units, int) or group.units < 1:
-            raise LayoutError(f"group {group.name} must have a whole number of units of at least 1, "
-                              f"got {group.units!r}")
-        if not isinstance(group.top, str) or not group.top.isidentifier():
-            raise LayoutError(f"group {group.name} top net {group.top!r} must be a plain identifier")
-        if not isinstance(group.edge, bool):
-            raise LayoutError(f"group {group.name} edge must be True or False, got {group.edge!r}")
-        checked.append(group)
+    if isinstance(groups, (str, bytes)) or not isinstance(groups, Iterable):
+        raise LayoutError(f"groups must be a list of Group objects or (name, units) pairs, or a {{name: units}} "
+                          f"dict, got {groups!r}")
+    checked = [_group(entry) for entry in groups]
     if not checked:
         raise LayoutError("a capacitor array needs at least one group")
     names = [group.name for group in checked]
@@ -72,6 +65,28 @@ def check_groups(groups):
     if TOP not in {group.top for group in checked}:
         raise LayoutError("no group has its top plates on TOP")
     return tuple(checked)
+
+
+def _group(entry):
+    if isinstance(entry, Group):
+        group = entry
+    elif isinstance(entry, (list, tuple)) and 2 <= len(entry) <= 4:
+        group = Group(*entry)
+    else:
+        raise LayoutError(f"group {entry!r} must be a Group or a (name, units) pair")
+    if not isinstance(group.name, str) or not group.name.isidentifier():
+        raise LayoutError(f"group name {group.name!r} must be a plain identifier")
+
+    # a numpy integer is a whole number too
+    if isinstance(group.units, bool) or not isinstance(group.units, Integral) or group.units < 1:
+        raise LayoutError(f"group {group.name} must have a whole number of units of at least 1, "
+                          f"got {group.units!r}")
+    group = replace(group, units=int(group.units))
+    if not isinstance(group.top, str) or not group.top.isidentifier():
+        raise LayoutError(f"group {group.name} top net {group.top!r} must be a plain identifier")
+    if not isinstance(group.edge, bool):
+        raise LayoutError(f"group {group.name} edge must be True or False, got {group.edge!r}")
+    return group
 
 
 def check_style(style):

@@ -21,7 +21,7 @@ The sizes and figures of each cell are in the report "Primitive library figures"
 
 ### The capacitor array
 
-gilcap_cap_array takes the groups as (name, units) pairs or `Group` objects. A group's top plates join TOP unless it names another top net, and each group's bottom plates get a port of their own, BOT_<name>. `proposed_groups(N)` gives the groups of the N-bit DAC: C(N-1) down to C(1), C_T and C_A on TOP and C_B and C_C on V1.
+gilcap_cap_array takes the groups as a list of (name, units) pairs or `Group` objects, or a {name: units} dict, and refuses anything else with a LayoutError that names it. A group's units are a whole number, and a numpy integer counts as one. A group's top plates join TOP unless it names another top net, and each group's bottom plates get a port of their own, BOT_<name>. `proposed_groups(N)` gives the groups of the N-bit DAC: C(N-1) down to C(1), C_T and C_A on TOP and C_B and C_C on V1.
 
 The units sit on a grid inside a ring of dummy units. Each row of units has a channel below it, where a tab from each unit's bottom plate meets its group's track, and the tracks run west to one bus a group. The buses leave the array northwards. Top plates are strapped along each row on the upper metal (met5, TopMetal2) to a spine east of the array, which also leaves northwards, so top-plate wiring never crosses a channel or a bus. Groups on another top net, and groups marked `edge`, sit at the west end of a top row of their own, where their top net leaves northwards and where the DAC's Sd and Sd1 will sit. A spare dummy separates two top nets in that row. In common_centroid style the other groups take point-symmetric pairs of sites from the centre outwards, so every group of two or more units has its centroid on the centre of its core. Spare sites hold dummies.
 
