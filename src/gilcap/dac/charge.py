@@ -8,7 +8,7 @@ follow from one linear solve, batched over samples and codes.
 
 import numpy as np
 
-from .topology import VREF
+from .topology import VREF, check_vref
 
 
 class ChargeError(ValueError):
@@ -21,9 +21,7 @@ class Solver:
         self.values = np.asarray(values, dtype=float)
         if self.values.ndim != 2 or self.values.shape[1] != len(array.capacitors):
             raise ChargeError(f"values must be (samples, {len(array.capacitors)}), got {self.values.shape}")
-        if not np.isfinite(vref):
-            raise ChargeError(f"VREF must be finite, got {vref}")
-        self.vref = float(vref)
+        self.vref = check_vref(vref, ChargeError, positive=False)
         self.count = len(array.floating)
         self.rail_volts = np.zeros(self.count + 2)
         self.rail_volts[array.rails[VREF]] = self.vref

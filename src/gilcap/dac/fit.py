@@ -6,7 +6,7 @@ from numbers import Integral, Real
 
 import numpy as np
 
-from .topology import TopologyError, check_bits
+from .topology import TopologyError, check_bits, check_vref
 
 RESIDUAL_LIMIT_LSB = 0.02
 
@@ -92,8 +92,7 @@ def fit_weights(measured, n_bits, vref, states=None):
     0.02 LSB of VREF / 2^N.
     """
     n_bits = _bits(n_bits)
-    if isinstance(vref, bool) or not isinstance(vref, Real) or not (np.isfinite(vref) and vref > 0):
-        raise FitError(f"VREF must be a positive number, got {vref!r}")
+    vref = check_vref(vref, FitError)
     lsb = vref / (1 << n_bits)
 
     # required states

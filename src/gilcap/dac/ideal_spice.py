@@ -12,7 +12,7 @@ import numpy as np
 
 from ..netlist import templates
 from . import model
-from .topology import ProposedArray
+from .topology import ProposedArray, check_vref
 
 C0 = 1e-15
 DECK = "ideal_array.spice"
@@ -115,14 +115,13 @@ def render(array, slots, values=None, vref=1.0):
     table = array.values(values)
     if table.shape[0] != 1:
         raise IdealSpiceError(f"one set of capacitor values per deck, got {table.shape[0]}")
-    if not (math.isfinite(vref) and vref > 0):
-        raise IdealSpiceError(f"VREF must be finite and positive, got {vref}")
+    vref = check_vref(vref, IdealSpiceError)
     if not slots or not all(len(codes) for codes in slots):
         raise IdealSpiceError("every slot needs at least one code")
     slots = [[int(code) for code in array.check_codes(codes)] for codes in slots]
 
     farads = {name: f"{value * C0:.15g}" for name, value in zip(array.names, table[0])}
-    controls, drivers, windows, stop = _schedule(array, slots, float(vref))
+    controls, drivers, windows, stop = _schedule(array, slots, vref)
     deck = _templates.get_template(DECK + ".j2").render(
         n_bits=array.n_bits, bits=list(array.binary_bits()), farads=farads, options=OPTIONS, switches=SWITCHES,
         controls=controls, drivers=drivers, windows=windows, stop=stop)

@@ -4,6 +4,8 @@ from dataclasses import dataclass
 
 import numpy as np
 
+from .topology import check_vref
+
 MISSING_STEP_LSB = 0.1
 
 
@@ -46,8 +48,7 @@ def linearity(levels, n_bits, vref):
         raise LinearityError(f"{n_bits} bits need {codes} levels, got {levels.shape[-1]}")
     if not np.all(np.isfinite(levels)):
         raise LinearityError("levels are not all finite numbers")
-    if not (np.isfinite(vref) and vref > 0):
-        raise LinearityError(f"VREF must be a positive number, got {vref}")
+    check_vref(vref, LinearityError)
 
     span = levels[..., -1] - levels[..., 0]
     if np.any(span <= 0):

@@ -1,6 +1,6 @@
 """Eqs. 1 to 5 of Purushothaman and Parikh (Section 2), for any resolution."""
 
-from .topology import check_bits
+from .topology import check_bits, check_vref
 
 
 def bits(code, n_bits):
@@ -22,10 +22,12 @@ def mkl(code, n_bits):
 
 def eq1(code, n_bits, vref=1.0):
     m, k, l = mkl(code, n_bits)
+    vref = check_vref(vref)
     return vref * (2 * m + l * m + l) / (2 * (m + l + k) + l * (m + k))
 
 
 def eq5(code, n_bits, vref=1.0):
     d = bits(code, check_bits(n_bits))
+    vref = check_vref(vref)
     upper = sum(2 ** (i - 1) * d[i] for i in range(1, n_bits))
     return vref * upper / 2 ** (n_bits - 1) + vref * d[0] / (2 ** (n_bits - 1) * (1 + d[0]))

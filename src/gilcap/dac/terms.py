@@ -12,7 +12,7 @@ import numpy as np
 from .charge import Solver
 from .fit import RESIDUAL_LIMIT_LSB, FitError
 from .model import sar_path
-from .topology import TOP, V1
+from .topology import TOP, V1, check_vref
 
 TERMS = ("q_top", "q_v1", "q_switch")
 
@@ -116,8 +116,7 @@ def fit_terms(array, values, vref, runs, measured):
     of VREF / 2^N. A term that moves no level of the runs, as the switch charge when Sd1 never
     closes, is zero and needs no state.
     """
-    if not (np.isfinite(vref) and vref > 0):
-        raise FitError(f"VREF must be a positive number, got {vref!r}")
+    vref = check_vref(vref, FitError)
     points = _measured(runs, measured)
     lsb = vref / array.codes
 

@@ -1,6 +1,8 @@
 """The capacitor arrays of the DAC as data: capacitors, nets and switch positions for every code."""
 
+import math
 from dataclasses import dataclass
+from numbers import Real
 
 import numpy as np
 
@@ -30,6 +32,15 @@ def check_bits(n_bits, accepted=BITS):
     if isinstance(n_bits, bool) or not isinstance(n_bits, (int, np.integer)) or n_bits not in accepted:
         raise TopologyError(f"resolution {n_bits!r} is not supported: use {accepted[0]} to {accepted[-1]} bits")
     return int(n_bits)
+
+
+def check_vref(vref, error=TopologyError, positive=True):
+    """VREF in volts as a float, refused with the given error unless it is a finite number and, where
+    asked, above zero."""
+    kind = "a positive number" if positive else "a finite number"
+    if isinstance(vref, bool) or not isinstance(vref, Real) or not math.isfinite(vref) or (positive and vref <= 0):
+        raise error(f"VREF must be {kind} of volts, got {vref!r}")
+    return float(vref)
 
 
 def _net_value(net, d0):
