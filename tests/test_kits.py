@@ -1,9 +1,12 @@
+import re
 import subprocess
 import sys
+from pathlib import Path
 
 import pytest
 
-from gilcap.kits import KITS, KitError, load_kit
+import gilcap.kits
+from gilcap.kits import KITS, KitError, load_kit, read_kit
 
 
 def test_unknown_kit_names_the_two_kits():
@@ -31,3 +34,69 @@ def test_kit_data_is_complete(name):
         kit.layer("nolayer")
     with pytest.raises(KitError):
         kit.rule("norule")
+
+
+CASES = Path(__file__).resolve().parent / "cases" / "kits"
+KIT_FILES = Path(gilcap.kits.__file__).parent
+
+
+def without_table(text, table):
+    """A kit file's text with one table and its lines left out."""
+    kept = []
+    skipping = False
+    for line in text.splitlines():
+        if line.startswith("["):
+            skipping = line.strip() == f"[{table}]"
+        if not skipping:
+            kept.append(line)
+    return "\n".join(kept) + "\n"
+
+
+def test_garbled_kit_file_fails_with_its_name():
+    path = CASES / "garbled.toml"
+    with pytest.raises(KitError, match=f"kit file {re.escape(str(path))} is not valid TOML"):
+        read_kit(path)
+
+
+@pytest.mark.parametrize("name", KITS)
+@pytest.mark.parametrize("table", ["mim", "layers", "dac", "stack"])
+def test_kit_file_without_a_table_fails_with_its_name(tmp_path, name, table):
+    path = tmp_path / f"{name}.toml"
+    path.write_text(without_table((KIT_FILES / f"{name}.toml").read_text(), table))
+    with pytest.raises(KitError, match=f"kit file {re.escape(str(path))} lacks the table \\[{table}\\]$"):
+        read_kit(path)
+
+
+def test_kit_file_without_two_tables_names_both(tmp_path):
+    path = tmp_path / "sky130A.toml"
+    text = (KIT_FILES / "sky130A.toml").read_text()
+    path.write_text(without_table(without_table(text, "mim"), "driver"))
+    with pytest.raises(KitError, match=r"lacks the tables \[mim\], \[driver\]"):
+        read_kit(path)
+
+
+@pytest.mark.parametrize("value", ["5", "[5]", "[5, 0, 1]", '["5", 0]', "[5.0, 0]"])
+def test_layer_that_is_not_a_pair_fails_with_its_name(tmp_path, value):
+    text = (KIT_FILES / "sky130A.toml").read_text()
+    path = tmp_path / "sky130A.toml"
+    path.write_text(text.replace("[layers]\n", f"[layers]\nbroken = {value}\n", 1))
+    with pytest.raises(KitError, match=f"kit file {re.escape(str(path))}: layers.broken must be \\[layer, datatype\\]"):
+        read_kit(path)
+
+
+def test_missing_kit_file_fails_with_its_name(tmp_path):
+    path = tmp_path / "nokit.toml"
+    with pytest.raises(KitError, match=f"cannot read kit file {re.escape(str(path))}"):
+        read_kit(path)
+
+
+def test_kit_file_without_its_name_fails(tmp_path):
+    path = tmp_path / "sky130A.toml"
+    path.write_text((KIT_FILES / "sky130A.toml").read_text().replace('name = "sky130A"\n', "", 1))
+    with pytest.raises(KitError, match=f"kit file {re.escape(str(path))} has no name"):
+        read_kit(path)
+
+
+@pytest.mark.parametrize("name", KITS)
+def test_both_kit_files_read_whole(name):
+    assert read_kit(KIT_FILES / f"{name}.toml") == load_kit(name)

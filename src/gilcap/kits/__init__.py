@@ -53,10 +53,43 @@ class Kit:
         return path
 
 
+# tables that a kit file must hold: the Kit's own fields, then those that the generators read from raw
+SECTIONS = ("devices", "layers", "labels", "pins", "rules", "mim", "switch", "driver", "primitives",
+            "nmos", "nmos_mismatch", "guard_ring", "vias", "metals", "cap_array", "dac", "stack")
+PAIRS = ("layers", "labels", "pins")
+
+
 def load_kit(name):
     if name not in KITS:
         raise KitError(f"unknown kit {name!r}: use one of {', '.join(KITS)}")
-    data = tomllib.loads((_here / f"{name}.toml").read_text())
+    kit = read_kit(_here / f"{name}.toml")
+    if kit.name != name:
+        raise KitError(f"kit file {_here / f'{name}.toml'} names the kit {kit.name!r}, not {name!r}")
+    return kit
+
+
+def read_kit(path):
+    """A kit from its TOML file, refused with the file's name where it cannot be read or lacks a table."""
+    path = Path(path)
+    try:
+        data = tomllib.loads(path.read_text())
+    except OSError as error:
+        raise KitError(f"cannot read kit file {path}: {error.strerror}") from None
+    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
+        raise KitError(f"kit file {path} is not valid TOML: {error}") from None
+
+    for key in ("name", "tag"):
+        if not isinstance(data.get(key), str):
+            raise KitError(f"kit file {path} has no {key}")
+    missing = [section for section in SECTIONS if not isinstance(data.get(section), dict)]
+    if missing:
+        raise KitError(f"kit file {path} lacks the table{'s' if len(missing) > 1 else ''} "
+                       f"{', '.join(f'[{section}]' for section in missing)}")
+    for section in PAIRS:
+        for key, value in data[section].items():
+            if not (isinstance(value, list) and len(value) == 2 and all(type(item) is int for item in value)):
+                raise KitError(f"kit file {path}: {section}.{key} must be [layer, datatype], got {value!r}")
+
     return Kit(
         name=data["name"],
         tag=data["tag"],
