@@ -9,6 +9,7 @@ import argparse
 import sys
 from pathlib import Path
 
+from .folders import FolderError, output_folder, writing
 from .kits import KitError, load_kit
 from .layout import (LayoutError, gilcap_cap_array, gilcap_diffpair, gilcap_driver, gilcap_guard_ring,
                      gilcap_mim_unit, gilcap_mirror, gilcap_switch)
@@ -89,18 +90,20 @@ def cells(kit):
 
 
 def write_gds(kit, out):
-    out.mkdir(parents=True, exist_ok=True)
+    out = output_folder(out)
     for name, draw, _ in cells(kit):
         cell = draw()
-        cell.layout().write(str(out / f"{name}.gds"))
-        print(f"wrote {out / name}.gds")
+        with writing(out / f"{name}.gds") as path:
+            cell.layout().write(str(path))
+        print(f"wrote {path}")
 
 
 def write_spice(kit, out):
-    out.mkdir(parents=True, exist_ok=True)
+    out = output_folder(out)
     for name, _, schematic in cells(kit):
-        (out / f"{name}.spice").write_text(schematic())
-        print(f"wrote {out / name}.spice")
+        with writing(out / f"{name}.spice") as path:
+            path.write_text(schematic())
+        print(f"wrote {path}")
 
 
 def main(argv=None):
@@ -115,7 +118,7 @@ def main(argv=None):
             write_gds(kit, args.out)
         else:
             write_spice(kit, args.out)
-    except (KitError, LayoutError) as error:
+    except (KitError, LayoutError, FolderError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 2
     return 0

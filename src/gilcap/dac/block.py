@@ -4,6 +4,7 @@ import argparse
 import sys
 from pathlib import Path
 
+from ..folders import FolderError, output_folder, writing
 from ..kits import KitError, load_kit
 from ..layout.common import LayoutError
 from ..layout.dac import CELL, DRAWN, gilcap_dac
@@ -17,19 +18,20 @@ def write_views(kit, out):
         text = render_dac(kit, 8, CELL)
     except SchematicError as error:
         return [f"{CELL} on {kit.name}: {error}, so neither its netlist nor its GDS is written"]
+    out = output_folder(out)
     lines = []
-    spice = out / "spice" / f"{CELL}.spice"
-    spice.parent.mkdir(parents=True, exist_ok=True)
-    spice.write_text(text)
+    spice = output_folder(out / "spice") / f"{CELL}.spice"
+    with writing(spice):
+        spice.write_text(text)
     lines.append(f"wrote {spice}")
 
     if kit.tag not in DRAWN:
         lines.append(f"{CELL} on {kit.name}: the block has no layout on this kit yet, so no GDS is written")
         return lines
     drawn = gilcap_dac(kit, 8, name=CELL)
-    gds = out / "gds" / f"{CELL}.gds"
-    gds.parent.mkdir(parents=True, exist_ok=True)
-    drawn.cell.layout().write(str(gds))
+    gds = output_folder(out / "gds") / f"{CELL}.gds"
+    with writing(gds):
+        drawn.cell.layout().write(str(gds))
     lines.append(f"wrote {gds}")
     return lines
 
@@ -41,7 +43,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         lines = write_views(load_kit(args.kit), args.out)
-    except (KitError, LayoutError) as error:
+    except (KitError, LayoutError, FolderError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 2
     print("\n".join(lines))

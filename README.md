@@ -62,6 +62,8 @@ array = gilcap_cap_array(kit, proposed_groups(6), style="common_centroid", unit=
 array.layout().write("array.gds")
 ```
 
+A value that gilcap can't use stops with an error of its own that names the value or the file. The generators raise LayoutError, `load_kit` raises KitError for an unknown kit and for a kit file that is not valid TOML or lacks a table, and the views' writers (`python -m gilcap.build` and `python -m gilcap.dac.block`) raise FolderError for an output folder that is a file, lies under one or can't be written.
+
 ## The DAC model and the paper's study
 
 src/gilcap/dac holds the behavioural model of the proposed array and of the conventional binary-weighted one. It solves charge conservation on TOP, V1 and the floating plate of C_A for any capacitor values and parasitics, and carries charge from one switch state to the next, so it gives the levels of codes applied from reset and of codes reached as SAR trials. On top of it sit the end-point-fit linearity (DNL, INL, missing levels, gain error from the span), the closed-form sigma of DNL and INL derived in the document "Closed-form sigma of DNL and INL", and the weight fit. It needs no kit. The linearity bench of gilcap_dac8 (src/gilcap/dac/linearity_bench.py) takes each sample's capacitor values from AC runs of the netlist and fits the transistor-level charge terms on top of this model; with --carries it simulates the carries and compares them with the model of the same run.
