@@ -1,12 +1,17 @@
 """Drawing helpers shared by the generators: boxes, via arrays, ports and the SG13G2 PCells."""
 
+import contextlib
+import ctypes
 import math
+import os
 import sys
 import tempfile
 
 import klayout.db as db
 
 GRID_UM = 0.005
+
+_libc = ctypes.CDLL(None)
 
 
 class LayoutError(ValueError):
@@ -109,6 +114,32 @@ def via_array(cell, kit, via, x1, y1, x2, y2, size, space):
 _ihp_loaded = False
 
 
+@contextlib.contextmanager
+def _each_line_once():
+    """Print each distinct line that the process writes to its standard output inside only once.
+
+    The kit's library warns "Python package 'psutil' not found!" through KLayout's logger, which
+    writes to file descriptor 1 and not to sys.stdout, once for each of its modules that tests a
+    define. We catch the descriptor itself and print the lines again afterwards, in their order.
+    """
+    sys.stdout.flush()
+    saved = os.dup(1)
+    with tempfile.TemporaryFile() as caught:
+        os.dup2(caught.fileno(), 1)
+        try:
+            yield
+        finally:
+            sys.stdout.flush()
+            _libc.fflush(None)
+            os.dup2(saved, 1)
+            os.close(saved)
+            caught.seek(0)
+            lines = dict.fromkeys(caught.read().decode(errors="replace").splitlines())
+            if lines:
+                sys.stdout.write("".join(f"{line}\n" for line in lines))
+                sys.stdout.flush()
+
+
 def ihp_pcell(layout, kit, name, **params):
     """A variant of one of the kit's SG13_dev PCells, loaded without a KLayout window."""
     global _ihp_loaded
@@ -122,7 +153,7 @@ def ihp_pcell(layout, kit, name, **params):
         # The library writes each PCell module to a fixed name in the temporary folder and deletes
         # it, so two processes loading it at once trip over each other. Each gets its own folder.
         saved = tempfile.tempdir
-        with tempfile.TemporaryDirectory() as private:
+        with tempfile.TemporaryDirectory() as private, _each_line_once():
             tempfile.tempdir = private
             try:
                 import sg13g2_pycell_lib  # noqa: F401  registers the SG13_dev library

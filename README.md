@@ -91,7 +91,7 @@ print(linearity(levels, 8, 1.8).dnl_worst)
 - `signoff`, the sign-off command of this workplace, on PATH. It runs KLayout and Magic DRC, Magic and Netgen LVS, Magic extraction and the ngspice benches. The project needs it and never edits it. Only its last line `SIGNOFF PASS` means signed off; `SIGNOFF OPEN` means that every failure is listed in signoff/pending, which is not a sign-off.
 - Python 3.11 or newer with venv, GNU make, GNU patch (the planted faults are patches applied to a copy of the source), ngspice, Magic, Netgen and KLayout. The Python packages (klayout, jinja2, numpy and pytest) come from PyPI.
 
-Loading SG13G2's PCell library prints "Python package 'psutil' not found!" once for each cell. The kit's library only uses psutil to look up the names of its parent processes, and gilcap does not install it.
+Drawing the first SG13G2 cell in a process loads the kit's PCell library, which prints "Warning: Python package 'psutil' not found!". The library itself warns once for each of its modules that tests a define, twelve times in the kit installed here, and gilcap prints each distinct line of that load only once. The library uses psutil only to look up the names of its parent processes, for those defines, and gilcap does not install it.
 
 ## Sign-off
 
