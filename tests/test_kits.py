@@ -100,3 +100,11 @@ def test_kit_file_without_its_name_fails(tmp_path):
 @pytest.mark.parametrize("name", KITS)
 def test_both_kit_files_read_whole(name):
     assert read_kit(KIT_FILES / f"{name}.toml") == load_kit(name)
+
+
+def test_kit_file_that_names_another_kit_fails(tmp_path, monkeypatch):
+    text = (KIT_FILES / "sky130A.toml").read_text().replace('name = "sky130A"', 'name = "ihp-sg13g2"', 1)
+    (tmp_path / "sky130A.toml").write_text(text)
+    monkeypatch.setattr(gilcap.kits, "_here", tmp_path)
+    with pytest.raises(KitError, match="names the kit 'ihp-sg13g2', not 'sky130A'"):
+        load_kit("sky130A")
