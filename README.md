@@ -21,7 +21,7 @@ The sizes and figures of each cell are in the report "Primitive library figures"
 
 ### The capacitor array
 
-gilcap_cap_array takes the groups as (name, units) pairs or `Group` objects. A group's top plates join TOP unless it names another top net, and each group's bottom plates get a port of their own, BOT_<name>. `proposed_groups(N)` gives the groups of the N-bit DAC: C(N-1) down to C(1), C_T and C_A on TOP and C_B and C_C on V1.
+gilcap_cap_array takes the groups as a list of (name, units) pairs or `Group` objects, or a {name: units} dict, and refuses anything else with a LayoutError that names it. A group's units are a whole number, and a numpy integer counts as one. A group's top plates join TOP unless it names another top net, and each group's bottom plates get a port of their own, BOT_<name>. `proposed_groups(N)` gives the groups of the N-bit DAC: C(N-1) down to C(1), C_T and C_A on TOP and C_B and C_C on V1.
 
 The units sit on a grid inside a ring of dummy units. Each row of units has a channel below it, where a tab from each unit's bottom plate meets its group's track, and the tracks run west to one bus a group. The buses leave the array northwards. Top plates are strapped along each row on the upper metal (met5, TopMetal2) to a spine east of the array, which also leaves northwards, so top-plate wiring never crosses a channel or a bus. Groups on another top net, and groups marked `edge`, sit at the west end of a top row of their own, where their top net leaves northwards and where the DAC's Sd and Sd1 will sit. A spare dummy separates two top nets in that row. In common_centroid style the other groups take point-symmetric pairs of sites from the centre outwards, so every group of two or more units has its centroid on the centre of its core. Spare sites hold dummies.
 
@@ -42,7 +42,9 @@ make        # builds and signs off every design that exists, on both kits
 make test   # runs the tests, then signoff on every configuration, and prints signoff/pending
 ```
 
-Both create a virtual environment in .venv and install gilcap into it with pip. Add `KIT=sky130A` or `KIT=ihp-sg13g2` to work on one kit. `make dac8 KIT=sky130A` writes the netlist of gilcap_dac8 into build/sky130/spice/ (report "gilcap_dac8 on sky130A") and its GDS, with every sub-cell, into build/sky130/gds/, and `make dac8 KIT=ihp-sg13g2` does the same into build/sg13g2/ (report "gilcap_dac8 on ihp-sg13g2"). Other targets are `make gds` (GDS into build/<tag>/gds/), `make spice` (netlists into build/<tag>/spice/), `make signoff`, `make check-rings` (the ring check of the arrays), `make crossings` (the unit, switch and array benches at corners that cross the specification's, reported in "Crossing corners of the primitives") and `make placement` (the centroid offsets of both placement styles).
+Both create a virtual environment in .venv and install gilcap into it with pip, and `make venv` does only that. .ci/run, which runs `make test`, took 2790 s on two cores (report "CI time"), most of it in signoff. `make` runs `signoff run` on every configuration of the selected kits and prints each run's output. It then ends with one line a configuration, its file and its verdict, such as "signoff/dac8_sky130.toml: SIGNOFF OPEN", so that an OPEN is not lost above a later PASS. It fails when a run ends in SIGNOFF FAIL, SIGNOFF ERROR or SIGNOFF PARTIAL, or leaves no verdict line, and passes on SIGNOFF OPEN, where every failure is listed in signoff/pending. The output and exit status of each run stay in build/verdicts/.
+
+Add `KIT=sky130A` or `KIT=ihp-sg13g2` to work on one kit. `make gds`, `make spice`, `make views`, `make signoff` and the studies install the environment first if it is missing. `make dac8`, `make check-rings`, `make lvs-klayout` and `make ihp-rules` install nothing, because the planted faults run them in a copy of the project, so run `make venv` (or `make`) before them. Without .venv they stop at once with a line that says so. `make dac8 KIT=sky130A` writes the netlist of gilcap_dac8 into build/sky130/spice/ (report "gilcap_dac8 on sky130A") and its GDS, with every sub-cell, into build/sky130/gds/, and `make dac8 KIT=ihp-sg13g2` does the same into build/sg13g2/ (report "gilcap_dac8 on ihp-sg13g2"). Other targets are `make gds` (GDS into build/<tag>/gds/), `make spice` (netlists into build/<tag>/spice/), `make signoff`, `make check-rings` (the ring check of the arrays), `make crossings` (the unit, switch and array benches at corners that cross the specification's, reported in "Crossing corners of the primitives") and `make placement` (the centroid offsets of both placement styles).
 
 SG13G2 needs two checks besides signoff, and `make test` runs both after it. `make lvs-klayout KIT=ihp-sg13g2` runs the kit's own KLayout LVS deck (run_lvs.py, deep mode) on every SG13G2 primitive, on gilcap_dac8 and on the block at the ends of its range (gilcap_dac4 and gilcap_dac10), with the netlist converted to the deck's form, where the tap PCells are devices (report "KLayout LVS of the SG13G2 primitives"). `make ihp-rules` runs src/gilcap/checks/ihp_rules.py, our own KLayout Python script for two SG13G2 rules that the sign-off deck does not hold as written: LU.b (every part of an N+ area outside an n-well within 20 um of a substrate tie) and the space beside wide metal lines (M1.e, M1.f, Mn.e, Mn.f and TM2.bR), with the limits in the kit data. The tags are sky130 and sg13g2.
 
@@ -59,6 +61,8 @@ cell.layout().write("switch.gds")
 array = gilcap_cap_array(kit, proposed_groups(6), style="common_centroid", unit=5.0)
 array.layout().write("array.gds")
 ```
+
+A value that gilcap can't use stops with an error of its own that names the value or the file. The generators raise LayoutError, `load_kit` raises KitError for an unknown kit and for a kit file that is not valid TOML or lacks a table, and the views' writers (`python -m gilcap.build` and `python -m gilcap.dac.block`) raise FolderError for an output folder that is a file, lies under one or can't be written.
 
 ## The DAC model and the paper's study
 
@@ -87,7 +91,7 @@ print(linearity(levels, 8, 1.8).dnl_worst)
 - `signoff`, the sign-off command of this workplace, on PATH. It runs KLayout and Magic DRC, Magic and Netgen LVS, Magic extraction and the ngspice benches. The project needs it and never edits it. Only its last line `SIGNOFF PASS` means signed off; `SIGNOFF OPEN` means that every failure is listed in signoff/pending, which is not a sign-off.
 - Python 3.11 or newer with venv, GNU make, GNU patch (the planted faults are patches applied to a copy of the source), ngspice, Magic, Netgen and KLayout. The Python packages (klayout, jinja2, numpy and pytest) come from PyPI.
 
-Loading SG13G2's PCell library prints "Python package 'psutil' not found!" once for each cell. The kit's library only uses psutil to look up the names of its parent processes, and gilcap does not install it.
+Drawing the first SG13G2 cell in a process loads the kit's PCell library, which prints "Warning: Python package 'psutil' not found!". The library itself warns once for each of its modules that tests a define, twelve times in the kit installed here, and gilcap prints each distinct line of that load only once. The library uses psutil only to look up the names of its parent processes, for those defines, and gilcap does not install it.
 
 ## Sign-off
 
