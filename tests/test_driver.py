@@ -8,7 +8,9 @@ import pytest
 from gilcap.build import primitives, sizes
 from gilcap.kits import KitError, load_kit
 from gilcap.layout import LayoutError, gilcap_driver
+from gilcap.layout.common import GRID_UM
 from gilcap.layout.driver import PORTS, check_params
+from gilcap.layout.switch import MAX_FINGERS
 from gilcap.netlist import render_driver
 
 from conftest import metal_region, parse_subckt, top_labels, written
@@ -158,3 +160,57 @@ def test_schematic_logic_at_tt(tmp_path):
         assert values[f"out_{case}"] < 0.05, case
     for case in ("00", "01", "10", "11"):
         assert values[f"both_{case}"] < 0.01, case
+
+
+@pytest.mark.parametrize("which", [0, 1, 2])
+def test_widest_finger_passes_and_the_next_grid_step_fails(kit, which):
+    _, _, _, l, _ = defaults(kit)
+    widest = kit.switch["w_max"]
+    params = [2 * widest, 2 * widest, 2 * widest, l, 2]
+    gilcap_driver(kit, *params)
+    params[which] = 2 * round(widest + GRID_UM, 6)
+    with pytest.raises(LayoutError, match=f"over the {kit.name} maximum of {widest} um"):
+        check_params(kit, *params)
+
+
+def test_sky130_finger_past_the_reach_of_the_taps_fails():
+    # 16 um fingers drew a driver that failed Magic's LU.2 and LU.3
+    kit = load_kit("sky130A")
+    with pytest.raises(LayoutError, match="16 um a finger, over the sky130A maximum of 14.0 um"):
+        gilcap_driver(kit, 32.0, 32.0, 32.0, 0.35, 2)
+
+
+def test_longest_gate_passes_and_the_next_grid_step_fails(kit):
+    wn, wp, wl, _, fingers = defaults(kit)
+    longest = kit.switch["l_max"]
+    gilcap_driver(kit, wn, wp, wl, longest, fingers)
+    with pytest.raises(LayoutError, match=f"l {longest + GRID_UM} um is over the {kit.name} maximum of {longest} um"):
+        check_params(kit, wn, wp, wl, round(longest + GRID_UM, 6), fingers)
+
+
+def test_huge_length_fails_at_once(kit):
+    # l = 1e6 was still drawing after 120 s before this bound
+    with pytest.raises(LayoutError, match=f"over the {kit.name} maximum"):
+        gilcap_driver(kit, 4.0, 8.0, 1.0, 1e6, 2)
+
+
+# gate lengths that the layout once drew on the grid while the schematic kept them
+OFF_GRID = {"sky130": 0.352, "sg13g2": 0.1301}
+
+
+def test_length_off_the_grid_fails_in_layout_and_schematic(kit):
+    wn, wp, wl, _, fingers = defaults(kit)
+    l = OFF_GRID[kit.tag]
+    with pytest.raises(LayoutError, match=f"driver l {l} um is off the 0.005 um grid"):
+        gilcap_driver(kit, wn, wp, wl, l, fingers)
+    with pytest.raises(LayoutError, match=f"driver l {l} um is off the 0.005 um grid"):
+        render_driver(kit, wn, wp, wl, l, fingers)
+
+
+def test_most_fingers_pass_and_one_more_fails(kit):
+    _, _, _, l, _ = defaults(kit)
+    width = float(MAX_FINGERS)
+    gilcap_driver(kit, width, width, width, l, MAX_FINGERS)
+    more = MAX_FINGERS + 1
+    with pytest.raises(LayoutError, match=f"fingers {more} is over the maximum of {MAX_FINGERS} on {kit.name}"):
+        check_params(kit, float(more), float(more), float(more), l, more)

@@ -1,8 +1,10 @@
 import klayout.db as db
 import pytest
 
+from gilcap.kits import load_kit
 from gilcap.layout import LayoutError, gilcap_switch
-from gilcap.layout.switch import PORTS, check_params
+from gilcap.layout.common import GRID_UM
+from gilcap.layout.switch import MAX_FINGERS, PORTS, check_params
 from gilcap.netlist import render_switch
 
 from conftest import metal_region, parse_subckt, top_labels, written
@@ -103,3 +105,51 @@ def test_sg13g2_finger_maximum_is_the_pcells_own():
     params = json.loads(path.read_text())["techParams"]
     widest = {float(params[key].removesuffix("u")) for key in ("nmos_maxW", "pmos_maxW")}
     assert widest == {kit.switch["w_max"]}
+
+
+def test_widest_finger_passes_and_the_next_grid_step_fails(kit):
+    _, _, l, _ = defaults(kit)
+    widest = kit.switch["w_max"]
+    gilcap_switch(kit, 2 * widest, 2 * widest, l, 2)
+    past = 2 * round(widest + GRID_UM, 6)
+    for wn, wp in ((past, 2 * widest), (2 * widest, past)):
+        with pytest.raises(LayoutError, match=f"over the {kit.name} maximum of {widest} um"):
+            check_params(kit, wn, wp, l, 2)
+
+
+def test_sky130_finger_past_the_reach_of_the_taps_fails():
+    # 16 um fingers drew a switch that failed Magic's LU.2 and LU.3
+    kit = load_kit("sky130A")
+    with pytest.raises(LayoutError, match="16 um a finger, over the sky130A maximum of 14.0 um"):
+        gilcap_switch(kit, 64.0, 8.0, 0.35, 4)
+
+
+def test_longest_gate_passes_and_the_next_grid_step_fails(kit):
+    wn, wp, _, fingers = defaults(kit)
+    longest = kit.switch["l_max"]
+    gilcap_switch(kit, wn, wp, longest, fingers)
+    with pytest.raises(LayoutError, match=f"l {longest + GRID_UM} um is over the {kit.name} maximum of {longest} um"):
+        check_params(kit, wn, wp, round(longest + GRID_UM, 6), fingers)
+    with pytest.raises(LayoutError, match=f"over the {kit.name} maximum"):
+        gilcap_switch(kit, 4.0, 8.0, 1e6, 4)
+
+
+# gate lengths that the layout once drew on the grid while the schematic kept them
+OFF_GRID = {"sky130": 0.352, "sg13g2": 0.1301}
+
+
+def test_length_off_the_grid_fails_in_layout_and_schematic(kit):
+    wn, wp, _, fingers = defaults(kit)
+    l = OFF_GRID[kit.tag]
+    with pytest.raises(LayoutError, match=f"switch l {l} um is off the 0.005 um grid"):
+        gilcap_switch(kit, wn, wp, l, fingers)
+    with pytest.raises(LayoutError, match=f"switch l {l} um is off the 0.005 um grid"):
+        render_switch(kit, wn, wp, l, fingers)
+
+
+def test_most_fingers_pass_and_one_more_fails(kit):
+    _, _, l, _ = defaults(kit)
+    gilcap_switch(kit, float(MAX_FINGERS), float(MAX_FINGERS), l, MAX_FINGERS)
+    more = MAX_FINGERS + 1
+    with pytest.raises(LayoutError, match=f"fingers {more} is over the maximum of {MAX_FINGERS} on {kit.name}"):
+        check_params(kit, float(more), float(more), l, more)

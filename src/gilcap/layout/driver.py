@@ -5,6 +5,7 @@ import math
 from dataclasses import dataclass
 
 from .common import LayoutError, new_cell, port, snap
+from .switch import check_finger, check_fingers, check_gate_length
 
 CELL = "gilcap_driver"
 PORTS = ("OUT", "D", "HOLD", "VREF", "VDD", "VSS")
@@ -21,27 +22,11 @@ def check_params(kit, wn, wp, wl, l, fingers):
             raise LayoutError(f"driver {label} must be a finite number, got {value!r}")
         if value <= 0:
             raise LayoutError(f"driver {label} must be positive, got {value} um")
-    if isinstance(fingers, bool) or not isinstance(fingers, int) or fingers < 1:
-        raise LayoutError(f"driver fingers must be a whole number of at least 1, got {fingers!r}")
-    if l < kit.switch["l_min"]:
-        raise LayoutError(f"driver l {l} um is under the {kit.name} minimum of {kit.switch['l_min']} um")
+    check_fingers(kit, "driver", fingers)
+    check_gate_length(kit, "driver", l)
     for label, width, least in (("wn", wn, kit.switch["w_min"]), ("wp", wp, kit.switch["w_min"]),
                                 ("wl", wl, kit.switch["inverter_wn"])):
-        finger = width / fingers
-        if finger < least - 1e-9:
-            raise LayoutError(f"driver {label} {width} um over {fingers} fingers gives {finger:g} um a finger, "
-                              f"under the {kit.name} minimum of {least} um")
-        if abs(snap(finger) - finger) > 1e-9:
-            raise LayoutError(f"driver {label} {width} um over {fingers} fingers is off the 0.005 um grid")
-        if finger > kit.switch.get("w_max", math.inf):
-            raise LayoutError(f"driver {label} {width} um over {fingers} fingers gives {finger:g} um a finger, "
-                              f"over the {kit.name} maximum of {kit.switch['w_max']} um")
-        narrow_grid = kit.switch.get("w_narrow_grid")
-        if narrow_grid and finger < kit.switch["w_narrow"]:
-            steps = finger / narrow_grid
-            if abs(steps - round(steps)) > 1e-6:
-                raise LayoutError(f"driver {label} finger of {finger:g} um is under {kit.switch['w_narrow']} um "
-                                  f"and off the {narrow_grid} um grid of {kit.name}")
+        check_finger(kit, "driver", label, width, fingers, least)
 
 
 @dataclass(frozen=True)

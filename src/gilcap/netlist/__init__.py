@@ -39,6 +39,9 @@ def render_mim_unit(kit, side_um, name="gilcap_mim_unit"):
 
 
 def render_switch(kit, wn, wp, l, fingers, name="gilcap_switch"):
+    from ..layout.switch import check_params
+
+    check_params(kit, wn, wp, l, fingers)
     switch = kit.switch
     return render("gilcap_switch", kit, name=name, wn=wn, wp=wp, l=l, fingers=fingers,
                   finger_wn=wn / fingers, finger_wp=wp / fingers, gate_nmos=switch["nmos"],
