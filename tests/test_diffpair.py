@@ -6,7 +6,9 @@ import pytest
 
 from gilcap.build import primitives
 from gilcap.layout import LayoutError, gilcap_diffpair
+from gilcap.layout.common import GRID_UM
 from gilcap.layout.diffpair import PORTS, check_params, pair_row, pair_units
+from gilcap.layout.mos_row import MAX_ROW_GATES
 from gilcap.netlist import render_diffpair
 
 from conftest import DEVICE_LAYERS, RowNets, metal_region, parse_subckt, ptap_ring, top_labels, written
@@ -185,3 +187,21 @@ def test_sg13g2_nmos_limits_are_the_pcells_own():
     pcell = {key: float(params[f"nmos_{name}"].removesuffix("u"))
              for key, name in (("l_min", "minL"), ("l_max", "maxL"), ("w_min", "minW"), ("w_max", "maxW"))}
     assert pcell == {key: kit.raw["nmos"][key] for key in pcell}
+
+
+def test_widest_finger_passes_and_the_next_grid_step_fails(kit):
+    _, l, _ = defaults(kit)
+    widest = kit.raw["nmos"]["w_max"]
+    gilcap_diffpair(kit, 4 * widest, l, 4)
+    with pytest.raises(LayoutError, match=f"a finger, over the {kit.name} maximum of {widest} um"):
+        check_params(kit, 4 * round(widest + GRID_UM, 6), l, 4)
+
+
+def test_most_fingers_pass_and_one_more_fails(kit):
+    _, l, _ = defaults(kit)
+    most = MAX_ROW_GATES // 2
+    gilcap_diffpair(kit, float(most), l, most)
+    with pytest.raises(LayoutError, match=f"fingers {most + 1} is over the maximum of {most} on {kit.name}"):
+        check_params(kit, float(most + 1), l, most + 1)
+    with pytest.raises(LayoutError, match=f"fingers {most + 1} is over the maximum"):
+        render_diffpair(kit, float(most + 1), l, most + 1)

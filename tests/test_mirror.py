@@ -3,7 +3,9 @@ import pytest
 
 from gilcap.build import primitives
 from gilcap.layout import LayoutError, gilcap_mirror
-from gilcap.layout.mirror import PORTS, check_params, mirror_row, mirror_units
+from gilcap.layout.common import GRID_UM
+from gilcap.layout.mirror import MAX_RATIO, PORTS, check_params, mirror_row, mirror_units
+from gilcap.layout.mos_row import MAX_ROW_GATES
 from gilcap.netlist import render_mirror
 
 from conftest import DEVICE_LAYERS, RowNets, metal_region, parse_subckt, ptap_ring, top_labels, written
@@ -162,3 +164,36 @@ def test_guard_ring_is_closed_round_the_row_on_vss(kit, drawn):
 def test_mirror_is_a_primitive(kit):
     assert "gilcap_mirror" in [name for name, _, _ in primitives(kit)]
     check_params(kit, *defaults(kit))
+
+
+def test_widest_finger_passes_and_the_next_grid_step_fails(kit):
+    _, l, _, _ = defaults(kit)
+    widest = kit.raw["nmos"]["w_max"]
+    gilcap_mirror(kit, 2 * widest, l, 2, 2)
+    with pytest.raises(LayoutError, match=f"a finger, over the {kit.name} maximum of {widest} um"):
+        check_params(kit, 2 * round(widest + GRID_UM, 6), l, 2, 2)
+
+
+def test_greatest_ratio_passes_and_one_more_fails(kit):
+    _, l, _, _ = defaults(kit)
+    gilcap_mirror(kit, 2.0, l, MAX_RATIO, 2)
+    with pytest.raises(LayoutError, match=f"ratio {MAX_RATIO + 1} is over the maximum of {MAX_RATIO} on {kit.name}"):
+        check_params(kit, 2.0, l, MAX_RATIO + 1, 2)
+
+
+def test_most_fingers_pass_and_the_next_fails(kit):
+    _, l, _, _ = defaults(kit)
+    most = MAX_ROW_GATES // 2
+    gilcap_mirror(kit, float(most), l, 1, most)
+    with pytest.raises(LayoutError, match=f"fingers {most + 1} is over the maximum of {most} on {kit.name}"):
+        check_params(kit, float(most + 1), l, 1, most + 1)
+
+
+def test_fullest_row_passes_and_the_next_fails(kit):
+    # fingers times (1 + ratio) is even, so 66 gates is the first row past 64
+    _, l, _, _ = defaults(kit)
+    gilcap_mirror(kit, 4.0, l, 15, 4)
+    with pytest.raises(LayoutError, match=f"row of 66 gates is over the maximum of {MAX_ROW_GATES} on {kit.name}"):
+        check_params(kit, 6.0, l, 10, 6)
+    with pytest.raises(LayoutError, match="row of 66 gates"):
+        render_mirror(kit, 6.0, l, 10, 6)

@@ -1,7 +1,7 @@
 """gilcap_diffpair: NMOS differential pair in common-centroid order, dummy gates at the row ends, a p-tap guard ring."""
 
 from .common import LayoutError, new_cell, port
-from .mos_row import build_row, check_count, check_length, check_sizes, draw_row
+from .mos_row import MAX_ROW_GATES, build_row, check_count, check_length, check_sizes, draw_row
 
 CELL = "gilcap_diffpair"
 PORTS = ("INP", "INN", "OUTP", "OUTN", "TAIL", "VSS")
@@ -12,7 +12,7 @@ DRAIN = {"A": "OUTP", "B": "OUTN"}
 def check_params(kit, w, l, fingers):
     check_length(CELL, "w", w)
     check_length(CELL, "l", l)
-    check_count(CELL, "fingers", fingers, 4)
+    check_count(kit, CELL, "fingers", fingers, 4, MAX_ROW_GATES // 2)
     if fingers % 4:
         raise LayoutError(f"{CELL} fingers must be a multiple of 4, got {fingers}")
     check_sizes(kit, CELL, w, l, fingers)

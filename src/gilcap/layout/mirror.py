@@ -4,21 +4,24 @@ row ends, a p-tap guard ring."""
 import math
 
 from .common import LayoutError, new_cell, port
-from .mos_row import build_row, check_count, check_length, check_sizes, draw_row
+from .mos_row import MAX_ROW_GATES, build_row, check_count, check_length, check_row, check_sizes, draw_row
 
 CELL = "gilcap_mirror"
 PORTS = ("IN", "OUT", "VSS")
 GATE = {"A": "IN", "B": "IN"}
 DRAIN = {"A": "IN", "B": "OUT"}
+# a generator bound, beside the row's bound on its gates
+MAX_RATIO = 16
 
 
 def check_params(kit, w, l, ratio, fingers):
     check_length(CELL, "w", w)
     check_length(CELL, "l", l)
-    check_count(CELL, "ratio", ratio, 1)
-    check_count(CELL, "fingers", fingers, 2)
+    check_count(kit, CELL, "ratio", ratio, 1, MAX_RATIO)
+    check_count(kit, CELL, "fingers", fingers, 2, MAX_ROW_GATES // 2)
     if fingers % 2:
         raise LayoutError(f"{CELL} fingers must be even, got {fingers}")
+    check_row(kit, CELL, fingers * (1 + ratio))
     if (fingers // 2) % 2 and ratio % 2:
         raise LayoutError(
             f"{CELL} ratio {ratio} with {fingers} fingers gives both devices an odd number of units, "

@@ -10,6 +10,11 @@ from .guard_ring import gilcap_guard_ring, ring_band_um, ring_clearance_um, sout
 
 DUMMY = "D"
 
+# A generator bound: a row holds at most 64 gates besides its two dummies. At sky130A's longest l it is
+# 1.3 mm long, well inside klayout's 2147 um of 32-bit coordinates at 1 nm, and SG13G2's nmos PCell,
+# which draws the whole row, takes up to 100 gates (maxNG).
+MAX_ROW_GATES = 64
+
 
 @dataclass(frozen=True)
 class Row:
@@ -75,9 +80,17 @@ def check_length(cell, name, value):
         raise LayoutError(f"{cell} {name} must be positive, got {value} um")
 
 
-def check_count(cell, name, value, least):
+def check_count(kit, cell, name, value, least, most):
     if isinstance(value, bool) or not isinstance(value, int) or value < least:
         raise LayoutError(f"{cell} {name} must be a whole number of at least {least}, got {value!r}")
+    if value > most:
+        raise LayoutError(f"{cell} {name} {value} is over the maximum of {most} on {kit.name}")
+
+
+def check_row(kit, cell, gates):
+    """The gates of a row besides its dummies."""
+    if gates > MAX_ROW_GATES:
+        raise LayoutError(f"{cell} row of {gates} gates is over the maximum of {MAX_ROW_GATES} on {kit.name}")
 
 
 def check_sizes(kit, cell, w, l, fingers):
