@@ -7,7 +7,8 @@ import pytest
 
 from gilcap.checks.rings import FlatArray, check_gds
 from gilcap.layout import LayoutError, gilcap_cap_array
-from gilcap.layout.cap_array import VSS, _top_cuts, array_minimum_side, array_ports, array_units, bottom_port
+from gilcap.layout.cap_array import (MAX_GROUPS, MAX_SPAN_UM, MAX_UNITS, VSS, _top_cuts, array_minimum_side,
+                                     array_ports, array_units, bottom_port, check_array, ring_box)
 from gilcap.layout.mim import minimum_side
 from gilcap.layout.placement import STYLES, Group, place, proposed_groups
 from gilcap.netlist import render_cap_array
@@ -167,3 +168,55 @@ def test_sky130_top_cuts_clear_of_the_strap_via():
             clear = x >= centre + keep or x + 0.2 <= centre - keep or y >= centre + keep or y + 0.2 <= centre - keep
             assert clear, (side, x, y)
     assert not _top_cuts(kit, 2.195)
+
+
+def test_most_units_pass_and_one_more_fails(kit):
+    unit = array_minimum_side(kit)
+    gilcap_cap_array(kit, [("A", MAX_UNITS)], unit=unit)
+    more = [("A", MAX_UNITS + 1)]
+    message = f"of {MAX_UNITS + 1} units is over the maximum of {MAX_UNITS} units on {kit.name}"
+    with pytest.raises(LayoutError, match=message):
+        gilcap_cap_array(kit, more, unit=unit)
+    with pytest.raises(LayoutError, match=f"of {MAX_UNITS + 1} units is over the maximum"):
+        render_cap_array(kit, more, "common_centroid", unit)
+
+
+def test_most_groups_pass_and_one_more_fails(kit):
+    unit = array_minimum_side(kit)
+    check_array(kit, [(f"G{index}", 1) for index in range(MAX_GROUPS)], "common_centroid", unit)
+    more = [(f"G{index}", 1) for index in range(MAX_GROUPS + 1)]
+    message = f"of {MAX_GROUPS + 1} groups is over the maximum of {MAX_GROUPS} groups on {kit.name}"
+    with pytest.raises(LayoutError, match=message):
+        gilcap_cap_array(kit, more, unit=unit)
+
+
+def test_greatest_unit_passes_and_the_next_grid_step_fails(kit):
+    greatest = kit.mim["side_max_um"]
+    check_array(kit, proposed_groups(4), "common_centroid", greatest)
+    past = round(greatest + 0.005, 6)
+    with pytest.raises(LayoutError, match=f"side {past} um is over the {kit.name} maximum of {greatest} um"):
+        gilcap_cap_array(kit, proposed_groups(4), unit=past)
+
+
+# On SG13G2 the greatest unit makes an array wider than the bound well under the most units. The sides
+# were found by stepping the unit up the grid until check_array refused it.
+WIDEST_ARRAYS = {
+    "one group": ([Group("A", 1024)], 52.61, "1900.09 um high"),
+    "the most groups": ([Group(f"G{index}", 64) for index in range(16)], 46.44, "1900.09 um high"),
+    "a long edge row": ([Group("A", 8)] + [Group(f"E{index}", 2, top=f"T{index}") for index in range(15)],
+                        39.66, "1900.03 um wide"),
+}
+
+
+@pytest.mark.parametrize("case", WIDEST_ARRAYS)
+def test_widest_array_fits_its_ring_and_the_next_unit_fails(case):
+    from gilcap.kits import load_kit
+    from gilcap.layout.guard_ring import MAX_SIDE_UM
+
+    kit = load_kit("ihp-sg13g2")
+    groups, unit, span = WIDEST_ARRAYS[case]
+    cell = gilcap_cap_array(kit, groups, unit=unit)
+    ring = ring_box(cell)
+    assert max(ring[2] - ring[0], ring[3] - ring[1]) <= MAX_SIDE_UM
+    with pytest.raises(LayoutError, match=f"units is {span} with its dummies, over the maximum of {MAX_SPAN_UM:g} um"):
+        gilcap_cap_array(kit, groups, unit=round(unit + 0.005, 6))

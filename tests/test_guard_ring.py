@@ -8,7 +8,8 @@ import pytest
 from gilcap.build import primitives
 from gilcap.kits import load_kit
 from gilcap.layout import LayoutError, gilcap_guard_ring
-from gilcap.layout.guard_ring import CELLS, KINDS, PORTS, ring_band_um, ring_clearance_um, ring_minimum_um
+from gilcap.layout.guard_ring import (CELLS, KINDS, MAX_SIDE_UM, PORTS, ring_band_um, ring_clearance_um,
+                                      ring_minimum_um)
 from gilcap.netlist import render_guard_ring
 
 from conftest import metal_region, parse_subckt, top_labels, written
@@ -193,3 +194,21 @@ def test_every_tap_and_metal_piece_is_the_port_net(kit, kind, tmp_path):
         assert pieces
         for piece in pieces:
             assert ring.net(layer, inner_point(piece)).cluster_id == port.cluster_id, layer
+
+
+@pytest.mark.parametrize("kind", KINDS)
+def test_greatest_size_passes_and_the_next_grid_step_fails(kit, kind):
+    least = ring_minimum_um(kit, kind)
+    gilcap_guard_ring(kit, MAX_SIDE_UM, least, kind)
+    gilcap_guard_ring(kit, least, MAX_SIDE_UM, kind)
+    past = MAX_SIDE_UM + 0.005
+    with pytest.raises(LayoutError, match=f"width {past} um is over the maximum of 2000 um on {kit.name}"):
+        gilcap_guard_ring(kit, past, least, kind)
+    with pytest.raises(LayoutError, match=f"height {past} um is over the maximum of 2000 um on {kit.name}"):
+        gilcap_guard_ring(kit, least, past, kind)
+
+
+def test_huge_ring_fails_with_its_bound(kit):
+    # 1e7 um once ended in klayout's bare "Value out of range"
+    with pytest.raises(LayoutError, match="over the maximum of 2000 um"):
+        gilcap_guard_ring(kit, 1e7, 8.0)

@@ -74,3 +74,35 @@ def test_schematic_names_the_kit_device(kit, tmp_path):
     # top plate first
     assert nodes == ["TOP", "BOT"]
     assert set(params) == {"w", "l"}
+
+
+def test_greatest_side_passes_and_the_next_grid_step_fails(kit):
+    greatest = kit.mim["side_max_um"]
+    gilcap_mim_unit(kit, greatest)
+    past = round(greatest + 0.005, 6)
+    with pytest.raises(LayoutError, match=f"side {past} um is over the {kit.name} maximum of {greatest} um"):
+        gilcap_mim_unit(kit, past)
+    with pytest.raises(LayoutError, match=f"side {past} um is over the {kit.name} maximum of {greatest} um"):
+        render_mim_unit(kit, past)
+
+
+def test_sg13g2_greatest_side_holds_the_pcells_largest_capacitance():
+    # the capacitance of a cmim as the kit's PCell library works it out, leff x weff x caspec plus the
+    # perimeter's 2 (leff + weff) x cpspec, with leff and weff the side plus lwd
+    import json
+
+    kit = load_kit("ihp-sg13g2")
+    path = kit.root / "libs.tech/klayout/python/sg13g2_pycell_lib/sg13g2_tech.json"
+    params = json.loads(path.read_text())["techParams"]
+    scale = {"m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12}
+
+    def value(key):
+        text = params[key]
+        return float(text[:-1]) * scale[text[-1]]
+
+    def capacitance(side_um):
+        effective = side_um + value("cmim_lwd") * 1e6
+        return effective ** 2 * value("cmim_caspec") * 1e-12 + 4 * effective * value("cmim_cpspec") * 1e-6
+
+    greatest = kit.mim["side_max_um"]
+    assert capacitance(greatest) <= value("cmim_maxC") < capacitance(greatest + 0.005)

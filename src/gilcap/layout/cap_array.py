@@ -23,6 +23,12 @@ VSS = "VSS"
 RING_MARGIN = 0.5
 # the cell property that holds the ring's outer box in um, for the blocks that wire to it
 RING_PROPERTY = "gilcap_ring_um"
+# Generator bounds. The units of a 10-bit binary array and more groups than it has, which also keep the
+# placement quick, and the span of the unit grid with its dummies, which leaves the buses and the guard
+# ring round it inside the ring's own bound.
+MAX_UNITS = 1024
+MAX_GROUPS = 16
+MAX_SPAN_UM = 1900.0
 
 
 @dataclass(frozen=True)
@@ -61,19 +67,37 @@ def bottom_port(group):
     return f"BOT_{group}"
 
 
-def gilcap_cap_array(kit, groups, style="common_centroid", unit=None, layout=None, name=CELL):
+def check_array(kit, groups, style, side):
+    """Groups, style and unit side against the bounds, and the span of the grid that they make.
+    Returns the groups, their placement and the grid."""
     groups = check_groups(groups)
     check_style(style)
-    side = kit.primitives["mim_side_um"] if unit is None else unit
     check_side(kit, side)
     least = array_minimum_side(kit)
     if side < least - 1e-9:
         raise LayoutError(f"unit side {side} um is under the least of {least} um that {kit.name}'s array can draw")
+    units = sum(group.units for group in groups)
+    if units > MAX_UNITS:
+        raise LayoutError(f"{CELL} of {units} units is over the maximum of {MAX_UNITS} units on {kit.name}")
+    if len(groups) > MAX_GROUPS:
+        raise LayoutError(f"{CELL} of {len(groups)} groups is over the maximum of {MAX_GROUPS} groups on {kit.name}")
+
     placement = place(groups, style)
+    frame = _frame(kit, side, _channels(placement), placement)
+    for label, span in (("wide", frame.columns * frame.pitch_x), ("high", frame.rows * frame.pitch_y)):
+        if span > MAX_SPAN_UM + 1e-9:
+            raise LayoutError(f"{CELL} of {frame.columns} x {frame.rows} sites of {side} um units is "
+                              f"{snap(span):g} um {label} with its dummies, over the maximum of {MAX_SPAN_UM:g} um "
+                              f"on {kit.name}")
+    return groups, placement, frame
+
+
+def gilcap_cap_array(kit, groups, style="common_centroid", unit=None, layout=None, name=CELL):
+    side = kit.primitives["mim_side_um"] if unit is None else unit
+    groups, placement, frame = check_array(kit, groups, style, side)
 
     cell = new_cell(kit, name, layout)
     channels = _channels(placement)
-    frame = _frame(kit, side, channels, placement)
 
     _units(cell, kit, frame, placement)
     _dummy_bridges(cell, kit, frame)

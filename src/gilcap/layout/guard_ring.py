@@ -9,6 +9,9 @@ from .common import GRID_UM, LayoutError, PCellDevice, box, cuts, dbu, new_cell,
 KINDS = ("p", "n")
 CELLS = {"p": "gilcap_guard_ring", "n": "gilcap_guard_ring_n"}
 PORTS = {"p": "VSS", "n": "VDD"}
+# A generator bound on the width and the height, inside klayout's 2147 um of 32-bit coordinates at 1 nm
+# with room for the cells that place a ring round themselves. SG13G2's tap PCells take up to 10 mm.
+MAX_SIDE_UM = 2000.0
 
 
 def check_kind(kind):
@@ -95,6 +98,9 @@ def check_size(kit, kind, width_um, height_um):
         if value < least - 1e-9:
             raise LayoutError(f"guard ring {label} {value} um is under the {kit.name} minimum of {least} um "
                               f"for kind {kind!r}")
+        if value > MAX_SIDE_UM + 1e-9:
+            raise LayoutError(f"guard ring {label} {value} um is over the maximum of {MAX_SIDE_UM:g} um "
+                              f"on {kit.name}")
         if abs(snap(value) - value) > 1e-9:
             raise LayoutError(f"guard ring {label} {value} um is off the 0.005 um grid")
 

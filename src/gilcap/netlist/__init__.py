@@ -35,6 +35,9 @@ def render(cell, kit, **params):
 
 
 def render_mim_unit(kit, side_um, name="gilcap_mim_unit"):
+    from ..layout.mim import check_side
+
+    check_side(kit, side_um)
     return render("gilcap_mim_unit", kit, name=name, side=side_um)
 
 
@@ -83,8 +86,9 @@ def render_guard_ring(kit, kind="p", name=None):
 
 def render_cap_array(kit, groups, style, side, name="gilcap_cap_array"):
     """The array's schematic, one gilcap_mim_unit a unit with dummies included, and the unit's own."""
-    from ..layout.cap_array import array_ports, array_units
+    from ..layout.cap_array import array_ports, array_units, check_array
 
+    check_array(kit, groups, style, side)
     units, dummies = array_units(groups, style)
     array = render("gilcap_cap_array", kit, name=name, style=style, side=side, units=units, dummies=dummies,
                    ports=array_ports(groups))
