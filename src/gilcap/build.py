@@ -65,6 +65,13 @@ def sizes(kit):
     driver_small = (switch["w_min"], switch["w_min"], switch["inverter_wn"], switch["l_min"], 1)
     driver_large = (4 * driver["wn"], 4 * driver["wp"], 4 * driver["wl"], driver["l"], 4 * driver["fingers"])
 
+    # the widest finger that each generator accepts, on two fingers
+    finger = switch["w_max"]
+    switch_widest = (2 * finger, 2 * finger, kit.primitives["switch"]["l"], 2)
+    driver_widest = (2 * finger, 2 * finger, 2 * finger, driver["l"], 2)
+    pair_widest = (4 * nmos["w_max"], kit.primitives["diffpair"]["l"], 4)
+    mirror_widest = (2 * nmos["w_max"], kit.primitives["mirror"]["l"], 2, 2)
+
     def named(maker, render, args, name):
         return name, lambda: maker(kit, *args, name=name), lambda: render(kit, *args, name=name)
 
@@ -73,12 +80,16 @@ def sizes(kit):
         named(gilcap_mim_unit, render_mim_unit, (12.0,), "gilcap_mim_unit_12"),
         named(gilcap_switch, render_switch, small, "gilcap_switch_min"),
         named(gilcap_switch, render_switch, large, "gilcap_switch_16_32"),
+        named(gilcap_switch, render_switch, switch_widest, "gilcap_switch_widest"),
         named(gilcap_diffpair, render_diffpair, pair_small, "gilcap_diffpair_min"),
         named(gilcap_diffpair, render_diffpair, pair_large, "gilcap_diffpair_128"),
+        named(gilcap_diffpair, render_diffpair, pair_widest, "gilcap_diffpair_widest"),
         named(gilcap_mirror, render_mirror, mirror_small, "gilcap_mirror_min"),
         named(gilcap_mirror, render_mirror, mirror_large, "gilcap_mirror_ratio_4"),
+        named(gilcap_mirror, render_mirror, mirror_widest, "gilcap_mirror_widest"),
         named(gilcap_driver, render_driver, driver_small, "gilcap_driver_min"),
         named(gilcap_driver, render_driver, driver_large, "gilcap_driver_256"),
+        named(gilcap_driver, render_driver, driver_widest, "gilcap_driver_widest"),
         ("gilcap_cap_array_min", lambda: gilcap_cap_array(kit, groups, unit=unit, name="gilcap_cap_array_min"),
          lambda: render_cap_array(kit, groups, "common_centroid", unit, name="gilcap_cap_array_min")),
     ]
