@@ -68,8 +68,7 @@ def bottom_port(group):
 
 
 def check_array(kit, groups, style, side):
-    """Groups, style and unit side against the bounds, and the span of the grid that they make.
-    Returns the groups, their placement and the grid."""
+    """Groups, style and unit side against the bounds of the layout and the schematic. Returns the groups."""
     groups = check_groups(groups)
     check_style(style)
     check_side(kit, side)
@@ -81,24 +80,27 @@ def check_array(kit, groups, style, side):
         raise LayoutError(f"{CELL} of {units} units is over the maximum of {MAX_UNITS} units on {kit.name}")
     if len(groups) > MAX_GROUPS:
         raise LayoutError(f"{CELL} of {len(groups)} groups is over the maximum of {MAX_GROUPS} groups on {kit.name}")
+    return groups
 
-    placement = place(groups, style)
-    frame = _frame(kit, side, _channels(placement), placement)
+
+def check_span(kit, frame):
+    """The unit grid with its dummies, before anything is drawn."""
     for label, span in (("wide", frame.columns * frame.pitch_x), ("high", frame.rows * frame.pitch_y)):
         if span > MAX_SPAN_UM + 1e-9:
-            raise LayoutError(f"{CELL} of {frame.columns} x {frame.rows} sites of {side} um units is "
+            raise LayoutError(f"{CELL} of {frame.columns} x {frame.rows} sites of {frame.side} um units is "
                               f"{snap(span):g} um {label} with its dummies, over the maximum of {MAX_SPAN_UM:g} um "
                               f"on {kit.name}")
-    return groups, placement, frame
 
 
 def gilcap_cap_array(kit, groups, style="common_centroid", unit=None, layout=None, name=CELL):
     side = kit.primitives["mim_side_um"] if unit is None else unit
-    groups, placement, frame = check_array(kit, groups, style, side)
+    groups = check_array(kit, groups, style, side)
+    placement = place(groups, style)
+    channels = _channels(placement)
+    frame = _frame(kit, side, channels, placement)
+    check_span(kit, frame)
 
     cell = new_cell(kit, name, layout)
-    channels = _channels(placement)
-
     _units(cell, kit, frame, placement)
     _dummy_bridges(cell, kit, frame)
     tracks = _tracks(cell, kit, frame, channels)
