@@ -127,7 +127,7 @@ The sky130A figures come from `signoff run signoff/primitives_sky130.toml` on th
 
 ## Sizes at the ends of their ranges
 
-signoff/sizes_sky130.toml and signoff/sizes_sg13g2.toml sign off each primitive at the ends of the sizes that the DAC and the sizing may use. Both `signoff run` commands ended in SIGNOFF PASS on the working tree that became commit 8a76c6d, with drc, lvs and pex of every cell below and the unit_mismatch_least row.
+signoff/sizes_sky130.toml and signoff/sizes_sg13g2.toml sign off each primitive at the ends of the sizes that the DAC and the sizing may use, and the switch, the driver, the pair and the mirror at the widest finger that each accepts. Both `signoff run` commands ended in SIGNOFF PASS on the working tree that became commit 8a76c6d, with drc, lvs and pex of every cell below and the unit_mismatch_least row. The four widest cells joined at commit ea5d99b, where both runs ended in SIGNOFF PASS again, in 18 s on sky130A and 24 s on SG13G2, and the kit's KLayout LVS deck matched the four SG13G2 ones too.
 
 | Cell | Size | sky130A area, um2 | ihp-sg13g2 area, um2 |
 |---|---|---|---|
@@ -135,13 +135,19 @@ signoff/sizes_sky130.toml and signoff/sizes_sg13g2.toml sign off each primitive 
 | gilcap_mim_unit_12 | 12 um | 167.99 | 187.44 |
 | gilcap_switch_min | one finger of the least width and length of each device | 10.72 | 11.57 |
 | gilcap_switch_16_32 | 16 and 32 um over 8 fingers | 61.87 | 58.41 |
+| gilcap_switch_widest | both devices at the widest finger, 14 um on sky130A and 10 um on SG13G2, over 2 fingers | 103.03 | 71.01 |
 | gilcap_diffpair_min | 4 fingers a side of the least width and length | 35.29 | 52.74 |
 | gilcap_diffpair_128 | 128 um a side over 16 fingers, l = 4 um | 1884.32 | 2089.57 |
+| gilcap_diffpair_widest | 10 um fingers, 4 a side, l = 1 um | 226.18 | 268.51 |
 | gilcap_mirror_min | ratio 1, 4 fingers of the least width and length | 30.16 | 46.09 |
 | gilcap_mirror_ratio_4 | ratio 4, 8 um over 4 fingers, the longest l | 2777.81 | 1676.16 |
+| gilcap_mirror_widest | ratio 2, two 10 um input fingers, l = 8 um on sky130A and 10 um on SG13G2 | 972.00 | 1309.60 |
+| gilcap_driver_widest | all three devices at the widest finger, 14 um on sky130A and 10 um on SG13G2, over 2 fingers | 587.52 | 650.63 |
 | gilcap_cap_array_min | the 4-bit array at its least unit: 2.2 um on sky130A, 2.4 um on SG13G2 | 796.30 | 1192.04 |
 
 The unit at its least side has a sigma over mean of 0.241 % on sky130A and 0.374 % on SG13G2 over 40 samples at tt, under the locked 0.5 %. By Pelgrom's law these are 0.47 %·um / 2.15 um = 0.219 % and 1 %·um / 2.4 um = 0.417 %.
+
+The widest finger of the pair and the mirror is the core nmos's w_max on both kits, 10 um, and on SG13G2 the switch's and the driver's is the PCells' nmos_maxW and pmos_maxW, 10 um. On sky130A the switch and the driver once took any width, and at 16 um fingers both failed Magic's LU.2 and LU.3. Magic reaches 14.915 um from the edge of a row of tap contacts, and the far edge of a finger lies 0.81 um past it in the switch and 0.46 um in the driver, so both now refuse a finger over 14 um. We drew the switch at 14.1 and 14.2 um and the driver at 14.45 and 14.5 um with the check bypassed and ran signoff's drc on them in a scratch configuration. 14.1 and 14.45 um passed, and 14.2 and 14.5 um failed as that reach predicts. Every other dimension of every generator now has an upper bound too, either from the kit's data or from the generator, and the first value past it fails with a message that names it.
 
 Two of these ends failed before the generators were mended, and both are held by tests now. The SG13G2 unit's data allowed a side of 1.14 um (the PCell's cmim_minLW), but its layout fails MIM.f (1.30 um2 of MIM) and TM1.a, because the PCell's TopMetal1 covers only its Vmim array and one via leaves it 1.26 um wide. The least side is now taken from those rules and the PCell's via pitch, 2.40 um. The sky130A array at a 2.0 um unit failed Magic's rule on the width of a MIM contact, because Magic reads the via3 array inside capm as one contact and cut it where the strap's via4 contact stands over it. The via3 cuts now keep 0.25 um clear of that contact, which leaves none at 2.0 um, so the array's least unit on sky130A is 2.2 um. The array at the default 4 um unit lost nine of its 81 cuts a unit, and its extracted figures did not change.
 
