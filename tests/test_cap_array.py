@@ -8,7 +8,7 @@ import pytest
 from gilcap.checks.rings import FlatArray, check_gds
 from gilcap.layout import LayoutError, gilcap_cap_array
 from gilcap.layout.cap_array import (MAX_GROUPS, MAX_SPAN_UM, MAX_UNITS, VSS, _top_cuts, array_minimum_side,
-                                     array_ports, array_units, bottom_port, check_array, ring_box)
+                                     array_ports, array_units, bottom_port, ring_box)
 from gilcap.layout.mim import minimum_side
 from gilcap.layout.placement import STYLES, Group, place, proposed_groups
 from gilcap.netlist import render_cap_array
@@ -183,7 +183,7 @@ def test_most_units_pass_and_one_more_fails(kit):
 
 def test_most_groups_pass_and_one_more_fails(kit):
     unit = array_minimum_side(kit)
-    check_array(kit, [(f"G{index}", 1) for index in range(MAX_GROUPS)], "common_centroid", unit)
+    gilcap_cap_array(kit, [(f"G{index}", 1) for index in range(MAX_GROUPS)], unit=unit)
     more = [(f"G{index}", 1) for index in range(MAX_GROUPS + 1)]
     message = f"of {MAX_GROUPS + 1} groups is over the maximum of {MAX_GROUPS} groups on {kit.name}"
     with pytest.raises(LayoutError, match=message):
@@ -192,14 +192,14 @@ def test_most_groups_pass_and_one_more_fails(kit):
 
 def test_greatest_unit_passes_and_the_next_grid_step_fails(kit):
     greatest = kit.mim["side_max_um"]
-    check_array(kit, proposed_groups(4), "common_centroid", greatest)
+    gilcap_cap_array(kit, proposed_groups(4), unit=greatest)
     past = round(greatest + 0.005, 6)
     with pytest.raises(LayoutError, match=f"side {past} um is over the {kit.name} maximum of {greatest} um"):
         gilcap_cap_array(kit, proposed_groups(4), unit=past)
 
 
 # On SG13G2 the greatest unit makes an array wider than the bound well under the most units. The sides
-# were found by stepping the unit up the grid until check_array refused it.
+# were found by stepping the unit up the grid until the array refused it.
 WIDEST_ARRAYS = {
     "one group": ([Group("A", 1024)], 52.61, "1900.09 um high"),
     "the most groups": ([Group(f"G{index}", 64) for index in range(16)], 46.44, "1900.09 um high"),
