@@ -31,8 +31,8 @@ def check_gate_length(kit, label, l):
 
 
 def check_finger(kit, label, name, width, fingers, least):
-    """One device's width over its fingers against the least finger, the grid and the widest finger
-    that the kit's taps reach."""
+    """One device's width over its fingers against the least finger, the grid and the kit's widest
+    finger."""
     finger = width / fingers
     if finger < least - 1e-9:
         raise LayoutError(f"{label} {name} {width} um over {fingers} fingers gives {finger:g} um a finger, "
