@@ -208,6 +208,18 @@ def test_greatest_size_passes_and_the_next_grid_step_fails(kit, kind):
         gilcap_guard_ring(kit, least, past, kind)
 
 
+def test_the_shorter_side_of_an_n_ring_on_sky130_has_a_bound():
+    sky130 = load_kit("sky130A")
+    # Magic's nwell.4 fails an n ring of 610 x 610 um, whose well has its taps only at its edge
+    gilcap_guard_ring(sky130, 300.0, MAX_SIDE_UM, "n")
+    gilcap_guard_ring(sky130, MAX_SIDE_UM, 300.0, "n")
+    gilcap_guard_ring(sky130, MAX_SIDE_UM, MAX_SIDE_UM, "p")
+    for width, height in ((300.005, 300.005), (MAX_SIDE_UM, 300.005), (300.005, MAX_SIDE_UM)):
+        with pytest.raises(LayoutError, match=f"kind 'n' of {width} x {height} um has its shorter side over "
+                                              "the sky130A maximum of 300 um"):
+            gilcap_guard_ring(sky130, width, height, "n")
+
+
 def test_huge_ring_fails_with_its_bound(kit):
     # 1e7 um once ended in klayout's bare "Value out of range"
     with pytest.raises(LayoutError, match="over the maximum of 2000 um"):

@@ -103,6 +103,10 @@ def check_size(kit, kind, width_um, height_um):
                               f"on {kit.name}")
         if abs(snap(value) - value) > 1e-9:
             raise LayoutError(f"guard ring {label} {value} um is off the 0.005 um grid")
+    shorter = _data(kit).get(f"{kind}_short_side_max")
+    if shorter is not None and min(width_um, height_um) > shorter + 1e-9:
+        raise LayoutError(f"guard ring of kind {kind!r} of {width_um} x {height_um} um has its shorter side over "
+                          f"the {kit.name} maximum of {shorter:g} um")
 
 
 def gilcap_guard_ring(kit, width_um, height_um, kind="p", layout=None, name=None):
