@@ -151,7 +151,7 @@ The unit at its least side has a sigma over mean of 0.241 % on sky130A and 0.374
 
 The widest finger of the pair and the mirror is the core nmos's w_max on both kits, 10 um, and on SG13G2 the switch's and the driver's is the PCells' nmos_maxW and pmos_maxW, 10 um. On sky130A the switch and the driver once took any width, and at 16 um fingers both failed Magic's LU.2 and LU.3. Magic reaches 14.915 um from the edge of a row of tap contacts, and the far edge of a finger lies 0.81 um past it in the switch and 0.46 um in the driver, so both now refuse a finger over 14 um. We drew the switch at 14.1 and 14.2 um and the driver at 14.45 and 14.5 um with the check bypassed and ran signoff's drc on them in a scratch configuration. 14.1 and 14.45 um passed, and 14.2 and 14.5 um failed as that reach predicts. Every other dimension of every generator now has an upper bound too, either from the kit's data or from the generator, and the first value past it fails with a message that names it.
 
-gilcap_dac4 and gilcap_dac10 joined both configurations at commit 7b1557d, where both `signoff run` commands ended in SIGNOFF PASS with drc, lvs and pex of all 15 cells, and `make lvs-klayout` matched both blocks on SG13G2 too. Until then the block at N = 10 did not draw on sky130A. The driver of C(2) lies over the buses there, so its output goes down on met3 and joins its bus through a via2, whose met2 pad is 0.37 um wide on a 0.32 um bus. That pad stood 0.115 um from the next bus, which rises higher, and Magic and KLayout both failed met2.2. The drop now joins its bus above the ends of the buses beside it. gilcap_dac8 is unchanged on both kits, by a layer-by-layer XOR of its GDS.
+gilcap_dac4 and gilcap_dac10 joined both configurations at commit 7b1557d, where both `signoff run` commands ended in SIGNOFF PASS with drc, lvs and pex of all 17 cells. The kit's KLayout LVS deck matched both SG13G2 blocks as well, in a run on the working tree of commit 599432e. Until then the block at N = 10 did not draw on sky130A. The driver of C(2) lies over the buses there, so its output goes down on met3 and joins its bus through a via2, whose met2 pad is 0.37 um wide on a 0.32 um bus. That pad stood 0.115 um from the next bus, which rises higher, and Magic and KLayout both failed met2.2. The drop now joins its bus above the ends of the buses beside it. gilcap_dac8 is unchanged on both kits, by a layer-by-layer XOR of its GDS.
 
 Past the widest fingers we drew the other ends of the new bounds and ran signoff's drc and lvs on them in scratch configurations under /tmp, at commit 7b1557d. The switch at 64 fingers of the widest finger at the least and the greatest length, the driver at 64 such fingers at the greatest length, the pair at 32 fingers a side, the mirror at ratio 16 and at 32 input fingers, the MIM unit at its greatest side and the 10-bit array at its least unit passed both checks on both kits. Guard rings of 2000 x 2000 um passed drc on SG13G2, and so did the p ring on sky130A. The sky130A n ring of that size failed Magic's nwell.4 ("All nwells must contain metal-connected N+ taps") in 25 places. Its n-well fills the ring and has its taps along the edge only, and Magic looks for the tap within each DRC tile of 314.56 um. n rings of 610 x 610, 640 x 640 and 600 x 2000 um failed the same way, while 300 x 300, 300 x 2000, 2000 x 300, 600 x 600 and 620 x 620 um passed. So on sky130A an n ring's shorter side is now at most 300 um, which leaves no room for a whole tile inside it. We did not run pex on these ends.
 
