@@ -42,7 +42,7 @@ make        # builds and signs off every design that exists, on both kits
 make test   # runs the tests, then signoff on every configuration, and prints signoff/pending
 ```
 
-Both create a virtual environment in .venv and install gilcap into it with pip, and `make venv` does only that. .ci/run, which runs `make test`, took 2790 s on two cores (report "CI time"), most of it in signoff. `make` runs `signoff run` on every configuration of the selected kits and prints each run's output. It then ends with one line a configuration, its file and its verdict, such as "signoff/dac8_sky130.toml: SIGNOFF OPEN", so that an OPEN is not lost above a later PASS. It fails when a run ends in SIGNOFF FAIL, SIGNOFF ERROR or SIGNOFF PARTIAL, or leaves no verdict line, and passes on SIGNOFF OPEN, where every failure is listed in signoff/pending. The output and exit status of each run stay in build/verdicts/.
+Both create a virtual environment in .venv and install gilcap into it with pip, and `make venv` does only that. .ci/run, which runs `make test`, took 2835 s on two cores (report "CI time"), most of it in signoff. `make` runs `signoff run` on every configuration of the selected kits and prints each run's output. It then ends with one line a configuration, its file and its verdict, such as "signoff/dac8_sky130.toml: SIGNOFF OPEN", so that an OPEN is not lost above a later PASS. It fails when a run ends in SIGNOFF FAIL, SIGNOFF ERROR or SIGNOFF PARTIAL, or leaves no verdict line, and passes on SIGNOFF OPEN, where every failure is listed in signoff/pending. The output and exit status of each run stay in build/verdicts/.
 
 Add `KIT=sky130A` or `KIT=ihp-sg13g2` to work on one kit. `make gds`, `make spice`, `make views`, `make signoff` and the studies install the environment first if it is missing. `make dac8`, `make check-rings`, `make lvs-klayout` and `make ihp-rules` install nothing, because the planted faults run them in a copy of the project, so run `make venv` (or `make`) before them. Without .venv they stop at once with a line that says so. `make dac8 KIT=sky130A` writes the netlist of gilcap_dac8 into build/sky130/spice/ (report "gilcap_dac8 on sky130A") and its GDS, with every sub-cell, into build/sky130/gds/, and `make dac8 KIT=ihp-sg13g2` does the same into build/sg13g2/ (report "gilcap_dac8 on ihp-sg13g2"). Other targets are `make gds` (GDS into build/<tag>/gds/), `make spice` (netlists into build/<tag>/spice/), `make signoff`, `make check-rings` (the ring check of the arrays), `make crossings` (the unit, switch and array benches at corners that cross the specification's, reported in "Crossing corners of the primitives") and `make placement` (the centroid offsets of both placement styles).
 
