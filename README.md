@@ -29,7 +29,7 @@ The units sit on a grid inside a ring of dummy units. Each row of units has a ch
 
 gilcap_dac draws gilcap_dac8 on both kits from one source, with the metals of each use taken from the kit's [dac] table (met1 to met5 on sky130A, Metal1 to Metal4 and TopMetal2 on SG13G2). The array sits in the south-east with its drivers in a row north of it, one a group, and the control cell gilcap_dac8_ctrl sits west of the array's north-west corner. The control cell is mirrored, so that the tracks of V1, A, BOT_CT, TOP and RSTD lie next to its north edge. Each of these nets leaves its track through a via stack to a short riser on the overhead metal (met4, Metal4), crosses the band over the cell on the link metal (met3, Metal3) at a level of its own, and meets the stub that comes down from the array or the driver row on that stub's metal. VDD comes down the same way onto the cell's VDD rail, and VSS runs from the guard ring along the cell's VSS rail. RST and D0 have their pins on the block's west edge. The ports are drawn in the schematic's order. On SG13G2 the array's plates leave it on Metal4 and step down to the Metal2 buses over the guard ring, and a driver whose output lies over the buses takes it down to its track on Metal3, which crosses them.
 
-Each block's GDS holds its sub-cells under the library's names, so the arrays of gilcap_dac4, gilcap_dac8 and gilcap_dac10 are all called gilcap_cap_array, with other contents from one another and from the primitive of that name, and the SG13G2 PCell variants (nmos$1 and so on) are named by KLayout in each file alone. To place two of these files in one layout, merge them with a tool that renames clashing cells, such as KLayout's merge with "rename conflicting cells".
+Each block's GDS holds its sub-cells under the library's names, so the arrays of gilcap_dac4, gilcap_dac8 and gilcap_dac10 are all called gilcap_cap_array, with other contents from one another and from the primitive of that name, and the SG13G2 PCell variants (nmos$1 and so on) are named by KLayout in each file alone. To read two of these files into one layout with klayout.db, set `cell_conflict_resolution` of its LoadLayoutOptions to `RenameCell`, which gives the second array gilcap_cap_array$1. The default, AddToCell, would draw both arrays' shapes into one cell.
 
 gilcap_dac8_ctrl is drawn on ihp-sg13g2 too, from the kit's SG13_dev PCells, with the floorplan of the sky130A cell: the two 8 x 8 um loads of the RSTD delay west, the logic on a channel of Metal2 tracks between its NMOS and PMOS rows, and Sd and Sd1 east. Each switch has a lane of Metal1 risers beside it, where its nets come up from their tracks to its pins. The switches stand with their VDD rails in line with the logic's, high enough that the tracks to the lanes pass under them, and a ptap1 under each joins its substrate tie to the one along the cell's VSS rail. The tracks keep Mn.e apart, the space that the block keeps from them. The logic's helpers, shared with gilcap_driver, are in src/gilcap/layout/channel_sg13g2.py.
 
