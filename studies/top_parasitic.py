@@ -275,8 +275,9 @@ def draw_bare_units(kit, groups, side, name):
     return cell, tuple(nets), lambda row, column: f"TOP_U{row}_{column}"
 
 
-def array_schematic(kit, groups, side, name, top_nets, piece):
-    """The array's netlist, each unit on the piece of TOP that holds it."""
+def array_schematic(kit, groups, side, name, top_nets, piece, rename=None, extra=()):
+    """The array's netlist, each unit on the piece of TOP that holds it. `rename` moves other plates
+    onto nets of their own, and `extra` adds ports after the array's own."""
     placement, _ = layout_of(kit, groups, side)
     sites = defaultdict(list)
     for (row, column), group in sorted(placement.sites.items()):
@@ -284,6 +285,7 @@ def array_schematic(kit, groups, side, name, top_nets, piece):
             sites[group].append(piece(row + 1, column + 1))
     units, dummies = array_units(groups, STYLE)
     taken = defaultdict(int)
+    rename = rename or {}
     placed = []
     for unit in units:
         group = unit.name.rsplit("_", 1)[0]
@@ -291,8 +293,8 @@ def array_schematic(kit, groups, side, name, top_nets, piece):
         if top == TOP:
             top = sites[group][taken[group]]
             taken[group] += 1
-        placed.append(cap_array.Unit(unit.name, top, unit.bottom))
-    ports = list(top_nets) + [net for net in array_ports(groups) if net != TOP]
+        placed.append(cap_array.Unit(unit.name, rename.get(top, top), rename.get(unit.bottom, unit.bottom)))
+    ports = list(top_nets) + [net for net in array_ports(groups) if net != TOP] + list(extra)
     text = render("gilcap_cap_array", kit, name=name, style=STYLE, side=side, units=placed, dummies=dummies,
                   ports=ports)
     return text + "\n" + render_mim_unit(kit, side)
@@ -339,8 +341,8 @@ def write_array_views(kit, folder, side):
     return made
 
 
-def write_block_views(kit, folder):
-    name = f"top_{kit.tag}_dac8"
+def write_block_views(kit, folder, prefix="top"):
+    name = f"{prefix}_{kit.tag}_dac8"
     drawn = gilcap_dac(kit, 8, name=name)
     drawn.cell.layout().write(str(folder / f"{name}.gds"))
     (folder / f"{name}.spice").write_text(render_dac(kit, 8, name))
@@ -350,18 +352,18 @@ def write_block_views(kit, folder):
     return [Variant("dac8", "the whole block", name), Variant("dac8_ctrl", "its control cell alone", f"{name}_ctrl")]
 
 
-def write_config(kit, folder, cells, probes):
-    """A scratch configuration: one typical corner, the cells by absolute path, and the two probes'
+def write_config(kit, folder, cells, probes, study="top_parasitic", benches=("unitcap", "resetcap")):
+    """A scratch configuration: one typical corner, the cells by absolute path, and the probes'
     schematics for `signoff sim`."""
-    lines = [f'name = "top_parasitic_{kit.tag}"', 'kind = "analog"', f'kit = "{CONFIG_KIT[kit.tag]}"', "",
+    lines = [f'name = "{study}_{kit.tag}"', 'kind = "analog"', f'kit = "{CONFIG_KIT[kit.tag]}"', "",
              "[[corner]]", 'name = "tt"', 'process = "tt"', f"vdd = {TT_VDD[kit.tag]}", "temp = 27", "",
              "[library]", "cells = [" + ", ".join(f'"{cell}"' for cell in cells) + "]",
              f'layout = "{folder}/{{cell}}.gds"', f'schematic = "{folder}/{{cell}}.spice"']
     for cell in probes:
         lines += ["", "[[cell]]", f'name = "{cell}"', 'layout = ""']
-    for bench in ("unitcap", "resetcap"):
+    for bench in benches:
         lines += ["", "[[bench]]", f'name = "{bench}"', f'deck = "{folder}/{bench}.sp"']
-    config = folder / f"top_parasitic_{kit.tag}.toml"
+    config = folder / f"{study}_{kit.tag}.toml"
     config.write_text("\n".join(lines) + "\n")
     return config
 
