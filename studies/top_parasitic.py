@@ -491,6 +491,19 @@ def reset_schematic(words, name):
 
 # hand estimate
 
+def read_cell(folder, name):
+    """The layout and top cell of a GDS that the study wrote, refused when the file or the cell is missing."""
+    path = folder / f"{name}.gds"
+    if not path.is_file():
+        raise StudyError(f"no layout {path}")
+    layout = db.Layout()
+    layout.read(str(path))
+    cell = layout.cell(name)
+    if cell is None:
+        raise StudyError(f"{path} holds no cell {name}")
+    return layout, cell
+
+
 def flat_region(layout, cell, kit, layer):
     return db.Region(cell.begin_shapes_rec(layout.layer(*kit.layer(layer)))).merged()
 
@@ -502,9 +515,7 @@ def strap_estimate(kit, side, folder):
     roles = kit.raw["cap_array"]
     coefficients = MAGIC[kit.tag]
     groups = check_groups(proposed_groups(8))
-    layout = db.Layout()
-    layout.read(str(folder / f"top_{kit.tag}_array.gds"))
-    cell = layout.cell(f"top_{kit.tag}_array")
+    layout, cell = read_cell(folder, f"top_{kit.tag}_array")
     placement, frame = layout_of(kit, groups, side)
     rows = top_rows(groups, placement)
     reach = strap_reach(kit, frame)
@@ -560,9 +571,7 @@ def plate_estimate(kit, side, folder):
     roles = kit.raw["cap_array"]
     coefficients = MAGIC[kit.tag]
     groups = check_groups(proposed_groups(8))
-    layout = db.Layout()
-    layout.read(str(folder / f"top_{kit.tag}_bare_units.gds"))
-    cell = layout.cell(f"top_{kit.tag}_bare_units")
+    layout, cell = read_cell(folder, f"top_{kit.tag}_bare_units")
     placement, frame = layout_of(kit, groups, side)
     plates = flat_region(layout, cell, kit, roles["top"])
     x, y = frame.centre(frame.rows // 2, frame.columns // 2)
@@ -584,9 +593,7 @@ def plate_estimate(kit, side, folder):
 def route_estimate(kit, folder):
     """TOP's top-metal route in the block outside the array, taken as over bare field: its area and
     outline west of the spine's exit, towards the control cell, and east of it, to the block's edge."""
-    layout = db.Layout()
-    layout.read(str(folder / f"top_{kit.tag}_dac8.gds"))
-    cell = layout.cell(f"top_{kit.tag}_dac8")
+    layout, cell = read_cell(folder, f"top_{kit.tag}_dac8")
     metal = kit.raw["dac"]["top"]
     shapes = db.Region(cell.shapes(layout.layer(*kit.layer(metal)))).merged()
     route = shapes.interacting(db.Region(labelled_pin(cell, kit, metal, TOP)[0]))
@@ -685,21 +692,31 @@ def _median(values):
     return ordered[middle] if len(ordered) % 2 else (ordered[middle - 1] + ordered[middle]) / 2
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python studies/top_parasitic.py")
+def start(prog, runs, argv):
+    """The kit of a study run, the block's unit side and the run folder."""
+    parser = argparse.ArgumentParser(prog=prog)
     parser.add_argument("kit", help="sky130A or ihp-sg13g2")
     args = parser.parse_args(argv)
     kit = load_kit(args.kit)
-    side = sizes(kit)["unit_side_um"]
-    folder = RUNS / kit.tag
+    folder = runs / kit.tag
     folder.mkdir(parents=True, exist_ok=True)
+    return kit, sizes(kit)["unit_side_um"], folder
+
+
+def write_unit_probe(kit, side, folder, unit):
+    """The unit alone and the deck that measures its capacitance, for C0."""
+    (folder / f"{unit}.spice").write_text(render_mim_unit(kit, side, name=unit))
+    (folder / "unitcap.sp").write_text(UNIT_DECK.format(cell=unit))
+
+
+def main(argv=None):
+    kit, side, folder = start("python studies/top_parasitic.py", RUNS, argv)
 
     # views of the variants, the block and the two probes
     arrays = write_array_views(kit, folder, side)
     blocks = write_block_views(kit, folder)
     unit, reset = f"top_{kit.tag}_unit", f"top_{kit.tag}_reset"
-    (folder / f"{unit}.spice").write_text(render_mim_unit(kit, side, name=unit))
-    (folder / "unitcap.sp").write_text(UNIT_DECK.format(cell=unit))
+    write_unit_probe(kit, side, folder, unit)
     (folder / "resetcap.sp").write_text(RESET_DECK.format(cell=reset, half_vdd=TT_VDD[kit.tag] / 2))
     config = write_config(kit, folder, [variant.cell for variant in arrays + blocks], [unit, reset])
 

@@ -8,7 +8,6 @@ Run from the project's root. The cells, their schematics, a scratch configuratio
 build/study/v1_parasitic/<tag>/, and signoff writes each netlist to build/extracted/.
 """
 
-import argparse
 import sys
 from collections import defaultdict
 from dataclasses import dataclass
@@ -18,17 +17,16 @@ import klayout.db as db
 
 sys.path.insert(0, str(Path(__file__).parent))
 from paper_study import source_state  # noqa: E402
-from top_parasitic import (STYLE, UNIT_DECK, StudyError, array_schematic, elements, extract,  # noqa: E402
-                           labelled_pin, layout_of, replace, sim, write_block_views, write_config)
+from top_parasitic import (STYLE, StudyError, array_schematic, elements, extract, labelled_pin,  # noqa: E402
+                           layout_of, read_cell, replace, sim, start, write_block_views, write_config,
+                           write_unit_probe)
 
-from gilcap.dac.schematic import render_dac, sizes  # noqa: E402
-from gilcap.kits import load_kit  # noqa: E402
+from gilcap.dac.schematic import render_dac  # noqa: E402
 from gilcap.layout import cap_array  # noqa: E402
 from gilcap.layout.cap_array import gilcap_cap_array, ring_box  # noqa: E402
 from gilcap.layout.common import port, rect, snap, via_pad  # noqa: E402
 from gilcap.layout.dac import gilcap_dac  # noqa: E402
 from gilcap.layout.placement import TOP, check_groups, proposed_groups  # noqa: E402
-from gilcap.netlist import render_mim_unit  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 RUNS = ROOT / "build/study/v1_parasitic"
@@ -363,9 +361,7 @@ def array_estimates(kit, folder):
     """C_T's and C_A's tracks and buses in the array as drawn: to each other, and C_T's track to the
     VSS lines beside it and to the substrate."""
     roles = kit.raw["cap_array"]
-    layout = db.Layout()
-    layout.read(str(folder / f"v1_{kit.tag}_array.gds"))
-    cell = layout.cell(f"v1_{kit.tag}_array")
+    layout, cell = read_cell(folder, f"v1_{kit.tag}_array")
     wiring = {net: plate_wiring(cell, kit, net) for net in NORTH}
     found = {}
     for part, plural, metal in (("track", "tracks", roles["track"]), ("bus", "buses", roles["tab"])):
@@ -385,9 +381,7 @@ def route_estimate(kit, folder):
     to the VSS shields beside it and to the substrate."""
     metal = kit.raw["dac"]["top"]
     name = f"v1_{kit.tag}_dac8_split"
-    layout = db.Layout()
-    layout.read(str(folder / f"{name}.gds"))
-    cell = layout.cell(name)
+    layout, cell = read_cell(folder, name)
     shapes = top_shapes(cell, kit, metal)
     route = shapes.interacting(db.Region(labelled_pin(cell, kit, metal, "V1")[0]))
     top = shapes.interacting(db.Region(labelled_pin(cell, kit, metal, TOP)[0]))
@@ -411,18 +405,11 @@ def piece_table(variants, tables):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python studies/v1_parasitic.py")
-    parser.add_argument("kit", help="sky130A or ihp-sg13g2")
-    args = parser.parse_args(argv)
-    kit = load_kit(args.kit)
-    side = sizes(kit)["unit_side_um"]
-    folder = RUNS / kit.tag
-    folder.mkdir(parents=True, exist_ok=True)
+    kit, side, folder = start("python studies/v1_parasitic.py", RUNS, argv)
 
     variants = write_views(kit, folder, side)
     unit = f"v1_{kit.tag}_unit"
-    (folder / f"{unit}.spice").write_text(render_mim_unit(kit, side, name=unit))
-    (folder / "unitcap.sp").write_text(UNIT_DECK.format(cell=unit))
+    write_unit_probe(kit, side, folder, unit)
     config = write_config(kit, folder, [variant.cell for variant in variants], [unit], study="v1_parasitic",
                           benches=("unitcap",))
 

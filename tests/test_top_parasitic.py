@@ -178,3 +178,19 @@ def test_values(text, farads):
 def test_unreadable_values_fail(text):
     with pytest.raises(study.StudyError, match="unreadable value"):
         study.value(text)
+
+
+def test_a_missing_layout_or_cell_fails(tmp_path):
+    import klayout.db as db
+
+    with pytest.raises(study.StudyError, match="no layout .*top_sky130_array.gds"):
+        study.read_cell(tmp_path, "top_sky130_array")
+    layout = db.Layout()
+    layout.create_cell("other")
+    layout.write(str(tmp_path / "top_sky130_array.gds"))
+    with pytest.raises(study.StudyError, match="holds no cell top_sky130_array"):
+        study.read_cell(tmp_path, "top_sky130_array")
+    layout.create_cell("top_sky130_array")
+    layout.write(str(tmp_path / "top_sky130_array.gds"))
+    read, cell = study.read_cell(tmp_path, "top_sky130_array")
+    assert cell.name == "top_sky130_array"
