@@ -1,11 +1,12 @@
 Design review
 =============
 
-Each finding of the review of the plan (R1 to R8), of the review of the DAC assembly (S1 to S5) and of
-the two cases of issue 7, with its failing case, how far it lands past which limit, the fix or the
-reason for none, and the test or run of this repository that covers it. A test or command named here
-exists and passes. Where none exists yet, the last column names the row of signoff/pending that holds
-the case. The review's own text is the document "Design review of the gilcap plan".
+Each finding of the review of the plan (R1 to R8), of the review of the DAC assembly (S1 to S5), of the
+two cases of issue 7 and of the reset time of issue 27, with its failing case, how far it lands past
+which limit, the fix or the reason for none, and the test or run of this repository that covers it. A
+test or command named here exists and passes. Where none exists yet, the last column names the row of
+signoff/pending that holds the case. The review's own text is the document "Design review of the gilcap
+plan".
 
 .. list-table:: Findings of the design review
    :header-rows: 1
@@ -180,3 +181,8 @@ the case. The review's own text is the document "Design review of the gilcap pla
        extracted block's settling and linearity at VDD/2 (rows vref_min, vref_min_dnl, vref_min_inl
        and vref_min_missing_levels), as does ``signoff run signoff/dac8_sg13g2.toml`` (settling at VDD/2
        4.73 ns at ss_hot, DNL at most 0.330 LSB).
+   * - Issue 27. RST's least high time undocumented
+     - SG13G2 extracted, ss_hot, 40 ns reset.
+     - Levels depend on the previous code.
+     - Hold RST 400 ns: "Design notes of gilcap_dac8", "Reset and release".
+     - ``benches/linearity.py`` fails TOP 0.002 LSB off VSS after a reset.

@@ -10,7 +10,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).parent / "cases" / "design_review"
 FINDINGS = [f"R{number}" for number in range(1, 9)] + [f"S{number}" for number in range(1, 6)] \
-    + ["Issue 7 case 1", "Issue 7 case 2"]
+    + ["Issue 7 case 1", "Issue 7 case 2", "Issue 27"]
 PENDING_KEY = re.compile(r"^[\w.-]+(:[\w.*/-]+)+$")
 
 

@@ -17,6 +17,8 @@ The block does this with a delay of four inverters and two 8 x 8 um MOS loads fr
 
 Both come from the section "Rows on the extracted block" of the kit's report. On sky130A a later run on commit e6906bb moved no row of the block by more than 0.003 LSB.
 
+RST must stay high until TOP is back on VSS: RST ties TOP to VSS as it rises, but RSTD brings the bottom plates to VSS only after the delay of its four inverters, so a reset from a high code, or a code applied early in the reset, first drives TOP below VSS, and TOP returns only through its reset device. The linearity bench holds RST for 400 ns, with each code applied as RST reaches its high level on an array that still holds the previous code, and fails a sample whose TOP ends a reset more than 0.002 LSB from VSS; every sample passed that check at tt, ss_hot and ff_cold on both kits in the runs of the table above (40 of 40 at each corner, section "Rows on the extracted block" of each kit's report), so our runs support a reset of 400 ns. A reset of 40 ns fails at ss_hot on ihp-sg13g2, because the next level then depends on the code before the reset.
+
 ## Reference range
 
 The port table allows VREF up to VDD, and the configurations take VDD/2 as its least value. A driver whose only path to VREF is a PMOS with its gate at VSS has a source-gate voltage of VREF, which near the threshold leaves the plates creeping towards VREF. A probe (studies/vref_probe.py, sky130A ss, 1.62 V, 125 C, VREF = 0.9 V, a 4/0.15 um PMOS into 64 units of 36 fF) reached 0.445 V of 0.9 V 40 ns after the driver turned on.
