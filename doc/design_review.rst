@@ -185,4 +185,4 @@ plan".
      - SG13G2 extracted, ss_hot, 40 ns reset.
      - Levels depend on the previous code.
      - Hold RST 400 ns: "Design notes of gilcap_dac8", "Reset and release".
-     - ``benches/linearity.py`` fails TOP 0.002 LSB off VSS after a reset.
+     - ``tests/test_linearity_bench.py::test_unsettled_levels_fail``, and the linearity rows of both kits.
